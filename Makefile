@@ -1,0 +1,39 @@
+CONFIG := signoff/iso_baseline.toml
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+SEED ?= 1
+SIGNOFF ?= signoff
+PYTHON ?= python3
+
+.PHONY: typ corners mc psrr pytest test clean
+
+typ:
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
+
+# LONGER RUNS, RECORDED IN results/
+corners:
+	mkdir -p results build
+	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor \
+		--corner $(CORNERS) --samples 0 --out build/corners | tee build/corners.log
+	$(PYTHON) tools/record.py build/corners "make corners" > results/corners.md
+
+mc:
+	mkdir -p results build
+	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 200 --seed $(SEED) --out build/mc | tee build/mc.log
+	$(PYTHON) tools/record.py build/mc "make mc SEED=$(SEED)" > results/mc.md
+
+psrr:
+	$(SIGNOFF) sim $(CONFIG) psrr --out build/psrr
+
+# CHECKS
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue;; esac; \
+		echo "signoff run $$config"; \
+		$(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,11 @@
+* Band-pass pulse shaper with a slew-limited baseline restorer
+
+.subckt iso_baseline in out vref code0 code1 code2 init ibp ibn ibl vdd vss
+
+xbias ibp ibn ibl vdd vss iso_bias
+xdiff in dif vcm vss iso_differentiator
+xfwd dif ref out pdif pref ibp vdd vss iso_forward
+xblr out vref ref vcm ota sr lpf code0 code1 code2 init ibp ibn ibl vdd vss iso_restorer
+xwire dif pdif pref out ref vcm ota sr lpf vss iso_wire_load
+
+.ends iso_baseline

@@ -1,0 +1,14 @@
+* Bias references: each pin is the diode of its current mirror
+
+.subckt iso_bias ibp ibn ibl vdd vss
+
+* PMOS TAILS, 10 UA DRAWN OUT
+xp_ref ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ L=1 keeps vdsat near 0.16 V and ro high
+
+* NMOS SINKS, 1 UA PUSHED IN
+xn_ref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion, vdsat 80 mV
+
+* FOLLOWER BIAS, 10 NA DRAWN OUT
+xl_ref ibl ibl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long so leakage stays far below 10 nA
+
+.ends iso_bias
