@@ -1,5 +1,3 @@
-* Band-pass pulse shaper with a slew-limited baseline restorer
-
 .subckt iso_baseline in out vref code0 code1 code2 init ibp ibn ibl vdd vss
 
 xbias ibp ibn ibl vdd vss iso_bias

@@ -1,5 +1,3 @@
-* Bias references: each pin is the diode of its current mirror
-
 .subckt iso_bias ibp ibn ibl vdd vss
 
 * PMOS TAILS, 10 UA DRAWN OUT

@@ -1,7 +1,3 @@
-* Estimated wire capacitance of the inter-block nets, about 0.1 fF/um of
-* metal-2 track over the 100 um by 110 um floorplan. Removed from iso_baseline
-* once the layout exists, because LVS refuses ideal elements.
-
 .subckt iso_wire_load dif pdif pref out ref vcm ota sr lpf vss
 
 * FORWARD PATH

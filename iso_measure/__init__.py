@@ -1,0 +1,3 @@
+from .wrdata import MeasureError
+
+__all__ = ["MeasureError"]
