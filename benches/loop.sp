@@ -1,6 +1,7 @@
 iso_baseline loop: return ratio of the restorer loop, broken at the ref gate, every code
 .param csa_base=0.9 tstep=1 nsteps=0 code=0
 .include benches/fixture.inc
+.include benches/parts.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
@@ -32,7 +33,7 @@ foreach level 0 1 2 3 4 5 6 7
   let ratio = -v(ref)/v(ref_gate)
   let ratio_re = real(ratio)
   let ratio_im = imag(ratio)
-  wrdata loop$level.dat ratio_re ratio_im
+  wrdata loop{$level}.dat ratio_re ratio_im
   destroy all
 end
 .endc

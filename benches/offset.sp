@@ -1,6 +1,7 @@
 iso_baseline offset: baseline move for 5 mV in series with the first pair's signal input
 .param csa_base=0.9 tstep=1 nsteps=0 code=4
 .include benches/fixture.inc
+.include benches/parts.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
@@ -15,11 +16,13 @@ xwire dif pdif pref out ref vcm ota sr lpf 0 iso_wire_load
 .control
 set num_threads=1
 op
-let vsupply = v(vdd)
 let out_zero = v(out)
 let ota_zero = v(ota)
 alter vos dc = 5m
 op
+let out_zero = op1.out_zero
+let ota_zero = op1.ota_zero
+let vsupply = v(vdd)
 let out_five = v(out)
 let ota_five = v(ota)
 

@@ -4,7 +4,7 @@
 * The drain switch opens while init holds lpf at vdd, so the follower draws
 * nothing from the init switch.
 xsource lpf ibl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 nA copy of the ibl diode
-xm_fol drain sr lpf lpf sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ L 0.5 keeps lpf 0.15 V under vdd at ss_cold
+xm_fol drain sr lpf lpf sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate, as its gate-to-well capacitance feeds sr past the lowpass
 xrun drain initb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INIT
