@@ -20,7 +20,7 @@ let out_op = v(out)
 save out vref
 tran 1n 2u
 meas tran out_late avg v(out) from=1.5u to=2u
-let drift_mv = 1e3*abs(out_late - out_op)
+let drift_mv = 1e3*abs(out_late - op1.out_op)
 if drift_mv > 1
   echo "mc: out drifts $&drift_mv mV from its operating point; no figure"
   quit

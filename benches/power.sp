@@ -14,22 +14,23 @@ if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(xdut.ota) < 0.1 | v(xdut.ota) > vsu
   quit
 end
 let follower_na = 1e9*@m.xdut.xblr.xlpf.xm_fol.msky130_fd_pr__pfet_01v8[id]
-let vtop = v(vsup)
-
+print follower_na
 * SETTLED, INIT LOW
 * The bias pins draw their currents from vsup too, so its current is the total.
 tran 1n 2u
 let psup = -v(vsup)*i(vsup)
 meas tran power_w avg psup from=1u to=2u
 let power_uw = 1e6*power_w
+print power_uw
 
 * INIT HELD HIGH
+let vtop = v(vsup)[0]
 alter vinit dc = $&vtop
 op
 tran 1n 2u
 let psup = -v(vsup)*i(vsup)
 meas tran init_w avg psup from=1u to=2u
 let power_init_uw = 1e6*init_w
-print follower_na power_uw power_init_uw
+print power_init_uw
 .endc
 .end

@@ -20,7 +20,7 @@ foreach steps 1 2 3
   end
   save out
   tran 0.1n 500n
-  wrdata train$steps.dat v(out)
+  wrdata train{$steps}.dat v(out)
   destroy all
 end
 .endc
