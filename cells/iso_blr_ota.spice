@@ -5,8 +5,8 @@ xtail tail ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58
 
 * PAIR
 * The out-gated device drives ota, so a rise of out pulls ota down.
-xm_ref mir vref tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ gm/Id near 17, 16 um2 for offset
-xm_out ota out tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm_ref mir vref tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 um2, a compromise between offset and the load on out
+xm_out ota out tail vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * MIRROR
 xp_ref mir mir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the slew stage's current density, as its limiter takes the rest of the VSG
