@@ -85,3 +85,36 @@ from a second reading of the plan and the specification.
      - low
      - Area budget of 100 um by 110 um.
      - iso_baseline.area_um2 from the layout, not drawn yet (signoff/pending)
+   * - C1
+     - A CSA baseline of 1.2 V and the pair's offset need ref above vcm, but a
+       weak-inversion diode on the slew node lifts ref only about 25 mV before
+       the current limit.
+     - high
+     - 80 kOhm in series with the slew stage's diode load. An operating-point
+       sweep of a DC offset at the pair, run once outside CI at tt, ss_cold
+       and ff_hot with the CSA at 1.2 V, held out within 10 mV of Vref with
+       ref 75 mV above vcm.
+     - baseline_mc_csa_high row (mc bench at csa_base 1.2 V, 30 samples)
+   * - C2
+     - A code loaded after init is released steps lpf through the switched
+       units, and lpf can only rise again at 10 nA / C_LPF, so the baseline
+       can stay off for hundreds of microseconds.
+     - medium
+     - iso_cfg must raise init at every load of a new code and hold it until
+       lpf is recharged. Not built yet.
+     - signoff/pending (iso_cfg), and the powerup bench will step the code
+       from 4 to 7 after release once iso_cfg exists
+   * - C3
+     - While init holds lpf at VDD the follower's VSG is large, and it draws
+       current from the init switch.
+     - medium
+     - An NMOS switch in the follower's drain opens while init is high.
+     - power_init row (power bench with init held high), 264 uW at tt
+   * - C4
+     - The forward gain from the reference input is high and spreads with gm
+       over the corners, so the loop gain and the offset figure spread with it.
+     - medium
+     - Split-tail degeneration in the first pair. The output stage still
+       spreads the gain from 7.9 to 21.6, so the case stays open
+       (doc/failures/forward_gain_spread.md).
+     - offset and loop benches at every corner
