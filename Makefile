@@ -22,7 +22,9 @@ mc:
 	$(PYTHON) tools/record.py build/mc "make mc SEED=$(SEED)" > results/mc.md
 
 psrr:
-	$(SIGNOFF) sim $(CONFIG) psrr --out build/psrr
+	mkdir -p results build
+	$(SIGNOFF) sim $(CONFIG) psrr --out build/psrr | tee build/psrr.log
+	$(PYTHON) tools/record.py build/psrr "make psrr" > results/psrr.md
 
 # CHECKS
 pytest:
