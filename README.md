@@ -31,7 +31,7 @@ Schematic figures, with estimated wire loads, from the run of `signoff run signo
 | power | at most 300 uW | 265 uW | | | met |
 | BLR phase margin, worst code | at least 45 deg | 75.5 deg | 54.0 deg | ss_cold | met |
 | start-up at code 7 | at most 500 us | | 85.9 us | ff_hot | met |
-| inverter-chain disturbance (stretch) | at most 2 mV | | 5.2 mV | ff_cold | missed |
+| inverter-chain disturbance (stretch) | at most 2 mV | | 6.0 mV | ff_cold | missed |
 
 signoff/pending lists every row that is not met and every part that is not built, with its reason. doc/failures/ holds a note for each design failure met so far.
 
