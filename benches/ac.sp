@@ -9,8 +9,10 @@ xdut in out vref code0 code1 code2 init ibp ibn ibl vdd 0 iso_baseline
 set num_threads=1
 op
 let vsupply = v(vdd)
-if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(xdut.ota) < 0.1 | v(xdut.ota) > vsupply - 0.1
-  echo "ac: operating point on a rail, out $&v(out) V, ota $&v(xdut.ota) V; no figures"
+let out_level = v(out)
+let ota_level = v(xdut.ota)
+if out_level < 0.1 | out_level > vsupply - 0.1 | ota_level < 0.1 | ota_level > vsupply - 0.1
+  echo "ac: operating point on a rail, out $&out_level V, ota $&ota_level V; no figures"
   quit
 end
 

@@ -22,16 +22,22 @@ cchain a5 0 200f
 set num_threads=1
 op
 let vsupply = v(vdd)
-if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(xdut.ota) < 0.1 | v(xdut.ota) > vsupply - 0.1
-  echo "aggressor: operating point on a rail, out $&v(out) V; no figure"
+let out_level = v(out)
+let ota_level = v(xdut.ota)
+if out_level < 0.1 | out_level > vsupply - 0.1 | ota_level < 0.1 | ota_level > vsupply - 0.1
+  echo "aggressor: operating point on a rail, out $&out_level V, ota $&ota_level V; no figures"
   quit
 end
 save out
 tran 20p 1u
-meas tran base avg v(out) from=100n to=200n
-let deviation = abs(v(out) - base)
-meas tran worst max deviation from=200n to=1u
-let disturbance_mv = 1e3*worst
+
+* DISTURBANCE
+* Vector arithmetic on the 20 ps grid of linearize rather than meas, which
+* would print its intermediate results as figures.
+linearize v(out)
+let quiet = mean(v(out)[5000,10000])
+let deviation = abs(v(out)[10000,50000] - quiet)
+let disturbance_mv = 1e3*vecmax(deviation)
 print disturbance_mv
 .endc
 .end

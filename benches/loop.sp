@@ -10,7 +10,8 @@ rsup vsup vdd 1
 xbias ibp ibn ibl vdd 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 xfwd dif ref_gate out pdif pref ibp vdd 0 iso_forward
-xblr out vref ref vcm ota sr lpf code0 code1 code2 init ibp ibn ibl vdd 0 iso_restorer
+xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vdd 0 iso_restorer
+xcap in dif lpf code0 code1 code2 lpf_copy vcm ref 0 iso_mim_array
 xwire dif pdif pref out ref vcm ota sr lpf 0 iso_wire_load
 lbreak ref ref_gate 1g
 cinject ref_gate test 1

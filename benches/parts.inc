@@ -10,4 +10,5 @@
 .include cells/iso_level_shift.spice
 .include cells/iso_replica.spice
 .include cells/iso_restorer.spice
+.include cells/iso_mim_array.spice
 .include cells/iso_wire_load.spice

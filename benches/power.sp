@@ -1,16 +1,19 @@
 iso_baseline power: settled supply current, with init low and held high
 .param csa_base=0.9 tstep=1 nsteps=0 code=4
 .include benches/fixture.inc
+.include benches/shaper.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut in out vref code0 code1 code2 init ibp ibn ibl vdd 0 iso_baseline
+xdut in out vref code0 code1 code2 init ibp ibn ibl vdd 0 iso_blocks
 
 .control
 set num_threads=1
 op
 let vsupply = v(vdd)
-if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(xdut.ota) < 0.1 | v(xdut.ota) > vsupply - 0.1
-  echo "power: operating point on a rail, out $&v(out) V; no figures"
+let out_level = v(out)
+let ota_level = v(xdut.ota)
+if out_level < 0.1 | out_level > vsupply - 0.1 | ota_level < 0.1 | ota_level > vsupply - 0.1
+  echo "power: operating point on a rail, out $&out_level V, ota $&ota_level V; no figures"
   quit
 end
 let follower_na = 1e9*@m.xdut.xblr.xlpf.xm_fol.msky130_fd_pr__pfet_01v8[id]

@@ -11,8 +11,10 @@ set wr_singlescale
 set wr_vecnames
 op
 let vsupply = v(vdd)
-if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(xdut.ota) < 0.1 | v(xdut.ota) > vsupply - 0.1
-  echo "psrr: operating point on a rail, out $&v(out) V; no figures"
+let out_level = v(out)
+let ota_level = v(xdut.ota)
+if out_level < 0.1 | out_level > vsupply - 0.1 | ota_level < 0.1 | ota_level > vsupply - 0.1
+  echo "psrr: operating point on a rail, out $&out_level V, ota $&ota_level V; no figures"
   quit
 end
 save vdd out

@@ -12,32 +12,15 @@ set wr_vecnames
 op
 
 * RAIL GUARD
+* Levels are copied into vectors before the test, so a net that the netlist
+* lacks stops the run with an error instead of leaving the test false.
 let vsupply = v(vdd)
-if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(xdut.ota) < 0.1 | v(xdut.ota) > vsupply - 0.1
-  echo "typ: operating point on a rail, out $&v(out) V, ota $&v(xdut.ota) V; no figures"
+let out_level = v(out)
+let ota_level = v(xdut.ota)
+if out_level < 0.1 | out_level > vsupply - 0.1 | ota_level < 0.1 | ota_level > vsupply - 0.1
+  echo "typ: operating point on a rail, out $&out_level V, ota $&ota_level V; no figures"
   quit
 end
-
-* OPERATING POINT FIGURES
-let slew_ua = 1e6*@m.xdut.xblr.xslew.xm_cs.msky130_fd_pr__pfet_01v8[id]
-let follower_na = 1e9*@m.xdut.xblr.xlpf.xm_fol.msky130_fd_pr__pfet_01v8[id]
-let vsd_pair = v(vdd) - v(xdut.xfwd.xpair.tail_a)
-if v(xdut.xfwd.xpair.tail_b) > v(xdut.xfwd.xpair.tail_a)
-  let vsd_pair = v(vdd) - v(xdut.xfwd.xpair.tail_b)
-end
-let vsd_out = v(vdd) - v(xdut.xfwd.xout.cs)
-let tail_vsd_min_mv = 1e3*vsd_pair
-if vsd_out < vsd_pair
-  let tail_vsd_min_mv = 1e3*vsd_out
-end
-let cs_low = v(xdut.xfwd.xout.cs) - 1.1
-let cs_high = vsupply - 0.15 - v(xdut.xfwd.xout.cs)
-let source_margin_mv = 1e3*cs_low
-if cs_high < cs_low
-  let source_margin_mv = 1e3*cs_high
-end
-let ota_out_v = v(xdut.ota)
-print slew_ua follower_na tail_vsd_min_mv source_margin_mv ota_out_v
 
 * PULSE
 save out

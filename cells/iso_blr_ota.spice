@@ -1,7 +1,11 @@
 .subckt iso_blr_ota out vref ota ibn vdd vss
 
 * TAIL
-xtail tail ibn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 uA, sixteen times the reference
+* A Widlar copy of the 2/1 reference, 64 times wider with 3.1 kOhm in its
+* source. Its current rises with temperature and falls with the resistor
+* corner, so gm Rg and the OTA's gain stay within 4% over the corners.
+xrw_tail wso vss vss sky130_fd_pr__res_high_po w=0.69 l=5.5 $ 3.1 kOhm
+xtail tail ibn wso vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ 16.8 uA at tt
 
 * PAIR
 * The out-gated device drives ota, so a rise of out pulls ota down.
@@ -16,8 +20,11 @@ xp_out ota mir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 * Rg from ota back to the diode sets the gain to gm Rg / 2, which holds over
 * the corners far better than gm ro. Rg is also the whole resistance at ota,
 * so it sets that pole.
-xrg1 ota rg1 vss sky130_fd_pr__res_high_po w=0.35 l=100 $ Rg = 300 kOhm in three segments
-xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrg3 rg2 mir vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrg1 ota rg1 vss sky130_fd_pr__res_high_po w=0.35 l=86 $ Rg = 520 kOhm in six segments, a_blr 11.7 at ff_hot
+xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrg5 rg4 rg5 vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrg6 rg5 mir vss sky130_fd_pr__res_high_po w=0.35 l=86
 
 .ends iso_blr_ota

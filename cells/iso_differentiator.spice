@@ -1,21 +1,29 @@
 .subckt iso_differentiator in dif vcm vss
 
-* DIFFERENTIATOR CAPACITOR
-xcd in dif sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 200 fF, Cd (20k + Rd) = 8 ns
-
 * POLE-ZERO RESISTOR
-xrpz1 in pz1 vss sky130_fd_pr__res_high_po w=0.35 l=144.9 $ 145 kOhm a segment, Rpz Cd = 290 ns
-xrpz2 pz1 pz2 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz3 pz2 pz3 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz4 pz3 pz4 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz5 pz4 pz5 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz6 pz5 pz6 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz7 pz6 pz7 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz8 pz7 pz8 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz9 pz8 pz9 vss sky130_fd_pr__res_high_po w=0.35 l=144.9
-xrpz10 pz9 dif vss sky130_fd_pr__res_high_po w=0.35 l=144.9
+* Rpz Cd = 290 ns, 2.02 MOhm in twenty straight segments of 101.2 kOhm
+xrpz1 in pz1 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz2 pz1 pz2 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz3 pz2 pz3 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz4 pz3 pz4 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz5 pz4 pz5 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz6 pz5 pz6 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz7 pz6 pz7 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz8 pz7 pz8 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz9 pz8 pz9 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz10 pz9 pz10 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz11 pz10 pz11 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz12 pz11 pz12 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz13 pz12 pz13 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz14 pz13 pz14 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz15 pz14 pz15 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz16 pz15 pz16 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz17 pz16 pz17 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz18 pz17 pz18 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz19 pz18 pz19 vss sky130_fd_pr__res_high_po w=0.35 l=100.7
+xrpz20 pz19 dif vss sky130_fd_pr__res_high_po w=0.35 l=100.7
 
 * RETURN TO VCM
-xrd dif vcm vss sky130_fd_pr__res_high_po w=0.35 l=19.14 $ 20 kOhm
+xrd dif vcm vss sky130_fd_pr__res_high_po w=0.35 l=35 $ 35.8 kOhm, so 64% of the CSA step reaches dif
 
 .ends iso_differentiator

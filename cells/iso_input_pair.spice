@@ -1,24 +1,34 @@
 .subckt iso_input_pair dif ref pdif pref ibp vdd vss
 
+* BIAS FILTER
+* The tails get their own filtered copy of ibp. On the shared line the output
+* stage's tails couple the signal back into these tails.
+xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm
+xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate to vdd, so the tails also hold their VSG against supply ripple
+
 * TAILS
-* Each side has its own tail rather than one shared source, with Rs between
-* the two sources. The gain then follows the ratio of RL to Rs, which track
-* each other, more than the pair's gm.
-xtail_dif tail_a ibp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ 24 uA, 2.5 times the reference because VSD is half of its 1.17 V
-xtail_ref tail_b ibp vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+* Each tail is a Widlar copy of the 10/1 reference, 7.2 times wider with 8.5 kOhm
+* in its source. Its current rises with temperature and falls with the
+* resistor corner, so the pair's gm times RL stays nearly constant.
+xrw_dif vdd wsa vss sky130_fd_pr__res_high_po w=0.69 l=17 $ 8.5 kOhm
+xrw_ref vdd wsb vss sky130_fd_pr__res_high_po w=0.69 l=17
+xtail_dif tail_a pbias wsa vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6 $ 11.8 uA at tt, 10.5 to 13.7 uA over the corners
+xtail_ref tail_b pbias wsb vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=20.88 as=20.88 pd=144.6 ps=144.6
 
 * DEGENERATION
-* The pair's well is tied to the midpoint of Rs. It follows the sources at
-* DC, so there is no body effect to eat the tail's headroom at ss_cold.
-xrs_dif tail_a well vss sky130_fd_pr__res_high_po w=0.69 l=7.5 $ Rs/2 = 4.06 kOhm, A_fwd 14 at tt
-xrs_ref well tail_b vss sky130_fd_pr__res_high_po w=0.69 l=7.5
+* Each side has its own tail, with Rs between the two sources, so the
+* degeneration costs no headroom.
+xrs_dif tail_a mid vss sky130_fd_pr__res_high_po w=0.69 l=6 $ Rs/2 = 3.35 kOhm
+xrs_ref mid tail_b vss sky130_fd_pr__res_high_po w=0.69 l=6
 
 * PAIR
-xm_dif pdif dif tail_a well sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4.3 um2 for offset, L 0.18 for VSG 0.94 V at ss_cold
-xm_ref pref ref tail_b well sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Each device sits in its own well, tied to its source, so no body effect eats
+* the tail's headroom at ss_cold or adds to the degeneration.
+xm_dif pdif dif tail_a tail_a sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 4.3 um2 for offset, gm/Id near 15
+xm_ref pref ref tail_b tail_b sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * LOADS
-xrl_dif pdif vss vss sky130_fd_pr__res_high_po w=0.69 l=38.0 $ 18.4 kOhm, output CM 0.44 V
-xrl_ref pref vss vss sky130_fd_pr__res_high_po w=0.69 l=38.0
+xrl_dif pdif vss vss sky130_fd_pr__res_high_po w=0.69 l=80 $ 38.2 kOhm, output common mode 0.45 V
+xrl_ref pref vss vss sky130_fd_pr__res_high_po w=0.69 l=80
 
 .ends iso_input_pair

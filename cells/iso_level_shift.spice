@@ -1,6 +1,11 @@
-.subckt iso_level_shift lpf ref ibn vdd vss
+.subckt iso_level_shift lpf ref vdd vss
 
-xfollow vdd lpf ref vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ VGS 0.94 V at 5 uA puts ref near 0.35 V
-xsink ref ibn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 uA
+* FOLLOWER
+* Wide and long so that ref sees a low impedance and little flicker noise.
+xfollow vdd lpf ref vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS 0.77 V and gm 67 uS at 5 uA
+
+* SINK
+* A resistor rather than a mirror, so that no bias line carries out back into ref.
+xsink ref vss vss sky130_fd_pr__res_high_po w=0.35 l=73 $ 74 kOhm, 5 uA at ref 0.37 V
 
 .ends iso_level_shift

@@ -1,16 +1,31 @@
 .subckt iso_output_stage pdif pref out ibp vdd vss
 
-* TAIL
-xtail cs ibp vdd vdd sky130_fd_pr__pfet_01v8 w=53 l=1 ad=15.37 as=15.37 pd=106.58 ps=106.58 $ 50 uA, 5.3 times the reference because VSD is half of its 1.17 V
+* BIAS FILTER
+xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm
+xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* TAILS
+* Widlar copies of the reference as in the first pair, so that gm tracks 1/R.
+xrw_ref vdd wsa vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ 2.17 kOhm
+xrw_dif vdd wsb vss sky130_fd_pr__res_high_po w=0.69 l=3.5
+xtail_ref cs_ref pbias wsa vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6 $ 41 uA at tt, 37 to 47 uA over the corners
+xtail_dif cs_dif pbias wsb vdd sky130_fd_pr__pfet_01v8 w=200 l=1 ad=58 as=58 pd=400.6 ps=400.6
+xrs cs_ref cs_dif vss sky130_fd_pr__res_high_po w=0.69 l=6 $ Rs = 3.35 kOhm between the sources
 
 * PAIR
-* The bulk goes to vdd rather than cs. Body effect raises |Vt| most at
-* ff_hot, which keeps cs above the top of the output swing there.
-xm_ref mir pref cs vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/Id 14, short for a gain near 7 and the output pole
-xm_dif out pdif cs vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Each device sits in its own well at its source. L 0.22 trades the output
+* resistance, which sets the gain's spread, against VSG, which sets the
+* window of the sources at ss_cold.
+xm_ref mir pref cs_ref cs_ref sky130_fd_pr__pfet_01v8 w=60 l=0.22 ad=17.4 as=17.4 pd=120.6 ps=120.6
+xm_dif out pdif cs_dif cs_dif sky130_fd_pr__pfet_01v8 w=60 l=0.22 ad=17.4 as=17.4 pd=120.6 ps=120.6
 
 * MIRROR
-xn_mir mir mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ L 0.5 so the PMOS sets the output resistance
-xn_out out mir vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn_mir mir mir vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ VGS near 0.9 V at 41 uA, the level of out
+xn_out out mir vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* GAIN RESISTOR
+* Rf from out back to the diode makes the stage's gain Rf over the pair's
+* degenerated source resistance, instead of gm ro.
+xrf out mir vss sky130_fd_pr__res_high_po w=0.35 l=42 $ 42.8 kOhm
 
 .ends iso_output_stage

@@ -1,4 +1,4 @@
-.subckt iso_replica vcm ibp ibn ibl vdd vss
+.subckt iso_replica vcm lpf_copy init ibp ibl vdd vss
 
 * SLEW LOAD AT 1 UA
 xsource sr_copy ibp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA; a narrow device at L=1 would give 1.9 uA
@@ -7,17 +7,27 @@ xrload diode vss vss sky130_fd_pr__res_high_po w=0.35 l=80
 
 * FOLLOWER AT 10 NA
 xfol_source lpf_copy ibl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfol drain sr_copy lpf_copy lpf_copy sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrun drain vdd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the drain switch, always on
+xfol drain sr_copy lpf_copy lpf_copy sky130_fd_pr__pfet_01v8 w=4 l=0.18 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrun drain initb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* LEVEL SHIFTER, THREE COPIES
-* Three copies at 5 uA each keep the VGS of the single shifter and lower the
-* impedance that Rd returns to.
-xfollow1 vdd lpf_copy vcm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfollow2 vdd lpf_copy vcm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfollow3 vdd lpf_copy vcm vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink1 vcm ibn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink2 vcm ibn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsink3 vcm ibn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* INIT
+* lpf_copy charges at only 10 nA, so it is held at vdd during power-up like lpf.
+xinv_p initb init vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_n initb init vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinit lpf_copy initb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* LEVEL SHIFTER
+* A flipped voltage follower: the follower carries exactly its source current,
+* so its VGS copies the shifter's, and the shunt device holds vcm against the
+* current that Rd returns during a pulse.
+xsource_fvf fvf ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.5 uA, the shifter's current at tt
+xfollow fvf lpf_copy held vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshunt held fvf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* ISOLATION
+* vcm keeps its MIM hold behind 4.9 kOhm. The resistor filters the follower's
+* noise above 12 MHz, while its 13 ns time constant still clears the charge
+* that Rd returns before the next pulse.
+xriso held vcm vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.9 kOhm
 
 .ends iso_replica

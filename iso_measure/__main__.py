@@ -21,7 +21,7 @@ def parser():
     command.add_argument("--step-ns", type=float, required=True)
     command.add_argument("--spacing-ns", type=float, required=True)
 
-    command = commands.add_parser("loop", help="phase margin of the restorer loop over the eight codes")
+    command = commands.add_parser("loop", help="phase and gain margin of the restorer loop over the eight codes")
     command.add_argument("--files", nargs="+", required=True, metavar="FILE")
 
     command = commands.add_parser("ripple", help="supply ripple rejection at one frequency")

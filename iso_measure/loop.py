@@ -40,6 +40,31 @@ def crossover(frequency, ratio):
     }
 
 
+def margins(frequency, ratio, crossover_hz):
+    frequency = np.asarray(frequency, dtype=float)
+    ratio = np.asarray(ratio, dtype=complex)
+    magnitude = np.abs(ratio)
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+
+    # GAIN MARGIN
+    # Every crossing of -180 degrees (mod 360) above the crossover counts, and the worst one is kept.
+    turns = np.floor((phase + 180) / 360)
+    gains = []
+    for index in np.nonzero(turns[1:] != turns[:-1])[0]:
+        if frequency[index + 1] <= crossover_hz:
+            continue
+        edge = 360 * max(turns[index], turns[index + 1]) - 180
+        share = (edge - phase[index]) / (phase[index + 1] - phase[index])
+        log_magnitude = np.log10(magnitude[index]) + share * (np.log10(magnitude[index + 1]) - np.log10(magnitude[index]))
+        gains.append(-20 * log_magnitude)
+    if not gains:
+        raise MeasureError(f"the phase never reaches -180 degrees up to {frequency[-1]:g} Hz, so the gain margin is unknown")
+
+    # CLOSED-LOOP PEAKING
+    closed = np.abs(ratio / (1 + ratio))
+    return {"gm_db": min(gains), "peaking_db": 20 * np.log10(closed.max())}
+
+
 def code_of(name):
     digits = re.findall(r"\d+", Path(name).stem)
     if len(digits) != 1:
@@ -64,6 +89,7 @@ def measure(ratios):
         frequency, ratio = ratios[code]
         try:
             results[code] = crossover(frequency, ratio)
+            results[code].update(margins(frequency, ratio, results[code]["crossover_hz"]))
         except MeasureError as error:
             raise MeasureError(f"code {code}: {error}") from None
 
@@ -72,6 +98,8 @@ def measure(ratios):
         "pm_mid_deg": results[MID_CODE]["pm_deg"],
         "dc_gain_db": min(result["dc_gain_db"] for result in results.values()),
         "crossover_mhz": max(result["crossover_hz"] for result in results.values()) / 1e6,
+        "gm_db": min(result["gm_db"] for result in results.values()),
+        "peaking_db": max(result["peaking_db"] for result in results.values()),
     }
 
 

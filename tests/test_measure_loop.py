@@ -13,6 +13,10 @@ def two_pole(gain, first, second):
     return gain / ((1 + s / first) * (1 + s / second))
 
 
+def three_pole(gain, first, second, third):
+    return two_pole(gain, first, second) / (1 + 1j * FREQUENCY / third)
+
+
 def two_pole_crossover(gain, first, second):
     # |T| = 1 is a quadratic in f squared
     a = 1 / (first * second) ** 2
@@ -63,6 +67,11 @@ def test_positive_feedback_fails():
 
 
 # EIGHT CODES
+# A third pole at 300 MHz puts the -180 degree point in the band and moves
+# each phase margin by less than 0.1 degree.
+THIRD = 3e8
+
+
 def code_parameters(worst_code, low_gain_code, fast_code):
     parameters = {}
     for code in range(8):
@@ -75,7 +84,7 @@ def code_parameters(worst_code, low_gain_code, fast_code):
 
 def codes(worst_code, low_gain_code, fast_code):
     parameters = code_parameters(worst_code, low_gain_code, fast_code)
-    return {code: (FREQUENCY, two_pole(*values)) for code, values in parameters.items()}
+    return {code: (FREQUENCY, three_pole(*values, THIRD)) for code, values in parameters.items()}
 
 
 @pytest.mark.parametrize("worst_code, low_gain_code, fast_code", [(0, 7, 3), (7, 0, 5), (4, 2, 0), (2, 4, 7)])
@@ -93,6 +102,49 @@ def test_worst_over_codes(worst_code, low_gain_code, fast_code):
     assert result["crossover_mhz"] == pytest.approx(max(crossings) / 1e6, rel=0.01)
 
 
+# GAIN MARGIN AND PEAKING
+def test_gain_margin_three_equal_poles():
+    # phase is -180 degrees where w = sqrt(3) p, and |T| there is A / 8
+    ratio = 4 / (1 + 1j * FREQUENCY / 1e5) ** 3
+    crossing = 1e5 * np.sqrt(4 ** (2 / 3) - 1)
+    result = loop.margins(FREQUENCY, ratio, crossing)
+    assert result["gm_db"] == pytest.approx(20 * np.log10(8 / 4), abs=0.05)
+
+
+def test_no_phase_crossing_fails():
+    ratio = two_pole(100, 1e3, 2e6)
+    with pytest.raises(MeasureError, match="gain margin"):
+        loop.margins(FREQUENCY, ratio, two_pole_crossover(100, 1e3, 2e6))
+
+
+@pytest.mark.parametrize("damping", [0.2, 0.35, 0.5])
+def test_peaking_second_order(damping):
+    # closed loop s^2 + s (p1 + p2) + (1 + A) p1 p2, solved for p2 at the given damping
+    gain, first = 1000.0, 1e3
+    k = 4 * damping**2 * (1 + gain) * first
+    second = ((k - 2 * first) + np.sqrt((k - 2 * first) ** 2 - 4 * first**2)) / 2
+    natural = np.sqrt((1 + gain) * first * second)
+    ratio = three_pole(gain, first, second, 1e3 * natural)
+    expected = gain / (1 + gain) / (2 * damping * np.sqrt(1 - damping**2))
+    result = loop.margins(FREQUENCY, ratio, natural)
+    assert result["peaking_db"] == pytest.approx(20 * np.log10(expected), abs=0.1)
+
+
+@pytest.mark.parametrize("low_code, high_code", [(1, 6), (6, 1)])
+def test_worst_gain_margin_and_peaking_over_codes(low_code, high_code):
+    ratios = codes(0, 7, 3)
+    ratios[low_code] = (FREQUENCY, three_pole(100, 1e3, 2e6, 2e7))
+    ratios[high_code] = (FREQUENCY, three_pole(100, 1e3, 2e6, 6e7))
+    low = loop.margins(FREQUENCY, ratios[low_code][1], two_pole_crossover(100, 1e3, 2e6))
+    high = loop.margins(FREQUENCY, ratios[high_code][1], two_pole_crossover(100, 1e3, 2e6))
+    assert low["gm_db"] < high["gm_db"]
+
+    result = loop.measure(ratios)
+    assert result["gm_db"] == pytest.approx(low["gm_db"], abs=1e-9)
+    others = [loop.margins(FREQUENCY, ratio, 1)["peaking_db"] for frequency, ratio in ratios.values()]
+    assert result["peaking_db"] == pytest.approx(max(others), abs=1e-9)
+
+
 def test_missing_code_fails():
     ratios = codes(0, 7, 3)
     del ratios[5]
@@ -102,7 +154,7 @@ def test_missing_code_fails():
 
 def test_one_bad_code_fails_all():
     ratios = codes(0, 7, 3)
-    ratios[6] = (FREQUENCY, two_pole(0.5, 1e3, 2e6))
+    ratios[6] = (FREQUENCY, three_pole(0.5, 1e3, 2e6, THIRD))
     with pytest.raises(MeasureError, match="code 6"):
         loop.measure(ratios)
 
@@ -117,12 +169,12 @@ def write_codes(folder, ratios):
     return names
 
 
-def test_cli_prints_four_figures(tmp_path):
+def test_cli_prints_six_figures(tmp_path):
     names = write_codes(tmp_path, codes(7, 0, 5))
     run = run_cli("loop", "--files", *reversed(names), env={"SIGNOFF_DIR": str(tmp_path)})
     assert run.returncode == 0, run.stderr
     found = figures(run.stdout)
-    assert sorted(found) == ["crossover_mhz", "dc_gain_db", "pm_deg", "pm_mid_deg"]
+    assert sorted(found) == ["crossover_mhz", "dc_gain_db", "gm_db", "peaking_db", "pm_deg", "pm_mid_deg"]
     assert found["pm_deg"] == pytest.approx(two_pole_margin(170, 1e3, 3e5), abs=0.3)
 
 
