@@ -1,10 +1,11 @@
 CONFIG := signoff/iso_baseline.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+CROSSINGS := ss_cold_fast_supply,ff_hot_slow_supply,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high
 SEED ?= 1
 SIGNOFF ?= signoff
 PYTHON ?= python3
 
-.PHONY: typ corners mc psrr pytest test clean
+.PHONY: typ corners crossings mc psrr pytest test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -12,9 +13,15 @@ typ:
 # LONGER RUNS, RECORDED IN results/
 corners:
 	mkdir -p results build
-	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor \
+	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor noise op \
 		--corner $(CORNERS) --samples 0 --out build/corners | tee build/corners.log
 	$(PYTHON) tools/record.py build/corners "make corners" > results/corners.md
+
+crossings:
+	mkdir -p results build
+	$(SIGNOFF) sim benches/crossings.toml op typ ac offset train psrr loop powerup noise \
+		--corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
+	$(PYTHON) tools/record.py build/crossings "make crossings" > results/crossings.md
 
 mc:
 	mkdir -p results build

@@ -1,7 +1,7 @@
 Design note
 ===========
 
-iso-baseline shapes the output of a charge-sensitive amplifier into a unipolar pulse of about 17 ns FWHM and holds its baseline at Vref with a slew-limited baseline restorer. The forward path is a CR differentiator with pole-zero cancellation, a PMOS pair with resistor loads and a PMOS-input stage with an NMOS mirror. The restorer compares out with Vref in an NMOS five-transistor OTA, drives a current-limited PMOS common-source stage, stores the result on a 10 nA follower into a 3-bit MIM bank, and shifts it down into the first pair's reference input.
+iso-baseline shapes the output of a charge-sensitive amplifier into a unipolar pulse of about 17 ns FWHM and holds its baseline at Vref with a slew-limited baseline restorer. The forward path is a CR differentiator with pole-zero cancellation, a degenerated PMOS pair with resistor loads and a degenerated PMOS-input stage with an NMOS mirror and a gain resistor. The restorer compares out with Vref in an NMOS five-transistor OTA, drives a current-limited PMOS common-source stage, stores the result on a 10 nA follower into a 3-bit MIM bank, and shifts it down into the first pair's reference input. A replica of the restorer's levels makes vcm, the return of the differentiator.
 
 Cells
 -----
@@ -12,42 +12,63 @@ Cells
    * - cell
      - content
    * - iso_differentiator
-     - Cd 200 fF, Rpz 1.45 MOhm, Rd 20 kOhm to vcm
+     - Rpz 2.02 MOhm in twenty segments, Rd 35.8 kOhm to vcm
    * - iso_input_pair
-     - PMOS pair 24/0.18, split tails of 24 uA each, Rs between the tails, 18.4 kOhm loads
+     - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 6.7 kOhm between the sources, 38.2 kOhm loads, filtered tail bias
    * - iso_output_stage
-     - PMOS pair 20/0.15, 50 uA tail, NMOS mirror
+     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 42.8 kOhm from out to the mirror diode, filtered tail bias
    * - iso_blr_ota
-     - NMOS pair 12/0.5, 16 uA tail, PMOS mirror, 300 kOhm gain resistor
+     - NMOS pair 12/0.5, Widlar tail of 16.8 uA, PMOS mirror, 520 kOhm gain resistor
    * - iso_slew_stage
      - 2 uA limiter, PMOS common source at 1 uA, diode load with 80 kOhm in series
    * - iso_lowpass
-     - 10 nA PMOS follower, drain switch, init switch, 3.0 pF plus code times 0.43 pF
+     - 10 nA PMOS follower 4/0.18, drain switch, init switch
    * - iso_level_shift
-     - NMOS follower at 5 uA
+     - NMOS follower 4/2 and a 74 kOhm sink resistor
    * - iso_replica
-     - copies of the slew load at 1 uA, the follower and three level shifters, makes vcm
+     - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 4.5 uA behind 4.9 kOhm, makes vcm
+   * - iso_mim_array
+     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 3 units on the replica's follower node, 19 on vcm and 7 on ref
    * - iso_bias
      - diode references for ibp, ibn and ibl
    * - iso_wire_load
      - estimated wire capacitance, 5 to 20 fF a net
 
-The parents are iso_forward, iso_restorer and iso_baseline. iso_forward and iso_restorer carry their inner nets (pdif, pref, vcm, ota, sr, lpf) as ports, so that iso_wire_load can load them and the benches can probe them.
+The parents are iso_forward, iso_restorer and iso_baseline. iso_forward and iso_restorer carry their inner nets (pdif, pref, vcm, lpf_copy, ota, sr, lpf) as ports, so that iso_mim_array and iso_wire_load can reach them and the benches can probe them.
 
-Loop
-----
+Forward gain
+------------
 
-The restorer's gain from out back to ref is about 14 at tt (OTA 19, slew stage 0.92, follower 0.99, level shifter 0.82). With the forward gain of 13.6 the loop gain at DC is 46 dB at tt and 51 dB at ss_cold. The crossover is 2.5 MHz at code 0 and tt, and the worst phase margin over codes is 54 degrees at ss_cold (run of `signoff run signoff/iso_baseline.toml`, schematic).
+The first pair's gain is 2 RL over Rs plus 2/gm, and the output stage's is Rf over Rs plus 2/gm. Both would still follow gm times R, which rises at ss_cold (resistors high, gm high when cold) and falls at ff_hot. Every PMOS tail and the OTA's tail are therefore Widlar copies of their references: a wider device with a resistor in its source, whose current is about n UT ln(K) over R. That current rises with temperature and falls with the resistor corner, so gm stays within a few percent over the corners and the gains become ratios of resistors. The tails run near weak inversion, so they need about 0.1 V across the device, and the source resistors take another 0.1 V.
+
+The gain from ref to out (A_fwd) is 18.5 at tt, 15.2 at ff_hot and 21.1 at ss_cold, and the typ pulse peaks at 137 mV at tt, between 100 mV (ff_hot) and 168 mV (ss_cold) over the corners and the CSA baseline range. A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
+
+Each tail takes its gate from its own RC filter off ibp, a 100 kOhm resistor and a PMOS capacitor to vdd. On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
+
+Restorer loop
+-------------
+
+The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 15.5 at tt and 11.7 at ff_hot (OTA 25, slew stage 0.75 to 0.96, follower 0.95, level shifter 0.65 to 0.73). The crossover is 2.5 MHz at code 0 and tt, and the worst phase margin over codes is 62 degrees at ss_hot, with 21 dB of gain margin (run of `signoff run signoff/iso_baseline.toml`, schematic).
+
+The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 10 degrees at the crossover and takes the shifter's noise out of the shaper's band.
+
+Replica and vcm
+---------------
+
+vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 0.43 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its 4.5 uA source, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.7 pF MIM on vcm through 4.9 kOhm, which filters its noise above 12 MHz and clears the returned charge within about 13 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
+
+The replica's source is fixed at 4.5 uA while the main shifter's current is ref over its resistor, 2.8 to 5.6 uA over the corners. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.8 and 1.2 uA.
 
 Departures from the plan
 ------------------------
 
-* The first pair has a tail for each side with Rs between the sources, so its gain follows RL over Rs. The pair's well sits at the midpoint of Rs, which removes the body effect from the tail's headroom at ss_cold.
-* The output stage's pair has its bulk at vdd.
-* The OTA runs at 16 uA instead of 4 uA, and a 300 kOhm resistor from its output back to the mirror diode sets its gain to gm R / 2. This holds a_blr within 11 to 17 over corners and puts the OTA pole near 15 MHz.
-* The slew stage's diode load has 80 kOhm in series. A weak-inversion diode alone moves only 25 mV between 1 uA and the 2 uA limit, which left the restorer too little range above vcm. With the resistor ref reaches 75 mV above vcm with out within 10 mV of Vref.
-* There is no separate C_SR capacitor. The node's own capacitance sets the slew pole, and a 20 fF MIM there cost 4 degrees of margin at ss_cold.
-* The follower is 4/0.35, not L 0.5, because a large gate on a follower whose well is tied to lpf couples sr straight into lpf (doc/failures/follower_gate_coupling.md). lpf sits 11 mV inside the 0.15 V window below VDD at ss_cold.
-* An NMOS switch in the follower's drain opens while init is high, so the init switch does not fight the follower. The replica's follower carries the same switch, always on.
-* The level shifter is a long 1/2 device, which puts ref near 0.37 V at tt. The replica uses three copies in parallel to lower the impedance that Rd returns to.
+* The first pair and the output stage have a tail for each side with Rs between the sources, and each pair device sits in its own well at its source.
+* Every PMOS tail and the OTA tail are Widlar copies of their references, and the forward tails have filtered gates.
+* The output stage's gain is set by a 42.8 kOhm resistor from out to the mirror diode. The mirror is sized so that its diode sits near 0.9 V, the level of out.
+* The OTA runs at 16.8 uA instead of 4 uA, and a 520 kOhm resistor from its output back to the mirror diode sets its gain to gm R / 2.
+* The slew stage's diode load has 80 kOhm in series, so the restorer can lift ref about 75 mV above vcm.
+* There is no separate C_SR capacitor. The node's own capacitance sets the slew pole.
+* The follower is 4/0.18. A short follower keeps lpf 0.18 V inside its 0.15 V window below vdd at ss_cold, and a small gate keeps sr from coupling into lpf (doc/failures/follower_gate_coupling.md).
+* The level shifter has a resistor sink, and its copy in the replica is a flipped voltage follower.
+* All MIM units are one cell, iso_mim_array, so that the layout can draw them as one array.
 * Narrow PMOS copies of the 10/1 reference are lengthened to undo their lower threshold (doc/failures/narrow_mirror_current.md).

@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. Each finding below was a
 failing case worked by hand on the kit's model cards, and the plan was changed
 to carry its fix. The last column names the bench, figure or test that now
 covers it. Findings R1 to R8 come from the first review of the plan; C1 to C4
-from a second reading of the plan and the specification.
+from a second reading of the plan and the specification. A1 to A5 and D1 to D5
+come from reading the first landed netlists and waveforms and from the review
+of the revision that followed them.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +72,8 @@ from a second reading of the plan and the specification.
      - medium
      - The offset bench prints no figure unless both points hold out within
        15 mV of Vref and the OTA output 0.1 V or more off its rails.
-     - offset bench guard; the planted fault that reverses the OTA inputs is
-       not built yet and is listed in signoff/pending
+     - offset bench guard; the planted fault ota_inputs_swapped, which must
+       fail the offset row
    * - R7
      - The output noise is about 2.4 mV rms, not 1 mV, so the 8-sigma
        threshold is near 19 mV.
@@ -114,7 +116,82 @@ from a second reading of the plan and the specification.
      - The forward gain from the reference input is high and spreads with gm
        over the corners, so the loop gain and the offset figure spread with it.
      - medium
-     - Split-tail degeneration in the first pair. The output stage still
-       spreads the gain from 7.9 to 21.6, so the case stays open
-       (doc/failures/forward_gain_spread.md).
-     - offset and loop benches at every corner
+     - Split-tail degeneration in both stages, a gain resistor in the output
+       stage and Widlar tails; see A2.
+     - offset and loop benches at every corner; peak_window row
+   * - A1
+     - vcm is no AC ground. The replica's follower node is a bare 10 nA node,
+       so a 14 mV pulse on dif lifts vcm by 5.5 mV at tt, and VDD couples into
+       the same node. Supply rejection was 4.9 to 13.1 dB and the ss_hot tail
+       missed the pulse check.
+     - high
+     - MIM on the replica's follower node (3 units) and on vcm (19 units). The
+       replica's shifter became a flipped voltage follower behind 4.9 kOhm,
+       because the charge that Rd returns on every pulse then raised the
+       residual to 16% (doc/failures/vcm_pulse_charge.md).
+     - psrr, function and residual rows at every corner; make crossings
+   * - A2
+     - The forward gain spreads 2.7 times over the corners and the CSA
+       baseline range, because the output stage's gain is gm ro.
+     - high
+     - The output stage's gain is Rf over its degeneration, and every tail is a
+       Widlar copy whose current follows UT over R, so gm tracks 1/R. A_fwd is
+       15.2 to 21.1, the peak 100 to 168 mV around 137 mV.
+     - peak_window row (typ at CSA 0.6 and 1.2 V, every corner)
+   * - A3
+     - Several binding rows sat within a few percent of their limits.
+     - medium
+     - Margins of 10% or more at the worst corner on every binding row of
+       this configuration but noise; see the README's results.
+     - signoff run and make corners
+   * - A4
+     - The output noise from .noise was 9.7 mV rms at tt, four times the
+       budget. ref and vcm carried 89 and 48 nV/rtHz into the first pair.
+     - high
+     - Resistor sink and 1 pF on ref, filtered replica, noise bench. The
+       noise is now 3.05 to 3.68 mV, still above 3 mV
+       (doc/failures/output_noise.md).
+     - noise row, open in signoff/pending
+   * - A5
+     - The output stage's common source kept only 34 mV at ff_hot, and lpf sat
+       11 mV inside its window below vdd at ss_cold.
+     - medium
+     - Filtered Widlar tails and a 4/0.18 follower. The window is 54 mV at
+       ss_cold and 158 mV at ff_hot, and lpf 180 mV inside its window.
+     - op bench (source_margin_mv, lpf_margin_mv), run by make corners and
+       make crossings
+   * - D1
+     - With MIM on the replica's follower node, start-up at code 7 would take
+       515 to 555 us, because that node charges at 10 nA.
+     - high
+     - Init switch to vdd on the node and its drain switch open while init is
+       high. Start-up is 27 to 163 us.
+     - startup row at every corner
+   * - D2
+     - Once the replica stops loading the shared ibn line, out reaches ref
+       through that line and the shifter's sink gate, and the gain margin at
+       code 0 falls to 5.4 dB while the phase margin looks fine.
+     - high
+     - The shifter's sink is a resistor. The gain margin is 21 dB or more.
+     - loop_gm row at every code and corner
+   * - D3
+     - A fully degenerated output stage would need a tail near 170 uA.
+     - high
+     - Partial degeneration with Widlar tails of 41 uA a side. Power is
+       261 uW at tt.
+     - power and peak_window rows
+   * - D4
+     - The offset row at ff_hot sat at 0.472 mV with a_blr 10.5.
+     - medium
+     - Widlar OTA tail and a 520 kOhm gain resistor: a_blr is 13.1 to 16.7 and
+       the shift at most 0.38 mV.
+     - offset row at every corner
+   * - D5
+     - On a flat extracted netlist, hierarchical probes vanish and ngspice only
+       warns, so a guard on a missing net can pass silently. The mc and power
+       benches would run extracted though their rows are schematic.
+     - medium
+     - Benches that instantiate iso_baseline read only out and nets labelled
+       in the top cell, and copy every level into a vector before testing it.
+       op, offset, loop, mc and power compose the blocks.
+     - tests/test_bench_guard.py; the analog configuration's LVS

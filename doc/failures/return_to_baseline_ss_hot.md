@@ -1,5 +1,5 @@
 # Slow return to baseline at ss_hot
 
-At ss_hot the pulse is still 3.8 mV above the baseline 300 ns after its peak, 2.05% of the 184 mV peak against the 2% of the pulse check, so the function row fails there. The tail goes about 4.4 mV under the baseline 100 ns after the peak and then the same amount over it.
+At ss_hot the pulse was still 2.05% of its peak above the baseline 300 ns after the peak, against 2%, and the tail went 6 mV under the baseline before it recovered. The cause was vcm following dif: its replica follower's gate was a bare node, so the pulse on dif lifted vcm by 5.5 mV and then pulled it under.
 
-The likely cause is the pole-zero network with res and cap both high, whose time constant then differs from the 290 ns of the CSA, together with the restorer's recovery from the charge it stored during the pulse. Not fixed yet. The row stands in signoff/pending.
+With vcm held by MIM and a flipped voltage follower, the pulse check passes at every corner and over the crossings.

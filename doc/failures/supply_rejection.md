@@ -1,3 +1,5 @@
 # Supply rejection below 20 dB
 
-10 mV at 1 MHz on VDD gives 10.3 dB of rejection at tt and 4.9 dB at ss_cold, against 20 dB. At 1 MHz the restorer's loop gain is only about 3, so a supply path into either input of the first pair reaches out with most of the forward gain. The path has not been traced yet. Candidates are the replica's vcm, which feeds dif through Rd directly, and the tails of both stages, which follow VDD through the ibp mirror. The row stands in signoff/pending.
+10 mV at 1 MHz on VDD gave 10.3 dB of rejection at tt and 4.9 dB at ss_cold. The path was vcm. Its replica follower's gate was a bare 10 nA node, which VDD reached through the overlap capacitance of its current source and of the followers, and vcm feeds dif through Rd.
+
+MIM now holds the replica's follower node (0.43 pF) and vcm (2.7 pF), and the tails' filtered gates are bypassed to vdd. Rejection is 29.5 to 32.3 dB over the corners.

@@ -1,0 +1,9 @@
+# Output noise above 3 mV
+
+.noise with the CSA source as the input gives 3.05 to 3.68 mV rms at out (worst at ss_hot) against the 3 mV that we aim for. At ss_hot the largest parts are Rd (1.6 to 1.9 mV), the first pair with its source and load resistors (about 2.2 mV together), the replica's follower and the level shifter (about 1 mV each) and the 20 kOhm CSA source (0.9 mV).
+
+Attempts so far:
+- 1 pF of MIM on ref, which took the level shifter from 2.1 to 1.3 mV and the total from 3.96 to 3.68 mV at ss_hot.
+- More MIM on vcm (19 units instead of 14), which changed the total by less than 0.01 mV.
+
+Rd's noise sits in the band between the restorer's crossover and the differentiator's 20 MHz corner, where dif sees all of Rd, and the first pair runs at 11.8 uA a side. Either needs a change of the differentiator or more current than the power budget holds, so the noise row stays open.
