@@ -20,11 +20,17 @@ xp_out ota mir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 * Rg from ota back to the diode sets the gain to gm Rg / 2, which holds over
 * the corners far better than gm ro. Rg is also the whole resistance at ota,
 * so it sets that pole.
-xrg1 ota rg1 vss sky130_fd_pr__res_high_po w=0.35 l=86 $ Rg = 520 kOhm in six segments, a_blr 11.7 at ff_hot
-xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xrg5 rg4 rg5 vss sky130_fd_pr__res_high_po w=0.35 l=86
-xrg6 rg5 mir vss sky130_fd_pr__res_high_po w=0.35 l=86
+xrg1 ota rg1 vss sky130_fd_pr__res_high_po w=0.35 l=42.5 $ Rg = 520 kOhm in twelve segments, a_blr 11.7 at ff_hot
+xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg5 rg4 rg5 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg6 rg5 rg6 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg7 rg6 rg7 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg8 rg7 rg8 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg9 rg8 rg9 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg10 rg9 rg10 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg11 rg10 rg11 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
+xrg12 rg11 mir vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 
 .ends iso_blr_ota

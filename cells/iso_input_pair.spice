@@ -3,7 +3,7 @@
 * BIAS FILTER
 * The tails get their own filtered copy of ibp. On the shared line the output
 * stage's tails couple the signal back into these tails.
-xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm
+xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm
 xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate to vdd, so the tails also hold their VSG against supply ripple
 
 * TAILS
@@ -28,7 +28,9 @@ xm_dif pdif dif tail_a tail_a sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.9
 xm_ref pref ref tail_b tail_b sky130_fd_pr__pfet_01v8 w=24 l=0.18 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * LOADS
-xrl_dif pdif vss vss sky130_fd_pr__res_high_po w=0.69 l=80 $ 38.2 kOhm, output common mode 0.45 V
-xrl_ref pref vss vss sky130_fd_pr__res_high_po w=0.69 l=80
+xrl_dif1 pdif load_dif vss sky130_fd_pr__res_high_po w=0.69 l=39.4 $ 38.2 kOhm in two segments, output common mode 0.45 V
+xrl_dif2 load_dif vss vss sky130_fd_pr__res_high_po w=0.69 l=39.4
+xrl_ref1 pref load_ref vss sky130_fd_pr__res_high_po w=0.69 l=39.4
+xrl_ref2 load_ref vss vss sky130_fd_pr__res_high_po w=0.69 l=39.4
 
 .ends iso_input_pair

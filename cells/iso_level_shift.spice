@@ -6,6 +6,7 @@ xfollow vdd lpf ref vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 
 * SINK
 * A resistor rather than a mirror, so that no bias line carries out back into ref.
-xsink ref vss vss sky130_fd_pr__res_high_po w=0.35 l=73 $ 74 kOhm, 5 uA at ref 0.37 V
+xsink1 ref sink vss sky130_fd_pr__res_high_po w=0.35 l=36 $ 74 kOhm in two segments, 4.6 uA at tt
+xsink2 sink vss vss sky130_fd_pr__res_high_po w=0.35 l=36
 
 .ends iso_level_shift

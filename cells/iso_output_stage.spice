@@ -1,7 +1,7 @@
 .subckt iso_output_stage pdif pref out ibp vdd vss
 
 * BIAS FILTER
-xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm
+xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm
 xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * TAILS

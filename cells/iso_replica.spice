@@ -3,7 +3,8 @@
 * SLEW LOAD AT 1 UA
 xsource sr_copy ibp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1.7 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA; a narrow device at L=1 would give 1.9 uA
 xload sr_copy sr_copy diode vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrload diode vss vss sky130_fd_pr__res_high_po w=0.35 l=80
+xrload1 diode load vss sky130_fd_pr__res_high_po w=0.35 l=39.5
+xrload2 load vss vss sky130_fd_pr__res_high_po w=0.35 l=39.5
 
 * FOLLOWER AT 10 NA
 xfol_source lpf_copy ibl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
