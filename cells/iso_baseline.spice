@@ -5,6 +5,5 @@ xdiff in dif vcm vss iso_differentiator
 xfwd dif ref out pdif pref ibp vdd vss iso_forward
 xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vdd vss iso_restorer
 xcap in dif lpf code0 code1 code2 lpf_copy vcm ref vss iso_mim_array
-xwire dif pdif pref out ref vcm ota sr lpf vss iso_wire_load
 
 .ends iso_baseline

@@ -1,0 +1,3514 @@
+import argparse
+import itertools
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# LAYERS
+# GDS numbers from sky130A.lyp and sky130A.map. Coordinates are kept in nm on the 5 nm grid.
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "poly_res": (66, 13),  # POLYRES, the res_high_po body
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "rpm": (86, 20),
+    "li": (67, 20),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 5
+
+# RULES
+# Conductors: minimum width, spacing and area (nm, nm2).
+METALS = {
+    "li": (170, 170, 56100),
+    "met1": (140, 140, 83000),
+    "met2": (140, 140, 67600),
+    "met3": (300, 300, 240000),
+    "met4": (300, 300, 240000),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+# Cuts between neighbours in STACK: layer, size, spacing, and the enclosure kept on every side.
+# The enclosures are the larger one-direction values (m1.5, via.5a, m2.5, via2.5, via3.5), applied all round.
+CUTS = {
+    "li": ("mcon", 170, 190, 60),
+    "met1": ("via1", 150, 170, 85),
+    "met2": ("via2", 200, 200, 85),
+    "met3": ("via3", 200, 200, 90),
+}
+
+LICON = 170
+LICON_SPACE = 170
+MCON = 170
+MCON_SPACE = 190
+SD = 290  # source/drain stripe: licon with 60 nm to each gate, as the project's ad = 0.29 w
+ENDCAP = 130  # poly past diff (poly.8)
+IMPLANT = 125  # nsdm/psdm past diff and tap
+HALF_SPACE = 70  # half the met1 spacing, kept between metal and the footprint's edge
+SIDE = 135  # nfet diff to the footprint's side, half the diff spacing, so that neighbours abut
+WELL = 180  # nwell past pdiff and ntap
+WELL_MIN = 840
+TAP = 410  # tap stripe: licon with 120 nm of tap on each side (licon.7)
+BAR = 320  # metal1 bars, tall enough for a via1 with 85 nm ends
+STRIP = 230  # metal1 over a licon column: mcon with 30 nm sides
+GATE_GAP = 200  # diff to gate poly bar
+GATE_BAR = 330  # poly bar: licon with 80 nm above and below (licon.8a)
+POLY_CONTACT_GAP = 250  # poly licon to diff, above the 235 nm that pdiff needs
+NPC = 100  # npc past a poly licon
+RING_GAP = 600  # default clearance between a guard ring and the box it surrounds
+
+# res_high_po
+RES_LENGTH_MIN = 510  # the implant-only body, l less 0.16 um, must be 0.35 um long
+RES_HEAD = 2160  # poly head past the body, the 2.0 um slot with 80 nm each end
+RES_SLOT = (190, 2000)
+RES_RPM = 200
+RES_RPM_MIN = 1270
+RES_PSDM = 110
+RES_NPC = 95
+
+# cap_mim_m3_1
+MIM_MIN = 1000  # capm width (capm.1)
+MIM_PLATE = 140  # met3 past capm (capm.3)
+MIM_VIA = 200  # capm past via3, above the 140 nm of capm.4
+MIM_TOP = 75  # capm past met4
+MIM_SPACE = 1000  # capm to capm in an array, above the 840 nm of capm.2a
+
+
+# GEOMETRY HELPERS
+def nm(value):
+    """um to nm, refusing values off the 5 nm grid."""
+    result = int(round(value * 1000))
+    if abs(result - value * 1000) > 0.01 or result % GRID:
+        raise ValueError(f"{value} um is not on the {GRID} nm grid")
+    return result
+
+
+def um(box):
+    return box.to_dtype(0.001)
+
+
+def to_nm(box):
+    return db.Box(nm(box.left), nm(box.bottom), nm(box.right), nm(box.top))
+
+
+def floor_grid(value):
+    return value // GRID * GRID
+
+
+def ceil_grid(value):
+    return -(-value // GRID) * GRID
+
+
+def rect(cell, layer, left, bottom, right, top):
+    box = db.Box(left, bottom, right, top)
+    if any(value % GRID for value in (left, bottom, right, top)):
+        raise ValueError(f"{layer} box {box} is off the {GRID} nm grid")
+    if box.empty() or box.width() <= 0 or box.height() <= 0:
+        raise ValueError(f"{layer} box {box} is empty")
+    cell.shapes(cell.layout().layer(*LAYERS[layer])).insert(box)
+    return box
+
+
+def draw(cell, layer, box):
+    return rect(cell, layer, box.left, box.bottom, box.right, box.top)
+
+
+def count(span, size, space):
+    return max(0, (span + space) // (size + space))
+
+
+def cuts(cell, layer, area, size, space):
+    """Fill area with a centred array of square cuts and return the array's bounding box."""
+    columns = count(area.width(), size, space)
+    rows = count(area.height(), size, space)
+    if columns < 1 or rows < 1:
+        raise ValueError(f"no {layer} fits in {area}")
+    width = columns * size + (columns - 1) * space
+    height = rows * size + (rows - 1) * space
+    left = area.left + floor_grid((area.width() - width) // 2)
+    bottom = area.bottom + floor_grid((area.height() - height) // 2)
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * (size + space)
+            y = bottom + row * (size + space)
+            rect(cell, layer, x, y, x + size, y + size)
+    return db.Box(left, bottom, left + width, bottom + height)
+
+
+def grown(box, dx, dy=None):
+    return box.enlarged(dx, dx if dy is None else dy)
+
+
+def at_least(box, width, height):
+    """Grow box about its centre, on the grid, to at least width by height."""
+    dx = ceil_grid(max(0, width - box.width()) / 2)
+    dy = ceil_grid(max(0, height - box.height()) / 2)
+    return box.enlarged(int(dx), int(dy))
+
+
+def metal_pad(box, layer):
+    """Grow box to the width and area that layer needs."""
+    width, _, area = METALS[layer]
+    box = at_least(box, width, width)
+    if box.width() * box.height() < area:
+        if box.width() >= box.height():
+            box = at_least(box, 0, area / box.width())
+        else:
+            box = at_least(box, area / box.height(), 0)
+    return box
+
+
+# CONNECTIONS
+def via_stack(cell, box, bottom, top):
+    """Cuts and pads from layer bottom up to layer top over box (um); returns the pad on each layer (um)."""
+    low, high = STACK.index(bottom), STACK.index(top)
+    if low >= high:
+        raise ValueError(f"no stack from {bottom} to {top}")
+    core = to_nm(box)
+    for layer in STACK[low:high]:
+        _, size, _, enclosure = CUTS[layer]
+        core = at_least(core, size + 2 * enclosure, size + 2 * enclosure)
+    pads = {}
+    for layer in STACK[low:high + 1]:
+        pads[layer] = um(draw(cell, layer, metal_pad(core, layer)))
+    for layer in STACK[low:high]:
+        cut, size, space, enclosure = CUTS[layer]
+        cuts(cell, cut, grown(core, -enclosure), size, space)
+    return pads
+
+
+def wire(cell, layer, points, width):
+    """Manhattan wire through points (um), square ends half a width past each point."""
+    half = nm(width) // 2
+    if 2 * half != nm(width) or half % GRID:
+        raise ValueError(f"wire width {width} must be a multiple of {2 * GRID / 1000} um")
+    if nm(width) < METALS[layer][0]:
+        raise ValueError(f"{layer} wire of {width} um is below the minimum width")
+    boxes = []
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        x0, y0, x1, y1 = nm(x0), nm(y0), nm(x1), nm(y1)
+        if x0 != x1 and y0 != y1:
+            raise ValueError(f"wire segment ({x0},{y0})-({x1},{y1}) is not straight")
+        box = rect(cell, layer, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+        boxes.append(um(box))
+    return boxes
+
+
+def label(cell, layer, x, y, text):
+    """A net label on the text type of a metal, which Magic and signoff take as the net's name."""
+    layout = cell.layout()
+    cell.shapes(layout.layer(*LABELS[layer])).insert(db.Text(text, nm(x), nm(y)))
+
+
+def label_box(cell, layer, box, text):
+    centre = to_nm(box).center()
+    label(cell, layer, floor_grid(centre.x) / 1000, floor_grid(centre.y) / 1000, text)
+
+
+# TAPS AND GUARD RINGS
+def _tap_stripe(cell, area, kind, side=IMPLANT):
+    """Contacted tap over area (nm), its implant side nm past its ends; returns the met1 box (nm)."""
+    draw(cell, "tap", area)
+    draw(cell, "psdm" if kind == "ptap" else "nsdm", grown(area, side, IMPLANT))
+    licons = cuts(cell, "licon", grown(area, -120), LICON, LICON_SPACE)
+    horizontal = area.width() >= area.height()
+    li = draw(cell, "li", grown(licons, 80, 0) if horizontal else grown(licons, 0, 80))
+    mcons = cuts(cell, "mcon", li, MCON, MCON_SPACE)
+    met1 = grown(mcons, 60, (BAR - MCON) // 2) if horizontal else grown(mcons, (BAR - MCON) // 2, 60)
+    return draw(cell, "met1", metal_pad(met1, "met1"))
+
+
+def tap(cell, box, kind, well=True):
+    """A tap (kind "ptap" or "ntap") over box (um); an ntap gets its own nwell unless well is False.
+    Returns the met1 box (um)."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"unknown tap kind {kind}")
+    area = to_nm(box)
+    if area.width() < TAP or area.height() < TAP:
+        raise ValueError(f"a tap needs {TAP / 1000} um on each side")
+    met1 = _tap_stripe(cell, area, kind)
+    if kind == "ntap" and well:
+        draw(cell, "nwell", at_least(grown(area, WELL), WELL_MIN, WELL_MIN))
+    return um(met1)
+
+
+def guard_ring(cell, box, kind, gap=RING_GAP / 1000, fill_well=True):
+    """A closed tap ring (kind "ptap" or "ntap") around box (um), gap um outside it.
+    An ntap ring sits in an nwell that covers the inside too unless fill_well is False.
+    Returns the four met1 sides and the outer box, implants and well included (um)."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"unknown ring kind {kind}")
+    inner = grown(to_nm(box), nm(gap))
+    outer = grown(inner, TAP)
+    sides = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for side in sides.values():
+        draw(cell, "tap", side)
+    for side in ("bottom", "top"):
+        draw(cell, implant, grown(sides[side], IMPLANT))
+    for side in ("left", "right"):
+        draw(cell, implant, grown(sides[side], IMPLANT, 0))
+
+    # contacts along each side
+    # The left and right columns stop 120 nm short of the top and bottom stripes so their cuts keep clear of the corners.
+    met1 = {}
+    for name, side in sides.items():
+        if name in ("bottom", "top"):
+            li = db.Box(side.left + 120, side.bottom + 120, side.right - 120, side.top - 120)
+            draw(cell, "li", li)
+            cuts(cell, "licon", grown(li, -80, 0), LICON, LICON_SPACE)
+            cuts(cell, "mcon", grown(li, -60, 0), MCON, MCON_SPACE)
+            met1[name] = draw(cell, "met1", db.Box(side.left + 45, side.bottom + 45, side.right - 45, side.top - 45))
+        else:
+            li = db.Box(side.left + 120, side.bottom - 290, side.right - 120, side.top + 290)
+            draw(cell, "li", li)
+            cuts(cell, "licon", grown(side, -120), LICON, LICON_SPACE)
+            cuts(cell, "mcon", db.Box(li.left, side.bottom + 120, li.right, side.top - 120), MCON, MCON_SPACE)
+            met1[name] = draw(cell, "met1", db.Box(side.left + 45, side.bottom - 45, side.right - 45, side.top + 45))
+
+    footprint = grown(outer, IMPLANT)
+    if kind == "ntap":
+        # A ring-shaped well is widened to the 0.84 um minimum on both edges.
+        margin = WELL if fill_well else max(WELL, (WELL_MIN - TAP) // 2)
+        footprint = grown(outer, margin)
+        if fill_well:
+            draw(cell, "nwell", footprint)
+        else:
+            for side in sides.values():
+                draw(cell, "nwell", grown(side, margin))
+    result = {name: um(box) for name, box in met1.items()}
+    result["box"] = um(footprint)
+    return result
+
+
+# MOSFETS
+def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
+    """Draw a multi-finger MOSFET with its lower-left footprint corner at (x, y); see nfet and pfet."""
+    width, length = nm(w), nm(l)
+    if width % fingers:
+        raise ValueError(f"w = {w} does not split into {fingers} fingers")
+    finger = width // fingers
+    if finger % GRID or finger < 420:
+        raise ValueError(f"a finger of {finger / 1000} um is off the grid or below 0.42 um")
+    if length < 150:
+        raise ValueError("l is below 0.15 um")
+    if body not in (None, "source"):
+        raise ValueError(f"body is None or \"source\", not {body}")
+    if body == "source" and not body_tap:
+        raise ValueError("a body tied to the source needs the tap")
+    ends = 1 if dummies else 0
+    gates = fingers + 2 * ends
+    pitch = SD + length
+
+    # local frame: diff from (0, 0) to (diff_length, finger), moved at the end
+    shapes = []
+
+    def box(layer, left, bottom, right, top):
+        shapes.append((layer, db.Box(left, bottom, right, top)))
+        return shapes[-1][1]
+
+    diff_length = (gates + 1) * SD + gates * length
+    box("diff", 0, 0, diff_length, finger)
+    # Implants reach the footprint's sides, so side by side neighbours of one type merge them.
+    side = SIDE if kind == "nfet" else WELL
+    box("nsdm" if kind == "nfet" else "psdm", -side, -IMPLANT, diff_length + side, finger + IMPLANT)
+
+    # stripe columns
+    licon_rows = count(finger - 120, LICON, LICON_SPACE)
+    licon_height = licon_rows * LICON + (licon_rows - 1) * LICON_SPACE
+    licon_bottom = 60 + floor_grid((finger - 120 - licon_height) // 2)
+    mcon_rows = count(finger - 120, MCON, MCON_SPACE)
+    mcon_height = mcon_rows * MCON + (mcon_rows - 1) * MCON_SPACE
+    mcon_bottom = 60 + floor_grid((finger - 120 - mcon_height) // 2)
+    li_bottom = min(licon_bottom - 80, mcon_bottom)
+    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
+    strip_bottom, strip_top = mcon_bottom - 60, mcon_bottom + mcon_height + 60
+
+    gate_bar_bottom = finger + GATE_GAP
+    gate_bar_top = gate_bar_bottom + GATE_BAR
+    gate_licon = (gate_bar_bottom + 80, gate_bar_bottom + 80 + LICON)
+    gate_pad = (gate_licon[0] - 75, gate_licon[1] + 75)
+    drain_bar = (gate_pad[1] + 145, gate_pad[1] + 145 + BAR)
+    source_bar = (-200 - BAR, -200)
+    dummy_licon = (-POLY_CONTACT_GAP - LICON, -POLY_CONTACT_GAP)
+
+    sources, drains = [], []
+    for region in range(gates + 1):
+        left = region * pitch
+        centre = left + SD // 2
+        column = (centre - LICON // 2, centre + LICON // 2)
+        for row in range(licon_rows):
+            bottom = licon_bottom + row * (LICON + LICON_SPACE)
+            box("licon", column[0], bottom, column[1], bottom + LICON)
+        dummy_side = dummies and region in (0, 1, gates - 1, gates)
+        box("li", column[0], dummy_licon[0] if dummy_side else li_bottom, column[1], li_top)
+        if dummies and region in (0, gates):
+            continue
+        for row in range(mcon_rows):
+            bottom = mcon_bottom + row * (MCON + MCON_SPACE)
+            box("mcon", column[0], bottom, column[1], bottom + MCON)
+        strip = (centre - STRIP // 2, centre + STRIP // 2)
+        if (region - ends) % 2 == 0:
+            sources.append(box("met1", strip[0], source_bar[0], strip[1], strip_top))
+        else:
+            drains.append(box("met1", strip[0], strip_bottom, strip[1], drain_bar[1]))
+
+    # gates
+    real = [index for index in range(gates) if not (dummies and index in (0, gates - 1))]
+    first = real[0] * pitch + SD
+    last = real[-1] * pitch + SD + length
+    for index in real:
+        left = index * pitch + SD
+        box("poly", left, -ENDCAP, left + length, gate_bar_top)
+    extend = ceil_grid(max(0, LICON + 100 - (last - first)) / 2)  # room for one licon with 50 nm of poly
+    bar = box("poly", first - extend, gate_bar_bottom, last + extend, gate_bar_top)
+    licons = count(bar.width() - 100, LICON, LICON_SPACE)
+    span = licons * LICON + (licons - 1) * LICON_SPACE
+    start = bar.left + 50 + floor_grid((bar.width() - 100 - span) // 2)
+    for index in range(licons):
+        left = start + index * (LICON + LICON_SPACE)
+        box("licon", left, gate_licon[0], left + LICON, gate_licon[1])
+    box("npc", start - NPC, gate_licon[0] - NPC, start + span + NPC, gate_licon[1] + NPC)
+    pad_centre = ends * pitch + SD // 2
+    box("li", pad_centre - MCON // 2, gate_licon[0], start + span + 80, gate_licon[1])
+    box("mcon", pad_centre - MCON // 2, gate_licon[0], pad_centre + MCON // 2, gate_licon[1])
+    gate = box("met1", pad_centre - 150, gate_pad[0], pad_centre + 150, gate_pad[1])
+
+    # dummies, tied to the stripe beside them by a poly contact below the diff
+    if dummies:
+        for index, outer, inner in ((0, 0, 1), (gates - 1, gates, gates - 1)):
+            left = index * pitch + SD
+            centre = left + length // 2
+            pad = (min(left, centre - 135), max(left + length, centre + 135))
+            box("poly", left, dummy_licon[0] - 80, left + length, finger + ENDCAP)
+            box("poly", pad[0], dummy_licon[0] - 80, pad[1], dummy_licon[1] + 80)
+            box("licon", centre - LICON // 2, dummy_licon[0], centre + LICON // 2, dummy_licon[1])
+            box("npc", centre - LICON // 2 - NPC, dummy_licon[0] - NPC, centre + LICON // 2 + NPC, dummy_licon[1] + NPC)
+            columns = sorted((outer * pitch + SD // 2, inner * pitch + SD // 2))
+            box("li", columns[0] - LICON // 2, dummy_licon[0], columns[1] + LICON // 2, dummy_licon[1])
+
+    # bars
+    source = box("met1", sources[0].left, source_bar[0], sources[-1].right, source_bar[1])
+    drain = box("met1", drains[0].left, drain_bar[0], drains[-1].right, drain_bar[1])
+
+    # footprint
+    # Half the met1 spacing is kept above the drain bar and below the source bar, so rows of devices can abut.
+    lowest = min(source_bar[0], dummy_licon[0] - 80 - NPC if dummies else 0)
+    if body_tap:
+        centre = lowest - 140 - BAR // 2
+        body_stripe = db.Box(0, centre - TAP // 2, diff_length, centre + TAP // 2)
+        bottom = body_stripe.bottom - (WELL if kind == "pfet" else IMPLANT)
+    else:
+        bottom = lowest - HALF_SPACE
+    left, right = -side, diff_length + side
+    top = drain_bar[1] + HALF_SPACE
+
+    # move into place and draw
+    dx, dy = nm(x) - left, nm(y) - bottom
+    shift = db.Trans(dx, dy)
+    for layer, shape in shapes:
+        draw(cell, layer, shape.transformed(shift))
+    footprint = db.Box(left, bottom, right, top).transformed(shift)
+    result = {
+        "gate": um(gate.transformed(shift)),
+        "source": um(source.transformed(shift)),
+        "drain": um(drain.transformed(shift)),
+        "sources": [um(strip.transformed(shift)) for strip in sources],
+        "drains": [um(strip.transformed(shift)) for strip in drains],
+        "box": um(footprint),
+    }
+    if body_tap:
+        tie = _tap_stripe(cell, body_stripe.transformed(shift), "ntap" if kind == "pfet" else "ptap", side)
+        if body == "source":
+            strip = sources[0].transformed(shift)
+            draw(cell, "met1", db.Box(min(strip.left, tie.left), tie.bottom, tie.right, tie.top))
+            draw(cell, "met1", db.Box(strip.left, tie.bottom, strip.right, strip.bottom))
+        result["body"] = um(tie)
+    if kind == "pfet":
+        draw(cell, "nwell", footprint)
+    return result
+
+
+def nfet(cell, x, y, w, l, fingers=1, dummies=False, tap=False, body=None):
+    """sky130_fd_pr__nfet_01v8 of total width w and length l (um) in parallel fingers, footprint corner at (x, y).
+
+    Returns met1 boxes (um): "gate" (a pad at the left end of the gate strap), "source" (the bar below),
+    "drain" (the bar above), the stripes "sources" and "drains", and "box", the footprint.
+    tap=True adds a ptap below the source bar, returned as "body"; body="source" ties it to the source bar.
+    Dummies are shorted to the stripe beside them.
+    """
+    return _mosfet(cell, x, y, w, l, fingers, dummies, "nfet", tap, body)
+
+
+def pfet(cell, x, y, w, l, fingers=1, dummies=False, body=None):
+    """sky130_fd_pr__pfet_01v8 as nfet, in an nwell of its own that the footprint "box" outlines.
+    The well's ntap is the terminal "body", for vdd or any other net; body="source" ties it to the source bar.
+    Wells that touch are one net."""
+    return _mosfet(cell, x, y, w, l, fingers, dummies, "pfet", True, body)
+
+
+# RESISTORS
+def res_high_po(cell, x, y, w, l, vertical=True):
+    """One straight sky130_fd_pr__res_high_po of width w (0.35, 0.69 or a wider kit width) and length l (um), with its
+    rpm box's lower-left corner at (x, y). Returns the met1 heads "a" (bottom or left) and "b", and "box"."""
+    width, length = nm(w), nm(l)
+    if width not in (350, 690, 1410, 2850, 5730):
+        raise ValueError(f"res_high_po width {w} is not one of the kit's")
+    if length < RES_LENGTH_MIN:
+        raise ValueError(f"res_high_po l = {l} is below {RES_LENGTH_MIN / 1000} um")
+    rpm_width = max(width + 2 * RES_RPM, RES_RPM_MIN)
+    side = (rpm_width - width) // 2
+    poly_length = length + 2 * (RES_HEAD - 80)
+
+    # u runs along the body, v across it
+    def box(layer, u0, v0, u1, v1):
+        if vertical:
+            return draw(cell, layer, db.Box(nm(x) + v0, nm(y) + u0, nm(x) + v1, nm(y) + u1))
+        return draw(cell, layer, db.Box(nm(x) + u0, nm(y) + v0, nm(x) + u1, nm(y) + v1))
+
+    poly = (RES_RPM, RES_RPM + poly_length)
+    across = (side, side + width)
+    box("poly", poly[0], across[0], poly[1], across[1])
+    box("psdm", poly[0] - RES_PSDM, across[0] - RES_PSDM, poly[1] + RES_PSDM, across[1] + RES_PSDM)
+    box("npc", poly[0] - RES_NPC, across[0] - RES_NPC, poly[1] + RES_NPC, across[1] + RES_NPC)
+    # Magic reads l between the two slots, where POLYRES ends.
+    box("poly_res", poly[0] + 80 + RES_SLOT[1], across[0], poly[1] - 80 - RES_SLOT[1], across[1])
+
+    centre = side + width // 2
+    li_across = (min(across[0], centre - 175), max(across[1], centre + 175))
+    rows = count(RES_HEAD - 120, MCON, MCON_SPACE)
+    span = rows * MCON + (rows - 1) * MCON_SPACE
+    heads = []
+    for start, end in ((poly[0], poly[0] + RES_HEAD), (poly[1] - RES_HEAD, poly[1])):
+        box("licon", start + 80, centre - RES_SLOT[0] // 2, start + 80 + RES_SLOT[1], centre + RES_SLOT[0] // 2)
+        box("li", start, li_across[0], end, li_across[1])
+        first = start + 60 + floor_grid((RES_HEAD - 120 - span) // 2)
+        for index in range(rows):
+            u = first + index * (MCON + MCON_SPACE)
+            box("mcon", u, centre - MCON // 2, u + MCON, centre + MCON // 2)
+        heads.append(um(box("met1", start, li_across[0], end, li_across[1])))
+    footprint = um(box("rpm", 0, 0, poly[1] + RES_RPM, rpm_width))
+    return {"a": heads[0], "b": heads[1], "box": footprint}
+
+
+# CAPACITORS
+def _mim_unit(cell, left, bottom, width, length):
+    if min(width, length) < MIM_MIN:
+        raise ValueError(f"a MIM side is below {MIM_MIN / 1000} um")
+    capm = rect(cell, "capm", left, bottom, left + width, bottom + length)
+    _, size, space, _ = CUTS["met3"]
+    cuts(cell, "via3", grown(capm, -MIM_VIA), size, space)
+    return draw(cell, "met4", grown(capm, -MIM_TOP))
+
+
+def mim(cell, x, y, w, l):
+    """sky130_fd_pr__cap_mim_m3_1 with capm w by l (um), met3 plate's lower-left corner at (x, y).
+    Returns "bottom" (the met3 plate, which is also the footprint) and "top" (met4 over the capm)."""
+    left, bottom = nm(x), nm(y)
+    width, length = nm(w), nm(l)
+    top = _mim_unit(cell, left + MIM_PLATE, bottom + MIM_PLATE, width, length)
+    plate = rect(cell, "met3", left, bottom, left + width + 2 * MIM_PLATE, bottom + length + 2 * MIM_PLATE)
+    return {"bottom": um(plate), "top": um(top)}
+
+
+def mim_array(cell, x, y, w, l, columns, rows, space=MIM_SPACE / 1000):
+    """columns by rows cap_mim_m3_1 units of w by l (um) on one met3 plate, top plates joined by one met4 sheet.
+    Returns "bottom" and "top" as mim does."""
+    left, bottom = nm(x), nm(y)
+    width, length, gap = nm(w), nm(l), nm(space)
+    for column in range(columns):
+        for row in range(rows):
+            _mim_unit(cell, left + MIM_PLATE + column * (width + gap), bottom + MIM_PLATE + row * (length + gap),
+                      width, length)
+    plate = rect(cell, "met3", left, bottom, left + columns * width + (columns - 1) * gap + 2 * MIM_PLATE,
+                 bottom + rows * length + (rows - 1) * gap + 2 * MIM_PLATE)
+    sheet = draw(cell, "met4", grown(plate, -(MIM_PLATE + MIM_TOP)))
+    return {"bottom": um(plate), "top": um(sheet)}
+
+
+# CELLS AND FILES
+def save(layout, cell, folder):
+    layout.write(str(folder / f"{cell.name}.gds"))
+
+
+def new_cell(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+# SCHEMATIC SIZES
+# Device sizes are read from the leaf's own subcircuit, so that the layout
+# follows every change of the schematic.
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def subcircuit(name):
+    """Instances of cells/NAME.spice as {instance: (model, nodes, sizes)}."""
+    text = (CELLS / f"{name}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    values, devices = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".param":
+            for word in words[1:]:
+                key, value = word.split("=")
+                values[key] = float(value)
+        elif words[0].lower().startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            sizes = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=")
+                    value = value.strip("{}")
+                    sizes[key] = values[value] if value in values else float(value)
+            devices[words[0]] = (nodes[-1], nodes[:-1], sizes)
+    return devices
+
+
+# LEAF CELLS
+# The leaves reach the device layer above through lay, the way a module of their own would, so
+# that their local names never shadow it.
+lay = sys.modules[__name__]
+
+
+# LEAF CELLS: FORWARD PATH
+MAX_HEIGHT = 91.0  # um, the row of leaves in the floorplan
+FORWARD_RING_GAP = 0.3  # um, guard ring to the devices inside
+OUTER = 0.835  # um, an outer ptap ring side with its gap and implant
+WELL_GAP = 1.27  # um, nwells on different nets
+WELL_CLEAR = 0.4  # um, an nwell footprint to a ptap or nfet footprint
+RES_CLEAR = 0.3  # um, rpm box to any diffusion footprint
+RES_SPACE = 0.48  # um, poly resistor to any other poly (poly.9), which sets the pitch inside one rpm
+RPM_SPACE = 0.84  # um, rpm to rpm; closer resistors in one column get rpm across the gap
+END_SPACE = 0.52  # um, poly end to poly end of resistors in one column
+PSDM_CLEAR = 0.21  # um, more ring gap beside pdiff rows, so that their psdm keeps 0.38 um from a ptap ring's
+PAD = 0.32  # um, a via1 with its met1 and met2 pads
+FORWARD_TRACK = 0.46  # um, met2 track pitch, 0.32 pads 0.14 apart
+SLOT = 0.5  # um, track pitch in the well gap of a pair
+PIN_PITCH = 1.0  # um, least distance between pins on an edge
+PAIR_FINGER = 4.0  # um, widest finger of an input pair device
+TAIL_FINGER = 10.0  # um, widest finger of a tail
+CAP_FINGER = 5.0  # um, widest finger of a filter capacitor
+MIRROR_FINGER = 4.0  # um, widest finger of a mirror device
+
+
+# SIZES
+def forward_fingers(width, most, multiple=1):
+    """Fewest forward_fingers, a multiple of multiple, of at most most um each and on the grid."""
+    total = nm(width)
+    count = multiple
+    while True:
+        finger = total // count
+        if total % count == 0 and finger % lay.GRID == 0 and finger <= nm(most):
+            return count
+        if finger < 420:
+            raise ValueError(f"w = {width} cannot be split into forward_fingers")
+        count += multiple
+
+
+def matching(parts, *pairs):
+    for one, other in pairs:
+        if parts[one][2] != parts[other][2]:
+            raise ValueError(f"{one} and {other} must match")
+
+
+# WIRES
+def forward_snap(value):
+    return round(value * 1000 / lay.GRID) * lay.GRID / 1000
+
+
+def forward_box(left, bottom, right, top):
+    return db.DBox(forward_snap(left), forward_snap(bottom), forward_snap(right), forward_snap(top))
+
+
+def metal(cell, layer, left, bottom, right, top):
+    return um(lay.rect(cell, layer, nm(forward_snap(min(left, right))), nm(forward_snap(min(bottom, top))),
+                       nm(forward_snap(max(left, right))), nm(forward_snap(max(bottom, top)))))
+
+
+def forward_via(cell, x, y, bottom="met1", top="met2"):
+    """A forward_via stack centred at (x, y) um; returns the pads by layer."""
+    return lay.via_stack(cell, forward_box(x - 0.005, y - 0.005, x + 0.005, y + 0.005), bottom, top)
+
+
+def track(cell, x, low, high, layer="met2"):
+    """A vertical wire 0.3 um wide from low to high, with room for forward_via pads at both ends."""
+    return metal(cell, layer, x - 0.15, low - PAD / 2, x + 0.15, high + PAD / 2)
+
+
+def jog(cell, left, right, y, layer="met2"):
+    """A horizontal wire of pad height from left to right."""
+    return metal(cell, layer, min(left, right) - PAD / 2, y - PAD / 2, max(left, right) + PAD / 2, y + PAD / 2)
+
+
+def pin(cell, name, x, low, frame):
+    """A met2 pin from a forward_via pad at height low up to the frame's top edge, labelled 0.15 um inside it."""
+    track(cell, x, low, frame.top - PAD / 2)
+    lay.label(cell, "met2", forward_snap(x), forward_snap(frame.top - 0.15), name)
+
+
+def tie_right(cell, bar, ring):
+    """Carry a met1 bar right to the ring's right side."""
+    metal(cell, "met1", bar.left, bar.bottom, ring["right"].center().x, bar.top)
+
+
+def forward_bridge(cell, ring, mosfets):
+    """nsdm across an ntap ring at the body stripe of each pfet inside it, the lowest ones down to the ring.
+    The implants would otherwise sit closer than the 0.38 um nsdm spacing."""
+    reach = (lay.TAP / 2 + lay.IMPLANT) / 1000
+    left, right = ring["left"].center().x, ring["right"].center().x
+    lowest = min(mos["body"].center().y for mos in mosfets)
+    for mos in mosfets:
+        y = mos["body"].center().y
+        bottom = ring["bottom"].center().y if y == lowest else y - reach
+        metal(cell, "nsdm", left, bottom, right, y + reach)
+
+
+# RESISTORS
+def res_width(w):
+    """Width of the rpm box of a res_high_po of width w."""
+    return max(nm(w) + 2 * lay.RES_RPM, lay.RES_RPM_MIN) / 1000
+
+
+def res_height(l):
+    """Height of the rpm box of a vertical res_high_po of length l."""
+    return (nm(l) + 2 * (lay.RES_RPM + lay.RES_HEAD - 80)) / 1000
+
+
+def res_pitch(first, second):
+    """Centre to centre distance of two res_high_po of widths first and second that share one rpm."""
+    return lay.ceil_grid(nm((first + second) / 2 + RES_SPACE)) / 1000
+
+
+def res_centres(x, widths):
+    """Centre lines of resistors side by side at the poly.9 pitch, the first one's rpm from x."""
+    centres = [forward_snap(x + res_width(widths[0]) / 2)]
+    for previous, width in zip(widths, widths[1:]):
+        centres.append(forward_snap(centres[-1] + res_pitch(previous, width)))
+    return centres
+
+
+def res_column(cell, x, y, w, l):
+    """A vertical res_high_po centred on x with its rpm box from y up."""
+    return lay.res_high_po(cell, forward_snap(x - res_width(w) / 2), y, w, l)
+
+
+def stacked(l):
+    """Pitch of two resistors stacked in one column, the lower of length l, poly ends END_SPACE apart."""
+    return forward_snap(res_height(l) + END_SPACE - 2 * lay.RES_RPM / 1000)
+
+
+def rpm_gap(cell, lower, upper):
+    """rpm across the gap between two resistors in one column when it is narrower than the rpm spacing."""
+    below, above = lower["box"], upper["box"]
+    if above.bottom - below.top < RPM_SPACE:
+        metal(cell, "rpm", max(below.left, above.left), below.top, min(below.right, above.right), above.bottom)
+
+
+def res_stack(cell, x, y, sizes):
+    """Resistors of sizes (w, l) stacked up one column from y, poly ends END_SPACE apart."""
+    drawn = []
+    for w, l in sizes:
+        resistor = res_column(cell, x, y, w, l)
+        if drawn:
+            rpm_gap(cell, drawn[-1], resistor)
+        drawn.append(resistor)
+        y = stacked(l) + y
+    return drawn
+
+
+def join_heads(cell, one, other):
+    """Join two resistor heads side by side in met1 over their common height."""
+    bottom, top = max(one.bottom, other.bottom), min(one.top, other.top)
+    if top - bottom < PAD:
+        raise ValueError("heads to be joined do not overlap")
+    metal(cell, "met1", min(one.left, other.left), bottom, max(one.right, other.right), top)
+
+
+def join_column(cell, lower, upper):
+    """Join the top head of a resistor to the bottom head of the one stacked on it."""
+    head, foot = lower["b"], upper["a"]
+    metal(cell, "met1", max(head.left, foot.left), head.bottom, min(head.right, foot.right), foot.top)
+
+
+def implant(resistor):
+    """The psdm box of a res_high_po, 0.11 um past its poly, which its two heads span."""
+    reach = lay.RES_PSDM / 1000
+    poly = resistor["a"] + resistor["b"]
+    return db.DBox(poly.left - reach, poly.bottom - reach, poly.right + reach, poly.top + reach)
+
+
+def psdm_fill(cell, resistors, left=None, bottom=None, right=None, top=None):
+    """psdm over a block of resistors, out to any edge given, where it must merge with a ring's.
+    Side by side resistors at the poly.9 pitch keep only 0.26 um between their own implants."""
+    block = implant(resistors[0])
+    for resistor in resistors:
+        block = block + implant(resistor)
+    edges = [block.left if left is None else left, block.bottom if bottom is None else bottom,
+             block.right if right is None else right, block.top if top is None else top]
+    return metal(cell, "psdm", *edges)
+
+
+# ROWS
+def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP):
+    """One row of separate diffusions (runs), each with a dummy at both ends and a tap of its own at the
+    bottom, tied to its outer stripes. A pfet run gets its own nwell, gap um from the next run's.
+
+    runs lists (gate net, regions), regions naming the net of every source or drain stripe, one more than
+    the run's forward_fingers, with the outer stripe on the net of the one inside it (the run's body). below and
+    above list the met1 bars that run the full row under and over the diffusions, innermost first, as in
+    matched_row, and a gate net is innermost on its side. A dummy is tied on the side away from its run's
+    strap, so that its tie keeps clear of the strap at any l. Returns {"box", "taps", "wells", net: bar} in um.
+    """
+    length, finger = nm(length), nm(finger)
+    sides = {net: "below" for net in below}
+    sides.update({net: "above" for net in above})
+    gate_sides = {}
+    for gate, regions in runs:
+        side = sides.get(gate)
+        if side is None or (below if side == "below" else above)[0] != gate:
+            raise ValueError(f"gate net {gate} must be first on its side")
+        gate_sides[side] = gate
+        if any(net not in sides for net in regions):
+            raise ValueError("every region net needs a side")
+        if regions[0] != regions[1] or regions[-1] != regions[-2]:
+            raise ValueError("an outer stripe must carry the net of the stripe inside it")
+
+    pitch = lay.SD + length
+    side_margin = lay.SIDE if kind == "nfet" else lay.WELL
+    strap_gap = 340 if len(gate_sides) == 2 else lay.GATE_GAP
+    shapes = []
+
+    def box(layer, left, bottom, right, top):
+        shapes.append((layer, db.Box(left, bottom, right, top)))
+        return shapes[-1][1]
+
+    def strap_rows(side):
+        if side == "below":
+            poly = (-strap_gap - lay.GATE_BAR, -strap_gap)
+        else:
+            poly = (finger + strap_gap, finger + strap_gap + lay.GATE_BAR)
+        licon = (poly[0] + 80, poly[0] + 80 + lay.LICON)
+        middle = (licon[0] + licon[1]) // 2
+        return poly, licon, (middle - 160, middle + 160)
+
+    # stripe geometry, shared by every run
+    licon_rows = lay.count(finger - 120, lay.LICON, lay.LICON_SPACE)
+    licon_height = licon_rows * lay.LICON + (licon_rows - 1) * lay.LICON_SPACE
+    licon_bottom = 60 + lay.floor_grid((finger - 120 - licon_height) // 2)
+    mcon_rows = lay.count(finger - 120, lay.MCON, lay.MCON_SPACE)
+    mcon_height = mcon_rows * lay.MCON + (mcon_rows - 1) * lay.MCON_SPACE
+    mcon_bottom = 60 + lay.floor_grid((finger - 120 - mcon_height) // 2)
+    li_bottom = min(licon_bottom - 80, mcon_bottom)
+    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
+    middle = lay.floor_grid(finger // 2)
+    strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
+
+    stripes, extents, left = [], [], 0
+    for gate, regions in runs:
+        count = len(regions) - 1
+        if count < 3:
+            raise ValueError("a run needs a real gate between its dummies")
+        diff_length = (count + 1) * lay.SD + count * length
+        box("diff", left, 0, left + diff_length, finger)
+        box("nsdm" if kind == "nfet" else "psdm", left - side_margin, -lay.IMPLANT,
+            left + diff_length + side_margin, finger + lay.IMPLANT)
+        centres = [left + index * pitch + lay.SD // 2 for index in range(count + 1)]
+        columns = {index: [li_bottom, li_top] for index in range(count + 1)}
+        for centre in centres:
+            for row in range(licon_rows):
+                bottom = licon_bottom + row * (lay.LICON + lay.LICON_SPACE)
+                box("licon", centre - 85, bottom, centre + 85, bottom + lay.LICON)
+            for row in range(mcon_rows):
+                bottom = mcon_bottom + row * (lay.MCON + lay.MCON_SPACE)
+                box("mcon", centre - 85, bottom, centre + 85, bottom + lay.MCON)
+            box("met1", centre - 130, strip[0], centre + 130, strip[1])
+            box("via1", centre - 75, middle - 75, centre + 75, middle + 75)
+
+        # real gates on their strap, dummies tied on the other side
+        side = sides[gate]
+        away = "above" if side == "below" else "below"
+        positions = []
+        for index in range(count):
+            gate_left = left + index * pitch + lay.SD
+            centre = gate_left + length // 2
+            dummy = index in (0, count - 1)
+            poly, licon, _ = strap_rows(away if dummy else side)
+            if (away if dummy else side) == "below":
+                box("poly", gate_left, poly[0], gate_left + length, finger + lay.ENDCAP)
+            else:
+                box("poly", gate_left, -lay.ENDCAP, gate_left + length, poly[1])
+            if not dummy:
+                box("licon", centre - 85, licon[0], centre + 85, licon[1])
+                box("mcon", centre - 85, licon[0], centre + 85, licon[1])
+                positions.append(centre)
+                continue
+            half = max(length // 2, 135)
+            box("poly", centre - half, poly[0], centre + half, poly[1])
+            box("licon", centre - 85, licon[0], centre + 85, licon[1])
+            box("npc", centre - 85 - lay.NPC, licon[0] - lay.NPC, centre + 85 + lay.NPC, licon[1] + lay.NPC)
+            outer = 0 if index == 0 else count
+            edges = sorted((centres[outer], centre))
+            box("li", edges[0] - 85, poly[0], edges[1] + 85, poly[1])
+            column = columns[outer]
+            column[0], column[1] = min(column[0], poly[0]), max(column[1], poly[1])
+        for index, (bottom, top) in columns.items():
+            box("li", centres[index] - 85, bottom, centres[index] + 85, top)
+        poly, licon, _ = strap_rows(side)
+        extend = max(0, 135 - length // 2)
+        box("poly", positions[0] - length // 2 - extend, poly[0], positions[-1] + length // 2 + extend, poly[1])
+        box("li", positions[0] - 85, poly[0], positions[-1] + 85, poly[1])
+        box("npc", positions[0] - 85 - lay.NPC, licon[0] - lay.NPC, positions[-1] + 85 + lay.NPC,
+            licon[1] + lay.NPC)
+
+        stripes += list(zip(centres, regions, [index in (0, count) for index in range(count + 1)]))
+        extents.append((left - side_margin, left + diff_length + side_margin))
+        left += diff_length + 2 * side_margin + nm(gap)
+
+    # bars, outward from the diffusion or the strap
+    row_left, row_right = extents[0][0], extents[-1][1]
+    bars = {}
+    for side, net in gate_sides.items():
+        bottom, top = strap_rows(side)[2]
+        bars[net] = box("met1", row_left, bottom, row_right, top)
+    for side, nets in (("below", below), ("above", above)):
+        if side in gate_sides:
+            met1 = strap_rows(side)[2]
+            cursor = met1[0] if side == "below" else met1[1]
+        else:
+            cursor = strip[0] if side == "below" else strip[1]
+        for net in nets:
+            if net in bars:
+                continue
+            if side == "below":
+                bars[net] = box("met1", row_left, cursor - 160 - lay.BAR, row_right, cursor - 160)
+                cursor -= 160 + lay.BAR
+            else:
+                bars[net] = box("met1", row_left, cursor + 160, row_right, cursor + 160 + lay.BAR)
+                cursor += 160 + lay.BAR
+
+    # taps under everything, each tied to its run's outer stripes
+    metal_bottom = min(shape.bottom for layer, shape in shapes if layer == "met1")
+    other_bottom = min(shape.bottom for layer, shape in shapes if layer in ("li", "poly"))
+    tap_centre = lay.floor_grid(min(metal_bottom - 140 - lay.BAR // 2, other_bottom - 260))
+    tap_areas = []
+    for left_edge, right_edge in extents:
+        area = db.Box(left_edge + side_margin, tap_centre - lay.TAP // 2, right_edge - side_margin,
+                      tap_centre + lay.TAP // 2)
+        tap_areas.append(area)
+
+    # stubs from the stripes to their bars, the outer ones on to the tap
+    for centre, net, outer in stripes:
+        level = (bars[net].bottom + bars[net].top) // 2
+        low, high = sorted((middle, level))
+        if outer:
+            low = min(low, tap_centre)
+            box("via1", centre - 75, tap_centre - 75, centre + 75, tap_centre + 75)
+            box("met1", centre - 160, tap_centre - 160, centre + 160, tap_centre + 160)
+        box("met2", centre - 130, low - 160, centre + 130, high + 160)
+        box("via1", centre - 75, level - 75, centre + 75, level + 75)
+
+    # footprint, moved into place
+    tap_bottom = tap_centre - lay.TAP // 2 - (lay.WELL if kind == "pfet" else lay.IMPLANT)
+    lowest = min([shape.bottom for _, shape in shapes] + [tap_bottom]) - lay.HALF_SPACE
+    highest = max(shape.top for _, shape in shapes) + lay.HALF_SPACE
+    shift = db.Trans(nm(x) - row_left, nm(y) - lowest)
+    for layer, shape in shapes:
+        draw(cell, layer, shape.transformed(shift))
+    taps = [um(lay._tap_stripe(cell, area.transformed(shift), "ntap" if kind == "pfet" else "ptap"))
+            for area in tap_areas]
+    wells = []
+    if kind == "pfet":
+        for left_edge, right_edge in extents:
+            well = db.Box(left_edge, tap_bottom, right_edge, finger + lay.WELL).transformed(shift)
+            wells.append(um(draw(cell, "nwell", well)))
+    footprint = db.Box(row_left, lowest, row_right, highest).transformed(shift)
+    result = {net: um(bar.transformed(shift)) for net, bar in bars.items()}
+    result.update(box=um(footprint), taps=taps, wells=wells)
+    return result
+
+
+def run_regions(source, drain, forward_fingers):
+    """Stripe nets of a run of forward_fingers (an even count) with its sources outside and a dummy at each end."""
+    regions = [source, source]
+    for index in range(forward_fingers):
+        regions.append(drain if index % 2 == 0 else source)
+    return regions + [source]
+
+
+# CELL
+def ports(name):
+    for line in (lay.CELLS / f"{name}.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            return words[2:]
+    raise ValueError(f"{name} has no .subckt line")
+
+
+def gain_chain(parts, start, end):
+    """The res_high_po segments in series from net start to net end, in order, and the other resistors."""
+    resistors = {name: nodes for name, (model, nodes, _) in parts.items() if model.endswith("res_high_po")}
+    chain, node = [], start
+    while node != end:
+        name = next(name for name, nodes in resistors.items() if name not in chain and node in nodes[:2])
+        chain.append(name)
+        first, second = resistors[name][:2]
+        node = second if first == node else first
+    return chain, [name for name in resistors if name not in chain]
+
+
+def ends(parts, instance, low):
+    """The nets of a two-terminal instance as (bottom, top), with net low at the bottom."""
+    first, second = parts[instance][1][:2]
+    if low not in (first, second):
+        raise ValueError(f"{instance} does not reach {low}")
+    return (first, second) if first == low else (second, first)
+
+
+def spread(xs):
+    """Pin positions in order, each moved left as far as needed to keep PIN_PITCH from the next one."""
+    result = list(xs)
+    for index in range(len(result) - 2, -1, -1):
+        result[index] = forward_snap(min(result[index], result[index + 1] - PIN_PITCH))
+    return result
+
+
+def texts(cell, layer):
+    """The labels of a cell on the text type of layer."""
+    shapes = cell.shapes(cell.layout().layer(*lay.LABELS[layer]))
+    return [shape.text for shape in shapes.each() if shape.is_text()]
+
+
+def forward_finish(layout, cell, folder, frame):
+    """Move the frame's corner to the origin and write folder/CELL.gds."""
+    if frame.height() > MAX_HEIGHT + 0.001:
+        raise ValueError(f"{cell.name} is {frame.height():.2f} um tall, above the {MAX_HEIGHT} um of the floorplan")
+    xs = sorted(text.x for text in texts(cell, "met2"))
+    if any(right - left < nm(PIN_PITCH) for left, right in zip(xs, xs[1:])):
+        raise ValueError(f"{cell.name} has pins closer than {PIN_PITCH} um")
+    shift = db.DTrans(-frame.left, -frame.bottom)
+    cell.transform(shift)
+    frame = frame.transformed(shift)
+    folder.mkdir(parents=True, exist_ok=True)
+    lay.save(layout, cell, folder)
+    return frame
+
+
+# STAGE PIECES
+def cross_pair(cell, parts, first, second, x, y, finger=PAIR_FINGER):
+    """Two pfets, each body on its source, cross-coupled in two split rows: first then second in the
+    lower row, second then first in the upper. Returns the rows, the nets by role and the x of the gap
+    between the runs."""
+    matching(parts, (first, second))
+    size = parts[first][2]
+    count = forward_fingers(size["w"], finger, multiple=4)
+    (drain_a, gate_a, source_a, body_a), (drain_b, gate_b, source_b, body_b) = parts[first][1], parts[second][1]
+    if body_a != source_a or body_b != source_b:
+        raise ValueError("each pair device has its body on its source")
+    run_a = (gate_a, run_regions(source_a, drain_a, count // 2))
+    run_b = (gate_b, run_regions(source_b, drain_b, count // 2))
+    below, above = [gate_a, source_a, source_b], [gate_b, drain_a, drain_b]
+    rows = []
+    for runs in ((run_a, run_b), (run_b, run_a)):
+        rows.append(split_row(cell, x, y, "pfet", size["l"], size["w"] / count, runs, below, above))
+        y = rows[-1]["box"].top
+    wells = rows[0]["wells"]
+    gap = forward_snap((wells[0].right + wells[1].left) / 2)
+    nets = {"gates": (gate_a, gate_b), "sources": (source_a, source_b), "drains": (drain_a, drain_b)}
+    return rows, nets, gap
+
+
+def pair_width(parts, first, finger=PAIR_FINGER):
+    """Width of the rows of cross_pair: two runs, each with a dummy at both ends, WELL_GAP apart."""
+    size = parts[first][2]
+    gates = forward_fingers(size["w"], finger, multiple=4) // 2 + 2
+    run = ((gates + 1) * lay.SD + gates * nm(size["l"]) + 2 * lay.WELL) / 1000
+    return forward_snap(2 * run + WELL_GAP)
+
+
+def tail_counts(parts, first):
+    """Finger counts of a tail row (half a tail) in rising order, forward_fingers at most TAIL_FINGER and on the grid."""
+    total = nm(parts[first][2]["w"] / 2)
+    for count in range(1, total // 420 + 1):
+        if total % count == 0 and (total // count) % lay.GRID == 0 and total // count <= nm(TAIL_FINGER):
+            yield count
+
+
+def ring_width(parts, first, count):
+    """Width of the ring of tail_stack with count forward_fingers a row."""
+    row = (count + 1) * lay.SD + count * nm(parts[first][2]["l"]) + 2 * lay.WELL
+    return forward_snap(row / 1000 + 2 * (FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000))
+
+
+def tail_stack(cell, parts, first, second, x, y, count):
+    """The two tails in rows A B B A of count forward_fingers, with the filter capacitor on top, left aligned in one
+    ntap ring whose footprint starts at (x, y). Bodies, and the capacitor's source and drain, are tied to the
+    ring. Returns the rows as (instance, pfet), the capacitor and the ring."""
+    matching(parts, (first, second))
+    size = parts[first][2]
+    _, nodes, cap = parts["xcbias"]
+    if not nodes[0] == nodes[2] == nodes[3] == "vdd":
+        raise ValueError("xcbias must have drain, source and body on vdd")
+    margin = FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000
+    left, y = forward_snap(x + margin), forward_snap(y + margin)
+    rows = []
+    for instance in (first, second, second, first):
+        if parts[instance][1][3] != "vdd":
+            raise ValueError(f"{instance}: the tails sit in the vdd well")
+        rows.append((instance, lay.pfet(cell, left, y, size["w"] / 2, size["l"], fingers=count)))
+        y = rows[-1][1]["box"].top
+    capacitor = lay.pfet(cell, left, y, cap["w"], cap["l"], fingers=forward_fingers(cap["w"], CAP_FINGER), body="source")
+    inner = capacitor["box"]
+    for _, mos in rows:
+        inner = inner + mos["box"]
+    ring = lay.guard_ring(cell, inner, "ntap", gap=FORWARD_RING_GAP)
+    forward_bridge(cell, ring, [mos for _, mos in rows] + [capacitor])
+    for _, mos in rows:
+        tie_right(cell, mos["body"], ring)
+    tie_right(cell, capacitor["body"], ring)
+    tie_right(cell, capacitor["drain"], ring)
+    return rows, capacitor, ring
+
+
+def stack_height(parts, first, count):
+    """Height of the ring of tail_stack."""
+    scratch_layout, scratch = lay.new_cell("scratch")
+    return tail_stack(scratch, parts, first, first, 0, 0, count)[2]["box"].height()
+
+
+def collect(cell, x, bars, low=None, high=None):
+    """A met2 track at x with a forward_via on every bar, stretched to low and high. Returns its span."""
+    heights = [forward_snap(bar.center().y) for bar in bars]
+    for y in heights:
+        forward_via(cell, x, y)
+    low = min(heights + ([] if low is None else [low]))
+    high = max(heights + ([] if high is None else [high]))
+    track(cell, x, low, high)
+    return low, high
+
+
+def head_via(cell, head, y=None, x=None):
+    """A forward_via on a resistor head, at its middle unless told."""
+    x = head.center().x if x is None else x
+    y = forward_snap(head.center().y if y is None else y)
+    forward_via(cell, x, y)
+    return x, y
+
+
+def drop(cell, x, head, y=None):
+    """A track at x ends on a resistor head below it, by a met2 jog when the head lies to one side."""
+    y = forward_snap(head.center().y if y is None else y)
+    if abs(head.center().x - x) > 0.001:
+        jog(cell, x, head.center().x, y)
+    head_via(cell, head, y)
+    return y
+
+
+def tail_tracks(tails, gap):
+    """x of the met2 tracks over the tails, which draw no met2 of their own: pbias on the gate pads, the two
+    ws nets beside it, then the second and the first drain net under the pair's gap slots."""
+    gate = forward_snap(tails[0][1]["gate"].center().x)
+    xs = [gate, forward_snap(gate + FORWARD_TRACK), forward_snap(gate + 2 * FORWARD_TRACK), forward_snap(gap - SLOT), gap]
+    drain = tails[0][1]["drain"]
+    if xs[2] + FORWARD_TRACK > xs[3] or xs[4] + PAD / 2 > drain.right or xs[3] - PAD / 2 < drain.left:
+        raise ValueError("the tail tracks do not fit over the drain bars")
+    return xs
+
+
+def rw_pair(cell, parts, names, x, tails, xs, ring):
+    """The Rw pair side by side at the foot of the device column, first centre at x, ws heads at the bottom.
+    Each ws net drops from its track over the tails to its head, and the vdd heads join the tails ring.
+    Returns the two resistors."""
+    matching(parts, names)
+    w, l = parts[names[0]][2]["w"], parts[names[0]][2]["l"]
+    drawn = []
+    for name, centre, track_x in zip(names, (x, forward_snap(x + res_pitch(w, w))), xs):
+        ws = ends(parts, name, "vdd")[1]
+        instance = next(instance for instance, _ in tails if parts[instance][1][2] == ws)
+        resistor = res_column(cell, centre, 0, w, l)
+        collect(cell, track_x, [mos["source"] for part, mos in tails if part == instance],
+                low=forward_snap(resistor["a"].center().y))
+        drop(cell, track_x, resistor["a"])
+        drawn.append(resistor)
+    if drawn[0]["a"].center().x > xs[0] or drawn[1]["a"].center().x < xs[1]:
+        raise ValueError("the ws drops must run outwards")
+    join_heads(cell, drawn[0]["b"], drawn[1]["b"])
+    heads = drawn[0]["b"] + drawn[1]["b"]
+    metal(cell, "met1", heads.left, heads.bottom, heads.right, ring["bottom"].center().y)
+    return drawn
+
+
+def pbias_exit(cell, tails, capacitor, gate_x, bias):
+    """The pbias track over the gate pads, and its exit to the left at the bias resistor's foot."""
+    foot = bias["a"]
+    y = forward_snap(foot.center().y)
+    collect(cell, gate_x, [mos["gate"] for _, mos in tails] + [capacitor["gate"]], low=y, high=y)
+    jog(cell, foot.center().x, gate_x, y)
+    head_via(cell, foot, y)
+    return y
+
+
+def join_upper(cell, rows, net, x):
+    """The upper pair row's bar of net joined to the lower one's by a track at x, left of the pair."""
+    for row in rows:
+        bar = row[net]
+        metal(cell, "met1", x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+    collect(cell, x, [row[net] for row in rows])
+
+
+def gate_pins(cell, rows, nets, gap, frame):
+    """Pins for the pair's gate nets, up the well gap either side of its middle slot."""
+    for net, x in zip(nets, (forward_snap(gap - SLOT), forward_snap(gap + SLOT))):
+        low, _ = collect(cell, x, [row[net] for row in rows])
+        pin(cell, net, x, low, frame)
+
+
+def vdd_pin(cell, nring, frame, x):
+    """vdd from the tails ring's top right corner to a pin at x."""
+    corner = (forward_snap(nring["right"].center().x), forward_snap(nring["top"].center().y))
+    forward_via(cell, *corner)
+    jog(cell, corner[0], x, corner[1])
+    pin(cell, "vdd", x, corner[1], frame)
+
+
+# DIFFERENTIATOR
+def draw_iso_differentiator(folder):
+    name = "iso_differentiator"
+    parts = lay.subcircuit(name)
+    layout, cell = lay.new_cell(name)
+    chain, others = gain_chain(parts, "in", "dif")
+    if len(others) != 1:
+        raise ValueError(f"{name}: expected one resistor besides the chain, found {others}")
+    (rd_name,) = others
+    vcm = [net for net in parts[rd_name][1][:2] if net != "dif"][0]
+    size = {instance: parts[instance][2] for instance in parts}
+
+    # serpentine from in at the bottom left, Rd last beside the dif head
+    centres = res_centres(0, [size[instance]["w"] for instance in chain + [rd_name]])
+    segments = [res_column(cell, centre, 0, size[instance]["w"], size[instance]["l"])
+                for centre, instance in zip(centres, chain)]
+    for index in range(len(segments) - 1):
+        end = "b" if index % 2 == 0 else "a"
+        join_heads(cell, segments[index][end], segments[index + 1][end])
+    dif_end = "b" if len(segments) % 2 else "a"
+    last = segments[-1][dif_end]
+    if dif_end == "a":
+        rd = res_column(cell, centres[-1], 0, size[rd_name]["w"], size[rd_name]["l"])
+        dif_head, vcm_head = rd["a"], rd["b"]
+    else:
+        bottom = forward_snap(segments[-1]["box"].top - res_height(size[rd_name]["l"]))
+        rd = res_column(cell, centres[-1], bottom, size[rd_name]["w"], size[rd_name]["l"])
+        dif_head, vcm_head = rd["b"], rd["a"]
+    join_heads(cell, last, dif_head)
+
+    resistors = segments + [rd]
+    inner = resistors[0]["box"]
+    for resistor in resistors:
+        inner = inner + resistor["box"]
+    ring = lay.guard_ring(cell, inner, "ptap", gap=FORWARD_RING_GAP)
+    psdm_fill(cell, resistors, ring["left"].center().x, ring["bottom"].center().y, ring["right"].center().x,
+              ring["top"].center().y)
+    lay.label_box(cell, "met1", ring["top"], "vss")
+    frame = ring["box"]
+
+    # pins on the top edge
+    heads = [("in", segments[0]["a"]), ("dif", last), (vcm, vcm_head)]
+    xs = spread([head.center().x for _, head in heads])
+    for (net, head), x in zip(heads, xs):
+        y = forward_snap(head.center().y)
+        forward_via(cell, head.center().x, y)
+        if abs(x - head.center().x) > 0.001:
+            jog(cell, x, head.center().x, y)
+        pin(cell, net, x, y, frame)
+    return forward_finish(layout, cell, folder, frame)
+
+
+# INPUT PAIR
+def draw_iso_input_pair(folder):
+    name = "iso_input_pair"
+    parts = lay.subcircuit(name)
+    layout, cell = lay.new_cell(name)
+    size = {instance: parts[instance][2] for instance in parts}
+    matching(parts, ("xrs_dif", "xrs_ref"))
+    loads = {net: gain_chain(parts, net, "vss")[0] for net in ("pdif", "pref")}
+    if len(loads["pdif"]) != len(loads["pref"]):
+        raise ValueError("the two loads must have the same segments")
+    matching(parts, *zip(loads["pdif"], loads["pref"]))
+    ibp = [net for net in parts["xrbias"][1][:2] if net in ports(name)][0]
+    if ends(parts, "xrbias", ibp)[1] != parts["xtail_dif"][1][1]:
+        raise ValueError("the bias resistor feeds the tails' gates")
+    bias_w, bias_l = size["xrbias"]["w"], size["xrbias"]["l"]
+    load_w = size[loads["pdif"][0]]["w"]
+    stacks = {net: [(size[part]["w"], size[part]["l"]) for part in loads[net][::-1]] for net in loads}
+    height = max(sum(stacked(l) for _, l in stack[:-1]) + res_height(stack[-1][1]) for stack in stacks.values())
+    if height + 2 * OUTER > MAX_HEIGHT:
+        raise ValueError("the loads are too tall for the floorplan")
+
+    # pair as high as the pdif joins can pass under the near load's top head, tails under it
+    scratch_layout, scratch = lay.new_cell("scratch")
+    trial, nets, _ = cross_pair(scratch, parts, "xm_dif", "xm_ref", 0, 0)
+    gate_a, gate_b = nets["gates"]
+    source_a, source_b = nets["sources"]
+    drain_a, drain_b = nets["drains"]
+    head = height - (lay.RES_RPM + lay.RES_HEAD) / 1000
+    pair_y = lay.floor_grid(nm(head - 0.14 - max(row[drain_a].top for row in trial))) / 1000
+    ring_top = forward_snap(pair_y + trial[0]["wells"][0].bottom - WELL_GAP)
+
+    # fewest tail forward_fingers whose ring clears the Rw and Rs pairs at the foot
+    foot = max(res_height(size[part]["l"]) for part in ("xrw_dif", "xrs_dif")) + RES_CLEAR
+    for count in tail_counts(parts, "xtail_dif"):
+        if ring_top - stack_height(parts, "xtail_dif", count) >= foot:
+            break
+    else:
+        raise ValueError("the tails do not fit between the pair and the foot resistors")
+
+    # column positions
+    ca = forward_snap(res_width(bias_w) / 2)
+    device = forward_snap(res_width(bias_w) + RES_CLEAR)
+    pair = pair_width(parts, "xm_dif")
+    column = max(pair, ring_width(parts, "xtail_dif", count))
+    gate_x = forward_snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
+    widths = [size[part]["w"] for part in ("xrw_dif", "xrw_ref", "xrs_ref", "xrs_dif")]
+    offsets = [centre - res_centres(0, widths)[0] for centre in res_centres(0, widths)]
+    rw_x = forward_snap(gate_x + FORWARD_TRACK - (offsets[1] - FORWARD_TRACK) / 2)
+    gap = forward_snap((rw_x + offsets[2] + SLOT + rw_x + offsets[3]) / 2)
+    pair_left = min(max(forward_snap(gap - pair / 2), device), forward_snap(device + column - pair))
+    gap = forward_snap(pair_left + pair / 2)
+    near = forward_snap(device + column + RES_CLEAR + res_width(load_w) / 2)
+    far = forward_snap(near + res_pitch(load_w, load_w))
+
+    # loads with vss at the bottom
+    drawn = {}
+    for net, x in (("pref", near), ("pdif", far)):
+        drawn[net] = res_stack(cell, x, 0, stacks[net])
+        for lower, upper in zip(drawn[net], drawn[net][1:]):
+            join_column(cell, lower, upper)
+    ring = lay.guard_ring(cell, db.DBox(0, 0, forward_snap(far + res_width(load_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
+    frame = ring["box"]
+    lay.label_box(cell, "met1", ring["top"], "vss")
+    for stack in drawn.values():
+        foot_head = stack[0]["a"]
+        metal(cell, "met1", foot_head.left, ring["bottom"].center().y, foot_head.right, foot_head.top)
+    edges = {"bottom": ring["bottom"].center().y, "top": ring["top"].center().y}
+    psdm_fill(cell, [part for stack in drawn.values() for part in stack], right=ring["right"].center().x, **edges)
+
+    # bias resistor up the left edge
+    bias = res_column(cell, ca, forward_snap(height - res_height(bias_l)), bias_w, bias_l)
+    psdm_fill(cell, [bias], left=ring["left"].center().x, **edges)
+
+    # pair and tails
+    rows, _, pair_gap = cross_pair(cell, parts, "xm_dif", "xm_ref", pair_left, pair_y)
+    tails, capacitor, nring = tail_stack(cell, parts, "xtail_dif", "xtail_ref", device,
+                                         forward_snap(ring_top - stack_height(parts, "xtail_dif", count)), count)
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+    xs = tail_tracks(tails, gap)
+    if abs(pair_gap - gap) > 0.001 or abs(xs[0] - gate_x) > 0.001:
+        raise ValueError("pair or tails misplaced")
+
+    # Rw and Rs pairs at the foot, each under its tracks
+    rw = rw_pair(cell, parts, ("xrw_dif", "xrw_ref"), rw_x, tails, xs[1:3], nring)
+    rs = {}
+    for part, offset in (("xrs_ref", offsets[2]), ("xrs_dif", offsets[3])):
+        rs[part] = res_column(cell, forward_snap(rw_x + offset), 0, size[part]["w"], size[part]["l"])
+    if rs["xrs_ref"]["b"].center().x > xs[3] or rs["xrs_dif"]["b"].center().x < xs[4]:
+        raise ValueError("the source drops must run outwards")
+    join_heads(cell, rs["xrs_ref"]["a"], rs["xrs_dif"]["a"])
+    psdm_fill(cell, rw + list(rs.values()), bottom=edges["bottom"])
+    mid = ends(parts, "xrs_ref", source_b)[1]
+    if ends(parts, "xrs_dif", mid)[1] != source_a:
+        raise ValueError("the Rs pair joins the two sources at mid")
+
+    # source nets from the Rs heads up through the tails to the pair
+    for x, net, part in ((xs[3], source_b, "xrs_ref"), (xs[4], source_a, "xrs_dif")):
+        instance = next(instance for instance, _ in tails if parts[instance][1][0] == net)
+        bars = [mos["drain"] for part_, mos in tails if part_ == instance]
+        bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
+        collect(cell, x, bars, low=forward_snap(rs[part]["b"].center().y))
+        drop(cell, x, rs[part]["b"])
+    join_upper(cell, rows, source_b, forward_snap(pair_left - RES_CLEAR))
+    pbias_exit(cell, tails, capacitor, xs[0], bias)
+
+    # drains out to the loads, which take their pins
+    for net, x in ((drain_b, near), (drain_a, far)):
+        bars = [row[net] for row in rows]
+        for bar in bars:
+            metal(cell, "met1", bar.right - 0.05, bar.bottom, x + PAD / 2, bar.top)
+        low, _ = collect(cell, x, bars)
+        head_via(cell, drawn[net][-1]["b"])
+        pin(cell, net, x, low, frame)
+
+    gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
+    x, y = head_via(cell, bias["b"])
+    pin(cell, ibp, x, y, frame)
+    vdd_pin(cell, nring, frame, forward_snap(ring["right"].center().x))
+    return forward_finish(layout, cell, folder, frame)
+
+
+# OUTPUT STAGE
+def mirror_rows(cell, parts, diode, other, x, y):
+    """The nmos mirror cross-coupled in two rows (A A B B over B B A A) with a dummy at each end, the
+    diode's drain on the gate bar. Returns the rows and the nets (source, gate, other drain)."""
+    matching(parts, (diode, other))
+    size = parts[diode][2]
+    (drain_a, gate, source, body_a), (drain_b, gate_b, source_b, body_b) = parts[diode][1], parts[other][1]
+    if drain_a != gate or gate_b != gate or source_b != source or not body_a == body_b == source == "vss":
+        raise ValueError("the mirror shares its gate, on the diode's drain, and has its sources on vss")
+    count = forward_fingers(size["w"], MIRROR_FINGER, multiple=4)
+    rows = []
+    for first, second in ((drain_a, drain_b), (drain_b, drain_a)):
+        regions = [source, source] + [first, source] * (count // 4) + [second, source] * (count // 4) + [source]
+        rows.append(matched_row(cell, x, y, "nfet", size["l"], size["w"] / count, [None] + [gate] * count + [None],
+                                regions, below=[source], above=[gate, drain_b]))
+        y = rows[-1]["box"].top
+    return rows, (source, gate, drain_b)
+
+
+def mirror_place(device, column, pair, width, stripe, accept):
+    """Right edge of the device column, left edge of the pair and left edge of the mirror, such that the two
+    source tracks at the pair's gap pass between two of the mirror's stripes and accept(right, gap) holds.
+    The pair moves left from the right edge, and the column widens, only as far as that needs."""
+    step = lay.GRID / 1000
+    for widen in range(int(round(stripe / step)) + 1):
+        right = forward_snap(device + column + widen * step)
+        for shift in range(int(round(stripe / step)) + 1):
+            pair_left = forward_snap(right - PSDM_CLEAR - pair - shift * step)
+            if pair_left < device:
+                break
+            slot = pair_left + pair / 2 - SLOT / 2
+            start = forward_snap(slot - stripe / 2 - (lay.SIDE + lay.SD / 2) / 1000)
+            left = forward_snap(start - int((start - device) // stripe) * stripe)
+            if left + width <= right + 0.001 and accept(right, forward_snap(pair_left + pair / 2)):
+                return right, pair_left, left
+    raise ValueError("no place for the mirror under the pair")
+
+
+def draw_iso_output_stage(folder):
+    name = "iso_output_stage"
+    parts = lay.subcircuit(name)
+    layout, cell = lay.new_cell(name)
+    size = {instance: parts[instance][2] for instance in parts}
+    pins = ports(name)
+    ibp = [net for net in parts["xrbias"][1][:2] if net in pins][0]
+    out = [net for net in parts["xrf"][1][:2] if net in pins][0]
+    if ends(parts, "xrbias", ibp)[1] != parts["xtail_ref"][1][1]:
+        raise ValueError("the bias resistor feeds the tails' gates")
+    bias_w, rf_w, rw_w = size["xrbias"]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
+
+    # heights up the device column
+    scratch_layout, scratch = lay.new_cell("scratch")
+    trial, _ = mirror_rows(scratch, parts, "xn_mir", "xn_out", 0, 0)
+    mirror_width, mirror_height = trial[0]["box"].width(), trial[1]["box"].top
+    trial, _, _ = cross_pair(scratch, parts, "xm_ref", "xm_dif", 0, 0)
+    pair_height = trial[1]["box"].top
+    length = res_height(size["xrs"]["l"])
+    foot = max(res_height(size["xrw_ref"]["l"]), res_width(size["xrs"]["w"])) + RES_CLEAR
+    upper = 2 * WELL_CLEAR + mirror_height + pair_height
+    for count in tail_counts(parts, "xtail_ref"):
+        if foot + stack_height(parts, "xtail_ref", count) + upper + 2 * OUTER <= MAX_HEIGHT:
+            break
+    else:
+        raise ValueError("the output stage does not fit the floorplan's height")
+
+    # column positions
+    ca, cb = res_centres(0, [bias_w, rf_w])
+    device = forward_snap(cb + res_width(rf_w) / 2 + RES_CLEAR)
+    pair = pair_width(parts, "xm_ref")
+    column = max(forward_snap(pair + PSDM_CLEAR), ring_width(parts, "xtail_ref", count), mirror_width)
+    stripe = lay.SD / 1000 + size["xn_mir"]["l"]
+    if stripe / 2 - 0.13 - 0.14 < SLOT / 2 + PAD / 2:
+        raise ValueError("the source tracks do not fit between the mirror's stripes")
+    gate_x = forward_snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
+    pitch = res_pitch(rw_w, rw_w)
+    rw_x = forward_snap(gate_x + FORWARD_TRACK - (pitch - FORWARD_TRACK) / 2)
+    head = (lay.RES_RPM + lay.RES_HEAD / 2) / 1000
+    least = forward_snap(rw_x + pitch + res_width(rw_w) / 2 + RPM_SPACE)
+
+    def rs_left(gap):
+        return max(forward_snap(gap - SLOT / 2 - length / 2), least)
+
+    def rs_fits(right, gap):
+        left = rs_left(gap)
+        return left + head <= gap - SLOT and left + length - head >= gap and left + length <= right
+
+    right, pair_left, mirror_left = mirror_place(device, column, pair, mirror_width, stripe, rs_fits)
+    gap = forward_snap(pair_left + pair / 2)
+
+    # tails, mirror and pair stacked up the device column
+    tails, capacitor, nring = tail_stack(cell, parts, "xtail_ref", "xtail_dif", device, forward_snap(foot), count)
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+    xs = tail_tracks(tails, gap)
+    if abs(xs[0] - gate_x) > 0.001:
+        raise ValueError("tails misplaced")
+    mirror, (source, gate, drain) = mirror_rows(cell, parts, "xn_mir", "xn_out", mirror_left,
+                                                forward_snap(nring["box"].top + WELL_CLEAR))
+    rows, nets, pair_gap = cross_pair(cell, parts, "xm_ref", "xm_dif", pair_left,
+                                      forward_snap(mirror[-1]["box"].top + WELL_CLEAR))
+    if abs(pair_gap - gap) > 0.001:
+        raise ValueError("pair misplaced")
+    gate_a, gate_b = nets["gates"]
+    source_a, source_b = nets["sources"]
+    drain_a, drain_b = nets["drains"]
+    if drain_b != out or drain_a != gate or ends(parts, "xrf", out)[1] != gate:
+        raise ValueError("the pair drives the mirror's diode and out, which Rf joins")
+    height = rows[-1]["box"].top
+
+    # bias resistor and Rf reach the top
+    bias = res_column(cell, ca, forward_snap(height - res_height(size["xrbias"]["l"])), bias_w, size["xrbias"]["l"])
+    rf = res_column(cell, cb, forward_snap(height - res_height(size["xrf"]["l"])), rf_w, size["xrf"]["l"])
+
+    # outer ring and implants
+    ring = lay.guard_ring(cell, db.DBox(0, 0, right, height), "ptap", gap=FORWARD_RING_GAP)
+    frame = ring["box"]
+    lay.label_box(cell, "met1", ring["top"], "vss")
+    edges = {"bottom": ring["bottom"].center().y, "top": ring["top"].center().y}
+    psdm_fill(cell, [bias, rf], left=ring["left"].center().x, **edges)
+    for row in mirror:
+        tie_right(cell, row[source], ring)
+
+    # Rw pair at the foot under its tracks, Rs across the source tracks beside it
+    rw = rw_pair(cell, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
+    psdm_fill(cell, rw, bottom=edges["bottom"])
+    rs = lay.res_high_po(cell, rs_left(gap), 0, size["xrs"]["w"], size["xrs"]["l"], vertical=False)
+    if rs["box"].right > right or rs["a"].center().x > xs[3] or rs["b"].center().x < xs[4]:
+        raise ValueError("Rs must fit the device column with a head either side of the source tracks")
+    psdm_fill(cell, [rs], bottom=edges["bottom"], right=ring["right"].center().x)
+
+    # source nets from the Rs heads up through the tails and the mirror to the pair
+    for x, net, end in ((xs[3], source_b, "a"), (xs[4], source_a, "b")):
+        if net not in parts["xrs"][1][:2]:
+            raise ValueError(f"Rs must join {net}")
+        instance = next(instance for instance, _ in tails if parts[instance][1][0] == net)
+        bars = [mos["drain"] for part, mos in tails if part == instance]
+        bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
+        collect(cell, x, bars, low=forward_snap(rs[end].center().y))
+        drop(cell, x, rs[end])
+    join_upper(cell, rows, source_b, forward_snap(pair_left - RES_CLEAR))
+    pbias = pbias_exit(cell, tails, capacitor, xs[0], bias)
+
+    # diode net on a track right of Rf
+    mir_x = forward_snap(device - 0.25)
+    head = rf["a"]
+    y = forward_snap(head.center().y)
+    metal(cell, "met1", head.right - 0.1, y - PAD / 2, mir_x, y + PAD / 2)
+    forward_via(cell, mir_x, y)
+    bars = [row[gate] for row in mirror] + [row[drain_a] for row in rows]
+    for bar in bars:
+        metal(cell, "met1", mir_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+    low, _ = collect(cell, mir_x, bars, low=y)
+    if low - PAD / 2 < pbias + PAD / 2 + 0.14:
+        raise ValueError("the diode track runs into the pbias exit")
+
+    # out pin over Rf, joined at its top head
+    out_x = forward_snap(cb)
+    if mir_x - out_x < FORWARD_TRACK:
+        raise ValueError("no room for the diode track beside the out track")
+    bars = [row[drain] for row in mirror] + [row[drain_b] for row in rows]
+    for bar in bars:
+        if bar.bottom < rf["a"].top + 0.14 and bar.top > rf["a"].bottom - 0.14:
+            raise ValueError("an out join runs into the foot of Rf")
+        metal(cell, "met1", out_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+    low, _ = collect(cell, out_x, bars)
+    head_via(cell, rf["b"], x=out_x)
+    pin(cell, out, out_x, low, frame)
+
+    gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
+    x, y = head_via(cell, bias["b"])
+    ibp_x = min(x, forward_snap(out_x - PIN_PITCH))
+    if ibp_x < x:
+        jog(cell, ibp_x, x, y)
+    pin(cell, ibp, ibp_x, y, frame)
+    vdd_pin(cell, nring, frame, forward_snap(ring["right"].center().x))
+    return forward_finish(layout, cell, folder, frame)
+
+
+# LEAF CELLS: RESTORER
+FINGER_MAX = 5.0  # um, widest finger before a device is split
+TRACK = 0.3  # um, met2 track width
+TRACK_PITCH = 0.5  # um, met2 tracks of different nets
+METAL_SPACE = 0.14  # um, met1 and met2 spacing
+STUB = 0.26  # um, met2 stub from a matched row's stripe to its bar
+LABEL_INSET = 0.15  # um, pin label below the top edge
+RES_END_GAP = 0.28  # um, rpm end to a tap, which keeps RES_SPACE from the poly
+NFET_GAP = 0.135  # um, ptap ring to an nfet footprint, 0.27 um from diffusion to tap
+PFET_GAP = 0.125  # um, ntap ring to a pfet footprint, so that nsdm and psdm never overlap
+SLIM_TAP = 0.25  # um, tap of a ring's left and right sides, one licon column with 40 nm beside it
+RING_METAL = 0.23  # um, met1 along a slim side, an mcon with 30 nm each side
+ROW_GAP = 0.135  # um, slim ring side to a matched row, whose met1 bars reach its footprint's sides
+TAP_SIDE = 0.375  # um, left or right side of a ptap ring with its implant
+TAP_END = 0.535  # um, bottom or top side of a ptap ring with its implant
+WELL_SIDE = 0.43  # um, left or right side of an ntap ring with its well
+WELL_END = 0.59  # um, bottom or top side of an ntap ring with its well
+RING_CLEAR = 0.1  # um, ptap ring footprint to an ntap ring footprint
+HEIGHT_LIMIT = 91.0  # um, tallest leaf in the floorplan
+NFET_EXTRA = 1.65  # um, a library nfet's height beyond its finger
+FET_GAP = 0.4  # um, nfet to pfet footprints, for the nsdm spacing to the pfet's body tap
+ISLAND_GAP = 0.505  # um, ptap ring to a pfet footprint inside it, for the 0.38 um psdm spacing
+
+
+# SIZES
+def fingers(width, most=FINGER_MAX, multiple=1):
+    """Fewest fingers, a multiple of multiple, of at most most um each and on the grid."""
+    total = nm(width)
+    count = multiple
+    while True:
+        finger = total // count
+        if total % count == 0 and finger % lay.GRID == 0 and finger <= nm(most):
+            return count
+        if finger < 420:
+            raise ValueError(f"w = {width} cannot be split into fingers")
+        count += multiple
+
+
+def kind_of(model):
+    for kind in ("nfet", "pfet"):
+        if model.endswith(f"{kind}_01v8"):
+            return kind
+    if model.endswith("res_high_po"):
+        return "res"
+    raise ValueError(f"no layout for {model}")
+
+
+# SHAPES
+def snap(value):
+    return round(round(value * 1000 / lay.GRID) * lay.GRID / 1000, 3)
+
+
+def snap_up(value):
+    return round(-(-round(value * 1000, 3) // lay.GRID) * lay.GRID / 1000, 3)
+
+
+def shape(cell, layer, left, bottom, right, top):
+    return um(rect(cell, layer, nm(snap(min(left, right))), nm(snap(min(bottom, top))),
+                   nm(snap(max(left, right))), nm(snap(max(bottom, top)))))
+
+
+def via(cell, x, y):
+    """A via1 centred at (x, y) um with its met1 and met2 pads."""
+    point = db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005)
+    return lay.via_stack(cell, point, "met1", "met2")
+
+
+def reach(cell, bar, x):
+    """Stretch a met1 bar along its own height to hold a via at x; returns the via point."""
+    shape(cell, "met1", min(bar.left, x - PAD / 2), bar.bottom, max(bar.right, x + PAD / 2), bar.top)
+    return snap(x), snap(bar.center().y)
+
+
+def free_x(taken, low, high, prefer, pitches=(PIN_PITCH, TRACK_PITCH)):
+    """The x in low..high nearest to prefer that keeps the first possible of pitches from every x in taken."""
+    for pitch in pitches:
+        candidates = [low, high, prefer] + [x + side * pitch for x in taken for side in (-1, 1)]
+        good = [snap(x) for x in candidates
+                if low - 0.001 <= x <= high + 0.001 and all(abs(x - other) >= pitch - 0.001 for other in taken)]
+        if good:
+            return min(good, key=lambda x: abs(x - prefer))
+    raise ValueError(f"no free track between {low:.3f} and {high:.3f}")
+
+
+def ring(cell, inner, kind):
+    """A closed guard ring (kind "ptap" or "ntap") whose tap starts exactly at the inner box (um).
+
+    The bottom and top sides are the library's 0.41 um tap. The left and right sides are SLIM_TAP wide, a single
+    licon column with 40 nm of tap beside it and the 0.12 um enclosure along the column (licon.7). An ntap
+    ring's well covers the inside. Returns the four met1 sides and the footprint "box", as guard_ring does."""
+    inner = lay.to_nm(inner)
+    slim, tap = nm(SLIM_TAP), lay.TAP
+    outer = db.Box(inner.left - slim, inner.bottom - tap, inner.right + slim, inner.top + tap)
+    sides = {
+        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
+        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
+        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
+    }
+    implant = "psdm" if kind == "ptap" else "nsdm"
+    for name, side in sides.items():
+        draw(cell, "tap", side)
+        draw(cell, implant, lay.grown(side, lay.IMPLANT, lay.IMPLANT if name in ("bottom", "top") else 0))
+
+    # contacts along each side
+    metals = {}
+    for name, side in sides.items():
+        if name in ("bottom", "top"):
+            li = db.Box(side.left + 120, side.bottom + 120, side.right - 120, side.top - 120)
+            draw(cell, "li", li)
+            lay.cuts(cell, "licon", lay.grown(li, -80, 0), lay.LICON, lay.LICON_SPACE)
+            lay.cuts(cell, "mcon", lay.grown(li, -60, 0), lay.MCON, lay.MCON_SPACE)
+            metals[name] = draw(cell, "met1", db.Box(side.left + 45, side.bottom + 45, side.right - 45, side.top - 45))
+        else:
+            centre = side.center().x
+            li = db.Box(centre - lay.LICON // 2, side.bottom - 290, centre + lay.LICON // 2, side.top + 290)
+            draw(cell, "li", li)
+            lay.cuts(cell, "licon", db.Box(li.left, side.bottom + 120, li.right, side.top - 120), lay.LICON,
+                     lay.LICON_SPACE)
+            lay.cuts(cell, "mcon", db.Box(li.left, side.bottom + 120, li.right, side.top - 120), lay.MCON,
+                     lay.MCON_SPACE)
+            half = nm(RING_METAL) // 2
+            metals[name] = draw(cell, "met1", db.Box(centre - half, side.bottom - 45, centre + half, side.top + 45))
+
+    footprint = lay.grown(outer, lay.IMPLANT)
+    if kind == "ntap":
+        footprint = lay.grown(outer, lay.WELL)
+        draw(cell, "nwell", footprint)
+    result = {name: um(box) for name, box in metals.items()}
+    result["box"] = um(footprint)
+    return result
+
+
+# DEVICES
+_scratch = itertools.count()
+
+
+class Mos:
+    """A library nfet or pfet of one instance, drawn in a scratch cell and copied into place.
+    Terminals are met1 boxes in um; nets holds the instance's drain, gate, source and body nets."""
+
+    def __init__(self, cell, parts, name, count=None, width=None):
+        model, nodes, sizes = parts[name]
+        sizes = dict(sizes, w=width) if width else sizes
+        self.cell, self.name, self.kind = cell, name, kind_of(model)
+        self.nets = dict(zip("dgsb", nodes))
+        self.count = count or fingers(sizes["w"])
+        layout = cell.layout()
+        self.scratch = layout.create_cell(f"scratch{next(_scratch)}")
+        if self.kind == "nfet":
+            if self.nets["b"] != "vss":
+                raise ValueError(f"{name}: every nfet body is vss")
+            self.terminals = lay.nfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count)
+        else:
+            body = "source" if self.nets["b"] == self.nets["s"] else None
+            self.terminals = lay.pfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count, body=body)
+        self.width = self.terminals["box"].width()
+        self.height = self.terminals["box"].height()
+
+    def at(self, x, mirror=False):
+        """Plan the footprint's left edge and whether the gate pad goes to the right end."""
+        self.x, self.mirrored = snap(x), mirror
+        return self
+
+    def planned(self, key, index=None):
+        """x of a terminal's centre once placed as planned; index picks a stripe of "drains" or "sources"."""
+        box = self.terminals[key] if index is None else self.terminals[key][index]
+        offset = box.center().x - self.terminals["box"].left
+        return snap(self.x + (self.width - offset if self.mirrored else offset))
+
+    def place(self, x=None, y=0.0, mirror=None):
+        """Footprint's lower-left corner to (x, y), x and mirror as planned unless given."""
+        if x is not None:
+            self.at(x, bool(mirror))
+        if self.mirrored:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(snap(self.x + self.width), snap(y)))
+        else:
+            trans = db.DTrans(db.DVector(self.x, snap(y)))
+        self.scratch.transform(trans)
+        self.cell.copy_shapes(self.scratch)
+        self.cell.layout().delete_cell(self.scratch.cell_index())
+        for key, value in self.terminals.items():
+            moved = [box.transformed(trans) for box in value] if isinstance(value, list) else value.transformed(trans)
+            setattr(self, key, moved)
+        return self
+
+    def pad(self):
+        """Via point on the gate pad."""
+        return snap(self.gate.center().x), snap(self.gate.center().y)
+
+    def edge_drain(self):
+        """x of the drain stripe farthest from the gate pad."""
+        drains = sorted(strip.center().x for strip in self.drains)
+        return snap(drains[0] if self.mirrored else drains[-1])
+
+    def tie_gate(self):
+        """Join the gate pad to the drain bar, for a diode."""
+        gate, drain = self.gate, self.drain
+        shape(self.cell, "met1", gate.left, gate.bottom, gate.right, drain.top)
+        shape(self.cell, "met1", min(gate.left, drain.left), drain.bottom, max(gate.right, drain.right), drain.top)
+
+
+def drain_to_gate(cell, bar, device):
+    """Stretch a drain bar along its own height over another device's gate pad, then drop to the pad."""
+    gate = device.gate
+    shape(cell, "met1", min(bar.left, gate.left), bar.bottom, max(bar.right, gate.right), bar.top)
+    shape(cell, "met1", gate.left, gate.bottom, gate.right, bar.top)
+
+
+def strap(cell, bar, side):
+    """Run a met1 bar sideways into a ring side."""
+    shape(cell, "met1", min(bar.left, side.left), bar.bottom, max(bar.right, side.right), bar.top)
+
+
+def bridge(cell, ring_box, devices):
+    """nsdm from the body stripe of each pfet to the ring sides, and from the lowest ones down to the ring,
+    wherever no other device stands in between. The implants would otherwise sit closer than the 0.38 um
+    nsdm spacing."""
+    half = (lay.TAP / 2 + lay.IMPLANT) / 1000
+    inset, floor = WELL_SIDE - SLIM_TAP / 2, WELL_END - lay.TAP / 2000
+    for device in devices:
+        box, y = device.box, device.body.center().y
+        others = [other.box for other in devices if other is not device]
+        beside = [other for other in others if other.top > y - half and other.bottom < y + half]
+        left = max([ring_box.left + inset] + [other.right for other in beside if other.right <= box.left + 0.001])
+        right = min([ring_box.right - inset] + [other.left for other in beside if other.left >= box.right - 0.001])
+        below = [other for other in others if other.top <= box.bottom + 0.001 and other.right > box.left
+                 and other.left < box.right]
+        bottom = y - half if below else ring_box.bottom + floor
+        shape(cell, "nsdm", left, bottom, right, y + half)
+
+
+# RESISTORS
+def rpm_side(width):
+    """rpm past the poly on either long side of a lone resistor."""
+    return (max(width + 2 * lay.RES_RPM / 1000, lay.RES_RPM_MIN / 1000) - width) / 2
+
+
+def resistors(cell, parts, names, left, bottom, tops=None):
+    """Resistors side by side, first poly's left edge at x = left and every rpm's bottom at y = bottom
+    (or every rpm's top at y = tops). Neighbours keep RES_SPACE between their polys and share their rpm.
+    Returns a list of {"a", "b", "box", "poly"} in um."""
+    placed, x = [], left
+    for index, name in enumerate(names):
+        sizes = parts[name][2]
+        width, length = sizes["w"], sizes["l"]
+        height = length + 2 * (lay.RES_HEAD - 80) / 1000 + 2 * lay.RES_RPM / 1000
+        y = bottom if tops is None else snap(tops - height)
+        if index:
+            x = snap(x + RES_SPACE)
+        drawn = lay.res_high_po(cell, snap(x - rpm_side(width)), y, width, length)
+        drawn["poly"] = db.DBox(x, drawn["box"].bottom, snap(x + width), drawn["box"].top)
+        placed.append(drawn)
+        x = snap(x + width)
+    return placed
+
+
+def chain(parts, start, end):
+    """The res_high_po instances in series from net start to net end, in order."""
+    pool = {name: nodes[:2] for name, (model, nodes, _) in parts.items() if kind_of(model) == "res"}
+    order, node = [], start
+    while node != end:
+        name = next(name for name, nodes in pool.items() if name not in order and node in nodes)
+        order.append(name)
+        first, second = pool[name]
+        node = second if first == node else first
+    return order
+
+
+def serpentine(cell, segments):
+    """Join side-by-side segments head to head, the first at the bottom. Returns the free heads (first, last)."""
+    for index in range(len(segments) - 1):
+        end = "a" if index % 2 == 0 else "b"
+        one, other = segments[index][end], segments[index + 1][end]
+        shape(cell, "met1", one.left, max(one.bottom, other.bottom), other.right, min(one.top, other.top))
+    first = segments[0]["b"]
+    last = segments[-1]["b" if len(segments) % 2 == 0 else "a"]
+    return first, last
+
+
+def tie_head(cell, head, box, sides):
+    """Tie a vss head to the ring: a bottom head straight down, a top head sideways to the right side."""
+    if head.center().y < box.center().y:
+        shape(cell, "met1", head.left, sides["bottom"].top - 0.1, head.right, head.top)
+    else:
+        strap(cell, head, sides["right"])
+
+
+def implant_fill(cell, ring_sides, top):
+    """psdm over a resistor block from the ring's tap centres up to y = top, so that the segments' own
+    implants and the ring's merge instead of keeping the 0.38 um psdm spacing."""
+    left, right, bottom = ring_sides["left"], ring_sides["right"], ring_sides["bottom"]
+    shape(cell, "psdm", left.center().x, bottom.center().y, right.center().x, top)
+
+
+# TRACKS AND PINS
+class Wiring:
+    """met2 tracks, jogs and pins of a leaf, checked against each other before they are drawn."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.boxes = []  # (net, box)
+
+    def add(self, net, box):
+        for other, placed in self.boxes:
+            if other == net:
+                continue
+            apart = max(placed.left - box.right, box.left - placed.right, placed.bottom - box.top,
+                        box.bottom - placed.top)
+            if apart < METAL_SPACE - 0.001:
+                raise ValueError(f"met2 of {net} at {box} is {apart:.3f} um from {other} at {placed}")
+        self.boxes.append((net, box))
+        return shape(self.cell, "met2", box.left, box.bottom, box.right, box.top)
+
+    def track(self, net, x, heights, vias=None):
+        """A vertical track at x spanning heights, with a via at each height in vias (all of them by default)."""
+        low, high = min(heights), max(heights)
+        self.add(net, db.DBox(x - TRACK / 2, low - PAD / 2, x + TRACK / 2, high + PAD / 2))
+        for y in heights if vias is None else vias:
+            via(self.cell, x, y)
+            self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+
+    def drop(self, net, x, y):
+        """A via at (x, y) whose met2 pad joins net."""
+        via(self.cell, x, y)
+        self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+        return x, y
+
+    def jog(self, net, y, x0, x1):
+        """A horizontal run as tall as a via pad, which leaves no notch beside a via at either end."""
+        self.add(net, db.DBox(min(x0, x1) - TRACK / 2, y - PAD / 2, max(x0, x1) + TRACK / 2, y + PAD / 2))
+
+    @staticmethod
+    def spread(ends, left, right):
+        """Pin places along the top edge for {net: (x, y)} track ends, PIN_PITCH apart within left..right and
+        as near their tracks as that allows. Returns {net: x} and {net: jog row}, rows counted from 0."""
+        nets = sorted(ends, key=lambda net: ends[net][0])
+        tracks = [ends[net][0] for net in nets]
+        last = len(nets) - 1
+        if nets and right - left < last * PIN_PITCH:
+            raise ValueError(f"{len(nets)} pins do not fit between {left} and {right}")
+
+        # least squares under the pitch
+        blocks = []
+        for index, x in enumerate(tracks):
+            blocks.append([index, index, x - index * PIN_PITCH])
+            while len(blocks) > 1 and blocks[-2][2] > blocks[-1][2]:
+                second = blocks.pop()
+                first = blocks[-1]
+                size_first, size_second = first[1] - first[0] + 1, second[1] - second[0] + 1
+                first[2] = (first[2] * size_first + second[2] * size_second) / (size_first + size_second)
+                first[1] = second[1]
+        places = []
+        for low, high, value in blocks:
+            value = snap(min(max(value, left), right - last * PIN_PITCH))
+            places += [value + index * PIN_PITCH for index in range(low, high + 1)]
+
+        # one pin per block on its track
+        for low, high, _ in blocks:
+            nearest = min(range(low, high + 1), key=lambda index: abs(tracks[index] - places[index]))
+            delta = tracks[nearest] - places[nearest]
+            first, final = places[low] + delta, places[high] + delta
+            if (first >= left and final <= right and (low == 0 or first - places[low - 1] >= PIN_PITCH - 1e-6)
+                    and (high == last or places[high + 1] - final >= PIN_PITCH - 1e-6)):
+                for index in range(low, high + 1):
+                    places[index] += delta
+        places = [snap(place) for place in places]
+        places = dict(zip(nets, places))
+        leftward = [net for net in nets if places[net] < ends[net][0] - 0.001]
+        rightward = [net for net in nets if places[net] > ends[net][0] + 0.001][::-1]
+        rows = {}
+        for movers in (leftward, rightward):
+            rows.update({net: row for row, net in enumerate(movers)})
+        return places, rows
+
+    @classmethod
+    def headroom(cls, ends, left, right, floor):
+        """The lowest top edge that leaves room for the pin jogs above y = floor."""
+        _, rows = cls.spread(ends, left, right)
+        return floor + max(rows.values(), default=0) * TRACK_PITCH + PAD / 2
+
+    def pins(self, ends, left, right, top, floor):
+        """Carry each pin net from its track end (x, y) up to the top edge at its spread place. Tracks that
+        must move jog sideways on met2, in rows from y = floor up."""
+        places, rows = self.spread(ends, left, right)
+        for net, place in places.items():
+            x, y = ends[net]
+            if net in rows:
+                turn = snap(floor + rows[net] * TRACK_PITCH)
+                if turn + PAD / 2 > top + 0.001:
+                    raise ValueError(f"no room for the jog of {net} below the top edge")
+                self.add(net, db.DBox(x - TRACK / 2, min(y, turn) - TRACK / 2, x + TRACK / 2, turn + TRACK / 2))
+                self.jog(net, turn, x, place)
+                y = turn
+            self.add(net, db.DBox(place - TRACK / 2, y - TRACK / 2, place + TRACK / 2, top))
+            lay.label(self.cell, "met2", place, snap(top - LABEL_INSET), net)
+        return places
+
+
+def finish(layout, cell, folder, frame):
+    """Move the frame's lower-left corner to the origin and write folder/CELL.gds."""
+    shift = db.DTrans(db.DVector(-frame.left, -frame.bottom))
+    cell.transform(shift)
+    folder.mkdir(parents=True, exist_ok=True)
+    lay.save(layout, cell, folder)
+    return frame.transformed(shift)
+
+
+# LEVEL SHIFTER
+def draw_iso_level_shift(folder):
+    parts = lay.subcircuit("iso_level_shift")
+    layout, cell = lay.new_cell("iso_level_shift")
+    wiring = Wiring(cell)
+    follower = Mos(cell, parts, "xfollow")
+    segments = chain(parts, follower.nets["s"], "vss")
+
+    # sink segments
+    res_width = sum(parts[name][2]["w"] for name in segments) + RES_SPACE * (len(segments) - 1)
+    inner_width = max(follower.width + 2 * NFET_GAP, res_width + 2 * RES_SPACE)
+    inner_left = TAP_SIDE
+    placed = resistors(cell, parts, segments, snap(inner_left + (inner_width - res_width) / 2),
+                       snap(TAP_END + RES_END_GAP))
+    head, vss_head = serpentine(cell, placed)
+    res_top = max(resistor["box"].top for resistor in placed)
+
+    # follower over the heads
+    follower.place(snap(inner_left + (inner_width - follower.width) / 2), res_top)
+    source = follower.source
+    shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
+    shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
+
+    # gate, source and drain tracks
+    gate_x, gate_y = follower.pad()
+    drain_x = follower.edge_drain()
+    drain_y = follower.drain.center().y
+    source_x, source_y = reach(cell, source, snap((gate_x + drain_x) / 2))
+    ends = {follower.nets["g"]: wiring.drop(follower.nets["g"], gate_x, gate_y),
+            follower.nets["s"]: wiring.drop(follower.nets["s"], source_x, source_y),
+            follower.nets["d"]: wiring.drop(follower.nets["d"], drain_x, drain_y)}
+
+    # ring and pins
+    floor = snap(drain_y + PAD + METAL_SPACE)
+    right = inner_left + inner_width + TAP_SIDE
+    inner_top = max(follower.box.top + NFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - TAP_END)
+    pring = ring(cell, db.DBox(inner_left, TAP_END, inner_left + inner_width, inner_top), "ptap")
+    implant_fill(cell, pring, res_top)
+    tie_head(cell, vss_head, placed[-1]["box"], pring)
+    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    frame = pring["box"]
+    wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
+    return finish(layout, cell, folder, frame)
+
+
+# BIAS REFERENCES
+def draw_iso_bias(folder):
+    parts = lay.subcircuit("iso_bias")
+    layout, cell = lay.new_cell("iso_bias")
+    wiring = Wiring(cell)
+    wide, narrow, sink = (Mos(cell, parts, name) for name in ("xp_ref", "xl_ref", "xn_ref"))
+
+    # pmos drains planned first, so that the nmos drain below can rise clear of them
+    well_left = WELL_SIDE + PFET_GAP
+    wide.at(well_left)
+    narrow.at(well_left)
+    taken = [wide.planned("drains", -1), narrow.planned("drains", -1)]
+
+    # nmos diode at the bottom, so that the bottom edge is the vss ring
+    sink.at(0)
+    offset = sink.planned("drains", -1)
+    low = TAP_SIDE + NFET_GAP + offset
+    drain_x = free_x(taken, low, max(low, max(taken) + PIN_PITCH), low)
+    sink.place(drain_x - offset, TAP_END + NFET_GAP)
+    sink.tie_gate()
+    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, sink.box.right + NFET_GAP, sink.box.top + NFET_GAP), "ptap")
+    strap(cell, sink.source, pring["left"])
+    lay.label_box(cell, "met1", pring["bottom"], "vss")
+
+    # pmos diodes above
+    base = snap(pring["box"].top + RING_CLEAR)
+    riser = sink.edge_drain()
+    wide.place(y=base + WELL_END + PFET_GAP)
+    narrow.place(y=wide.box.top)
+    column = wide.box + narrow.box
+
+    # drains straight up
+    ends = {}
+    for device in (wide, narrow, sink):
+        net = device.nets["d"]
+        ends[net] = wiring.drop(net, device.edge_drain(), device.drain.center().y)
+
+    # ntap ring on top, tall enough for the pin jogs
+    floor = snap(max(y for _, y in ends.values()) + PAD + METAL_SPACE)
+    right = max(column.right + PFET_GAP, sink.box.right + NFET_GAP, riser + PAD)
+    inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
+    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, inner_top), "ntap")
+    bridge(cell, nring["box"], (wide, narrow))
+    for device in (wide, narrow):
+        device.tie_gate()
+        strap(cell, device.body, nring["left"])
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+    frame = nring["box"] + pring["box"]
+    wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
+    return finish(layout, cell, folder, frame)
+
+
+# LOWPASS FOLLOWER
+class Follower:
+    """The lowpass follower with its init switch and inverter, as iso_lowpass and iso_replica both hold it.
+
+    The nmos inverter, the run switch and the follower (in its own well, pad on the right) form one row in a
+    ptap ring; the pmos inverter, the init switch and the current source (pad on the right) form one row in
+    an ntap ring above. The inverters' pads line up, so that one track carries init through both rows."""
+
+    def __init__(self, cell, parts, names):
+        self.cell = cell
+        source, follower, run, inverter_p, inverter_n, init = names
+        self.inverter_p, self.init, self.source = (Mos(cell, parts, name) for name in (inverter_p, init, source))
+        self.inverter_n, self.run = Mos(cell, parts, inverter_n), Mos(cell, parts, run)
+        count = fingers(parts[follower][2]["w"], multiple=2)  # sources at both ends
+        self.follower = Mos(cell, parts, follower, count=count)
+
+        # columns
+        left = WELL_SIDE + PFET_GAP
+        self.inverter_p.at(left)
+        self.init.at(self.inverter_p.x + self.inverter_p.width)
+        self.source.at(self.init.x + self.init.width, mirror=True)
+        self.inverter_n.at(0)
+        self.inverter_n.at(self.inverter_p.planned("gate") - self.inverter_n.planned("gate"))
+        if self.inverter_n.x < TAP_SIDE + NFET_GAP:
+            raise ValueError("the nmos inverter does not fit under the pmos one")
+        self.run.at(self.inverter_n.x + self.inverter_n.width)
+        self.follower.at(self.run.x + self.run.width + FET_GAP, mirror=True)
+        self.right = self.source.x + self.source.width
+        self.inner_right = self.follower.x + self.follower.width + ISLAND_GAP
+
+        # tracks
+        self.init_x = self.inverter_p.planned("gate")
+        self.invert_x = snap(max(self.inverter_n.planned("drains", -1), self.init_x + TRACK_PITCH))
+        self.output_x = self.source.planned("drains", -1)
+        self.gate_x = self.follower.planned("gate")
+        self.bias_x = self.source.planned("gate")
+        self.height = max(self.inverter_n.height, self.run.height, self.follower.height)
+
+    def place_row(self, bottom):
+        """The nmos row with the follower, tops aligned, the tallest starting at y = bottom."""
+        top = snap(bottom + self.height)
+        for device in (self.inverter_n, self.run, self.follower):
+            device.place(y=top - device.height)
+        cell = self.cell
+        drain_to_gate(cell, self.inverter_n.drain, self.run)
+        drain, other = self.run.drain, self.follower.drain
+        shape(cell, "met1", drain.left, drain.bottom, other.right, other.top)
+        return top
+
+    def tie_sources(self, side, down=True):
+        """Sources to a ring side, each straight down to the bottom side, or together sideways to the left one."""
+        if down:
+            for device in (self.inverter_n, self.run):
+                bar = device.source
+                shape(self.cell, "met1", bar.left, side.top - 0.1, bar.right, bar.top)
+        else:
+            bars = self.inverter_n.source + self.run.source
+            shape(self.cell, "met1", side.left, bars.bottom, self.run.source.right, self.inverter_n.source.top)
+
+    def place_pmos(self, y):
+        for device in (self.inverter_p, self.init, self.source):
+            device.place(y=y)
+        cell = self.cell
+        drain_to_gate(cell, self.inverter_p.drain, self.init)
+        drain, other = self.init.drain, self.source.drain
+        shape(cell, "met1", drain.left, drain.bottom, other.right, other.top)
+        self.body = self.inverter_p.body + self.source.body
+        shape(cell, "met1", self.body.left, self.body.bottom, self.body.right, self.body.top)
+        return max(device.box.top for device in (self.inverter_p, self.init, self.source))
+
+    def route(self, wiring, output_low):
+        """init and initb tracks, the output track from y = output_low (a via already there) up to the
+        source's drain, and vias on both gate pads."""
+        cell = self.cell
+        wiring.track(self.inverter_p.nets["g"], self.init_x, [self.inverter_n.pad()[1], self.inverter_p.pad()[1]])
+        wiring.track(self.inverter_p.nets["d"], self.invert_x, [reach(cell, self.inverter_n.drain, self.invert_x)[1],
+                                                                 reach(cell, self.inverter_p.drain, self.invert_x)[1]])
+        top = reach(cell, self.source.drain, self.output_x)[1]
+        wiring.track(self.source.nets["d"], self.output_x, [output_low, top], vias=[top])
+        wiring.drop(self.follower.nets["g"], *self.follower.pad())
+        wiring.drop(self.source.nets["g"], *self.source.pad())
+        return {self.inverter_p.nets["g"]: self.inverter_p.pad(), self.source.nets["d"]: (self.output_x, top),
+                self.source.nets["g"]: self.source.pad()}
+
+    def tie_body(self, ring_sides):
+        strap(self.cell, self.body, ring_sides["left"])
+        strap(self.cell, self.body, ring_sides["right"])
+
+
+def draw_iso_lowpass(folder):
+    parts = lay.subcircuit("iso_lowpass")
+    layout, cell = lay.new_cell("iso_lowpass")
+    wiring = Wiring(cell)
+    core = Follower(cell, parts, ("xsource", "xm_fol", "xrun", "xinv_p", "xinv_n", "xinit"))
+
+    # nmos row
+    top = core.place_row(TAP_END + NFET_GAP)
+    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, core.inner_right, top + NFET_GAP), "ptap")
+    core.tie_sources(pring["bottom"])
+    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    follower = core.follower
+    low = wiring.drop(follower.nets["s"], *reach(cell, follower.source, core.output_x))[1]
+
+    # pmos row
+    base = max(pring["box"].top + RING_CLEAR, follower.box.top + WELL_GAP)
+    row_top = core.place_pmos(snap(base + WELL_END + PFET_GAP))
+    ends = core.route(wiring, low)
+    ends[follower.nets["g"]] = follower.pad()
+
+    # ring and pins
+    output_y = ends[core.source.nets["d"]][1]
+    floor = snap(output_y + PAD + METAL_SPACE)
+    right = core.right + PFET_GAP + WELL_SIDE
+    inner_top = max(row_top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
+    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top), "ntap")
+    bridge(cell, nring["box"], (core.inverter_p, core.init, core.source))
+    core.tie_body(nring)
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+    frame = pring["box"] + nring["box"]
+    wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
+    return finish(layout, cell, folder, frame)
+
+
+# REPLICA
+def draw_iso_replica(folder):
+    parts = lay.subcircuit("iso_replica")
+    layout, cell = lay.new_cell("iso_replica")
+    wiring = Wiring(cell)
+    core = Follower(cell, parts, ("xfol_source", "xfol", "xrun", "xinv_p", "xinv_n", "xinit"))
+    load, shunt, follow = (Mos(cell, parts, name) for name in ("xload", "xshunt", "xfollow"))
+    fvf_source, bias = Mos(cell, parts, "xsource_fvf"), Mos(cell, parts, "xsource")
+    segments = chain(parts, load.nets["s"], "vss")
+    isolation = next(name for name, (model, _, _) in parts.items() if kind_of(model) == "res" and name not in segments)
+
+    # columns and tracks
+    # The fvf source is mirrored so that its pad meets the bias source's pad.
+    left = WELL_SIDE + PFET_GAP
+    fvf_source.at(left, mirror=True)
+    bias.at(fvf_source.x + fvf_source.width)
+    pads = (fvf_source.planned("gate"), bias.planned("gate"))
+    ibp_x = free_x([core.init_x, core.output_x, core.gate_x, core.bias_x], *pads, pads[0])
+    taken = [core.init_x, core.invert_x, core.output_x, core.gate_x, core.bias_x, ibp_x]
+    fvf_x = free_x(taken, core.invert_x, core.gate_x, (core.invert_x + core.output_x) / 2, (TRACK_PITCH,))
+    vcm_x = free_x(taken + [fvf_x], core.gate_x, core.right, (core.gate_x + core.bias_x) / 2)
+    follow.at(0)
+    follow.at(core.output_x - follow.planned("gate"))
+    shunt.at(0)
+    shunt.at(fvf_x - shunt.planned("gate"))
+    load.at(0)
+    load.at(core.gate_x - load.planned("drains", -1))
+
+    # isolation resistor and load chain
+    bottom = snap(TAP_END + RES_END_GAP)
+    chained = resistors(cell, parts, segments, snap(TAP_SIDE + RES_SPACE + parts[isolation][2]["w"] + RES_SPACE),
+                        bottom)
+    head, vss_head = serpentine(cell, chained)
+    res_top = max(resistor["box"].top for resistor in chained)
+    resistor = resistors(cell, parts, [isolation], snap(TAP_SIDE + RES_SPACE), 0, tops=res_top)[0]
+    held_x = snap(resistor["poly"].center().x)
+
+    # nmos column
+    load.place(y=res_top)
+    shunt.place(y=load.box.top)
+    follow.place(y=shunt.box.top)
+    load.tie_gate()
+    source = load.source
+    shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
+    shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
+    held = [shunt.drain, follow.source]
+    shape(cell, "met1", min(held_x - PAD / 2, *(bar.left for bar in held)), shunt.drain.bottom,
+          max(bar.right for bar in held), follow.source.top)
+    row_top = core.place_row(follow.box.top)
+    inner_right = max(core.inner_right, *(device.box.right + NFET_GAP for device in (load, shunt, follow)),
+                      vcm_x + TRACK_PITCH)
+    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, row_top + NFET_GAP), "ptap")
+    implant_fill(cell, pring, res_top)
+    tie_head(cell, vss_head, chained[-1]["box"], pring)
+    strap(cell, shunt.source, pring["left"])
+    core.tie_sources(pring["left"], down=False)
+    lay.label_box(cell, "met1", pring["bottom"], "vss")
+
+    # pmos rows
+    # The upper row is aligned at the top, so that its pads and drains share their bands.
+    base = max(pring["box"].top + RING_CLEAR, core.follower.box.top + WELL_GAP)
+    lower_top = core.place_pmos(snap(base + WELL_END + PFET_GAP))
+    upper_top = snap(lower_top + max(fvf_source.height, bias.height))
+    for device in (fvf_source, bias):
+        device.place(y=upper_top - device.height)
+    gates = fvf_source.gate + bias.gate
+    shape(cell, "met1", gates.left, gates.bottom, gates.right, gates.top)
+
+    # tracks
+    ends = core.route(wiring, follow.pad()[1])
+    wiring.drop(follow.nets["g"], *follow.pad())
+    wiring.drop(core.follower.nets["s"], *reach(cell, core.follower.source, core.output_x))
+    wiring.track(load.nets["d"], core.gate_x, [reach(cell, load.drain, core.gate_x)[1],
+                                               reach(cell, bias.drain, core.gate_x)[1]])
+    wiring.track(shunt.nets["g"], fvf_x, [shunt.pad()[1], reach(cell, follow.drain, fvf_x)[1],
+                                          reach(cell, fvf_source.drain, fvf_x)[1]])
+    wiring.track(follow.nets["s"], held_x, [resistor["b"].center().y, shunt.drain.center().y])
+    ends_of_isolation = parts[isolation][1][:2]
+    vcm = ends_of_isolation[1] if ends_of_isolation[0] == follow.nets["s"] else ends_of_isolation[0]
+    low = snap(resistor["a"].center().y)
+    wiring.drop(vcm, held_x, low)
+    wiring.jog(vcm, low, held_x, vcm_x)
+    ends[vcm] = (vcm_x, low)
+    ends[bias.nets["g"]] = wiring.drop(bias.nets["g"], ibp_x, fvf_source.pad()[1])
+
+    # ring and pins
+    floor = snap(bias.drain.center().y + PAD + METAL_SPACE)
+    right = core.right + PFET_GAP + WELL_SIDE
+    inner_top = max(upper_top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
+    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top), "ntap")
+    bridge(cell, nring["box"], (core.inverter_p, core.init, core.source, fvf_source, bias))
+    core.tie_body(nring)
+    strap(cell, fvf_source.body, nring["left"])
+    strap(cell, bias.body, nring["right"])
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+    frame = pring["box"] + nring["box"]
+    wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
+    return finish(layout, cell, folder, frame)
+
+
+# MATCHED ROWS
+def common_centroid(first, second, units):
+    """Gate nets of two devices of 2 units fingers each, in finger pairs that share a drain: A B B A for
+    units = 2, A B B A A B B A for 4. Returns the gate list and the unit order."""
+    order = []
+    for index in range(units):
+        order += [first, second] if index % 2 == 0 else [second, first]
+    return [net for net in order for _ in range(2)], order
+
+
+def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
+    """One diffusion row of gates, each on the net given in gates (None for a dummy at either end).
+
+    regions names the net of every source or drain stripe, one more than gates. below and above list the nets
+    whose met1 bars run below and above the diffusion, innermost first. A gate net, if any, is the innermost
+    on its side and its bar lies over the poly strap; a diffusion net with the same name shares that bar.
+    Each stripe reaches its bar by a met2 stub, so bars of any order can be stacked. Dummies are tied by li to
+    the outer stripe, which must carry the inner stripe's net. Returns {"box": footprint, net: met1 bar} in um.
+    """
+    length, finger = nm(length), nm(finger)
+    count = len(gates)
+    if len(regions) != count + 1:
+        raise ValueError("regions must number one more than gates")
+    sides = {net: "below" for net in below}
+    sides.update({net: "above" for net in above})
+    gate_sides = {}
+    for net in gates:
+        if net is None:
+            continue
+        side = sides.get(net)
+        if side is None or (below if side == "below" else above)[0] != net:
+            raise ValueError(f"gate net {net} must be first on its side")
+        gate_sides[side] = net
+    if any(net not in sides for net in regions):
+        raise ValueError("every region net needs a side")
+    dummies = [index for index, net in enumerate(gates) if net is None]
+    if any(index not in (0, count - 1) for index in dummies):
+        raise ValueError("dummies sit only at the ends")
+    if dummies and length < 190:
+        raise ValueError("dummies need l of at least 0.19 um to keep their ties off the strap")
+    for index in dummies:
+        outer, inner = (0, 1) if index == 0 else (count, count - 1)
+        if regions[outer] != regions[inner]:
+            raise ValueError("a dummy's outer stripe must carry its inner stripe's net")
+
+    pitch = lay.SD + length
+    diff_length = (count + 1) * lay.SD + count * length
+    side_margin = lay.SIDE if kind == "nfet" else lay.WELL
+    gap = 340 if len(gate_sides) == 2 else lay.GATE_GAP  # the other side's end caps need 0.21 um of poly space
+    shapes = []
+
+    def box(layer, left, bottom, right, top):
+        shapes.append((layer, db.Box(left, bottom, right, top)))
+        return shapes[-1][1]
+
+    def strap_rows(side):
+        """Poly strap, licon row and met1 bar (bottom, top) of a side, in the local frame."""
+        if side == "below":
+            poly = (-gap - lay.GATE_BAR, -gap)
+        else:
+            poly = (finger + gap, finger + gap + lay.GATE_BAR)
+        licon = (poly[0] + 80, poly[0] + 80 + lay.LICON)
+        middle = (licon[0] + licon[1]) // 2
+        return poly, licon, (middle - 160, middle + 160)
+
+    box("diff", 0, 0, diff_length, finger)
+    box("nsdm" if kind == "nfet" else "psdm", -side_margin, -lay.IMPLANT, diff_length + side_margin,
+        finger + lay.IMPLANT)
+
+    # stripes
+    licon_rows = lay.count(finger - 120, lay.LICON, lay.LICON_SPACE)
+    licon_height = licon_rows * lay.LICON + (licon_rows - 1) * lay.LICON_SPACE
+    licon_bottom = 60 + lay.floor_grid((finger - 120 - licon_height) // 2)
+    mcon_rows = lay.count(finger - 120, lay.MCON, lay.MCON_SPACE)
+    mcon_height = mcon_rows * lay.MCON + (mcon_rows - 1) * lay.MCON_SPACE
+    mcon_bottom = 60 + lay.floor_grid((finger - 120 - mcon_height) // 2)
+    li_bottom = min(licon_bottom - 80, mcon_bottom)
+    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
+    middle = lay.floor_grid(finger // 2)
+    strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
+    centres = [index * pitch + lay.SD // 2 for index in range(count + 1)]
+    for centre in centres:
+        for row in range(licon_rows):
+            bottom = licon_bottom + row * (lay.LICON + lay.LICON_SPACE)
+            box("licon", centre - 85, bottom, centre + 85, bottom + lay.LICON)
+        for row in range(mcon_rows):
+            bottom = mcon_bottom + row * (lay.MCON + lay.MCON_SPACE)
+            box("mcon", centre - 85, bottom, centre + 85, bottom + lay.MCON)
+        box("met1", centre - 130, strip[0], centre + 130, strip[1])
+        box("via1", centre - 75, middle - 75, centre + 75, middle + 75)
+    li_columns = {index: [li_bottom, li_top] for index in range(count + 1)}
+
+    # gates and their straps
+    licon_x = {"below": [], "above": []}
+    for index, net in enumerate(gates):
+        left = index * pitch + lay.SD
+        centre = left + length // 2
+        if net is None:
+            side = "below" if "below" in gate_sides else "above"
+            poly, licon, _ = strap_rows(side)
+            half = max(length // 2, 135)
+            if side == "below":
+                box("poly", left, poly[0], left + length, finger + lay.ENDCAP)
+            else:
+                box("poly", left, -lay.ENDCAP, left + length, poly[1])
+            box("poly", centre - half, poly[0], centre + half, poly[1])
+            box("licon", centre - 85, licon[0], centre + 85, licon[1])
+            licon_x[side].append(centre)
+            outer = 0 if index == 0 else count
+            edges = sorted((centres[outer], centre))
+            box("li", edges[0] - 85, poly[0], edges[1] + 85, poly[1])
+            column = li_columns[outer]
+            column[0], column[1] = min(column[0], poly[0]), max(column[1], poly[1])
+            continue
+        side = sides[net]
+        poly, licon, _ = strap_rows(side)
+        if side == "below":
+            box("poly", left, poly[0], left + length, finger + lay.ENDCAP)
+        else:
+            box("poly", left, -lay.ENDCAP, left + length, poly[1])
+        box("licon", centre - 85, licon[0], centre + 85, licon[1])
+        box("mcon", centre - 85, licon[0], centre + 85, licon[1])
+        licon_x[side].append(centre)
+    for index, (bottom, top) in li_columns.items():
+        box("li", centres[index] - 85, bottom, centres[index] + 85, top)
+
+    bars = {}
+    for side, net in gate_sides.items():
+        poly, licon, met1 = strap_rows(side)
+        positions = [index * pitch + lay.SD + length // 2 for index, gate in enumerate(gates) if gate == net]
+        extend = max(0, 135 - length // 2)
+        left = positions[0] - length // 2 - extend
+        right = positions[-1] + length // 2 + extend
+        box("poly", left, poly[0], right, poly[1])
+        box("li", positions[0] - 85, poly[0], positions[-1] + 85, poly[1])
+        bars[net] = box("met1", -side_margin, met1[0], diff_length + side_margin, met1[1])
+    for side, positions in licon_x.items():
+        if positions:
+            _, licon, _ = strap_rows(side)
+            box("npc", min(positions) - 85 - lay.NPC, licon[0] - lay.NPC, max(positions) + 85 + lay.NPC,
+                licon[1] + lay.NPC)
+
+    # bars, outward from the diffusion or the strap
+    for side, nets in (("below", below), ("above", above)):
+        if side in gate_sides:
+            met1 = strap_rows(side)[2]
+            cursor = met1[0] if side == "below" else met1[1]
+        else:
+            cursor = strip[0] if side == "below" else strip[1]
+        for net in nets:
+            if net in bars:
+                continue
+            if side == "below":
+                top = cursor - 160
+                bars[net] = box("met1", -side_margin, top - lay.BAR, diff_length + side_margin, top)
+                cursor = top - lay.BAR
+            else:
+                bottom = cursor + 160
+                bars[net] = box("met1", -side_margin, bottom, diff_length + side_margin, bottom + lay.BAR)
+                cursor = bottom + lay.BAR
+
+    # stubs from the stripes to their bars
+    for centre, net in zip(centres, regions):
+        level = (bars[net].bottom + bars[net].top) // 2
+        low, high = sorted((middle, level))
+        box("met2", centre - 130, low - 160, centre + 130, high + 160)
+        box("via1", centre - 75, level - 75, centre + 75, level + 75)
+
+    # footprint, moved into place
+    lowest = min(shape.bottom for _, shape in shapes) - lay.HALF_SPACE
+    highest = max(shape.top for _, shape in shapes) + lay.HALF_SPACE
+    shift = db.Trans(nm(x) + side_margin, nm(y) - lowest)
+    for layer, shape in shapes:
+        draw(cell, layer, shape.transformed(shift))
+    footprint = db.Box(-side_margin, lowest, diff_length + side_margin, highest).transformed(shift)
+    if kind == "pfet":
+        draw(cell, "nwell", footprint)
+    result = {net: um(bar.transformed(shift)) for net, bar in bars.items()}
+    result["box"] = um(footprint)
+    return result
+
+
+def matched_height(kind, length, finger, gates, regions, below, above):
+    """Height of a matched row, drawn in a throwaway layout."""
+    _, scratch = lay.new_cell("probe")
+    return matched_row(scratch, 0, 0, kind, length, finger, gates, regions, below, above)["box"].height()
+
+
+# BLR OTA
+def row_width(count, length, kind="nfet"):
+    """Footprint width of a row of count gates."""
+    side = lay.SIDE if kind == "nfet" else lay.WELL
+    return ((count + 1) * lay.SD + count * nm(length) + 2 * side) / 1000
+
+
+def centroid_row(first, second, units, drains, common):
+    """Gates (dummies at both ends) and stripe nets of a common-centroid row of two devices."""
+    gates, order = common_centroid(first, second, units)
+    regions = [common, common]
+    for unit in order:
+        regions += [drains[unit], common]
+    return [None] + gates + [None], regions + [common]
+
+
+def draw_iso_blr_ota(folder):
+    parts = lay.subcircuit("iso_blr_ota")
+    layout, cell = lay.new_cell("iso_blr_ota")
+    wiring = Wiring(cell)
+    size = {name: parts[name][2] for name in parts}
+    for one, other in (("xm_ref", "xm_out"), ("xp_ref", "xp_out")):
+        if size[one] != size[other]:
+            raise ValueError(f"{one} and {other} must match")
+    mir, vref, tail = parts["xm_ref"][1][:3]
+    ota, out = parts["xm_out"][1][:2]
+    bias, degeneration = parts["xtail"][1][1:3]
+    segments = chain(parts, ota, mir)
+    if len(segments) % 2:
+        raise ValueError("Rg needs an even number of segments, so that both of its ends are at the top")
+    extras = [name for name, (model, _, _) in parts.items() if kind_of(model) == "res" and name not in segments]
+    if len(extras) != 1 or set(parts[extras[0]][1][:2]) != {degeneration, "vss"}:
+        raise ValueError("expected one tail resistor from the tail source to vss")
+    degenerate = extras[0]
+    pair, mirror = size["xm_ref"], size["xp_ref"]
+
+    # matched rows, planned
+    pair_units = fingers(pair["w"], multiple=4) // 2
+    pair_gates, pair_regions = centroid_row(vref, out, pair_units, {vref: mir, out: ota}, tail)
+    mirror_units = fingers(mirror["w"], multiple=4) // 2
+    mirror_gates, mirror_regions = centroid_row(mir, ota, mirror_units, {mir: mir, ota: ota}, "vdd")
+    mirror_gates = [None] + [mir] * (len(mirror_gates) - 2) + [None]
+    pair_left, mirror_left = TAP_SIDE + ROW_GAP, WELL_SIDE + ROW_GAP
+    pair_right = pair_left + row_width(len(pair_gates), pair["l"])
+    mirror_right = mirror_left + row_width(len(mirror_gates), mirror["l"], "pfet")
+
+    # tracks beside the rows
+    last_stripe = max(pair_right - (lay.SIDE + lay.SD / 2) / 1000, mirror_right - (lay.WELL + lay.SD / 2) / 1000)
+    ota_x = snap_up(last_stripe + STUB / 2 + METAL_SPACE + PAD / 2)
+    mir_x, out_x, vref_x = (snap(ota_x + step * TRACK_PITCH) for step in (1, 2, 3))
+    tail_x = snap(ota_x - 2 * TRACK_PITCH)
+
+    # Rg and tail resistor
+    bottom = snap(TAP_END + RES_END_GAP)
+    placed = resistors(cell, parts, segments, snap(TAP_SIDE + RES_SPACE), bottom)
+    first, last = serpentine(cell, placed)
+    res_top = max(resistor["box"].top for resistor in placed)
+    pad_offset = (lay.SIDE + lay.SD / 2) / 1000  # gate pad centre from a mirrored row's right edge
+    inner_right = max(max(resistor["poly"].right for resistor in placed) + RES_SPACE + size[degenerate]["w"]
+                      + RES_SPACE, vref_x + TRACK_PITCH + pad_offset + NFET_GAP)
+    other = resistors(cell, parts, [degenerate], snap(inner_right - RES_SPACE - size[degenerate]["w"]), 0,
+                      tops=res_top)[0]
+    gap = other["box"].left - placed[-1]["box"].right
+    if 0 < gap < RPM_SPACE:
+        shape(cell, "rpm", placed[-1]["box"].right, other["box"].bottom, other["box"].left, other["box"].top)
+    head = other["b"]  # the tail source end; vss takes the bottom head
+
+    # tail rows
+    # The rows are mirrored, so that their gate pads line up at the right end. They are no wider than the
+    # resistors unless that would make the leaf taller than the floorplan allows.
+    tail_width, tail_length = size["xtail"]["w"], size["xtail"]["l"]
+    count = fingers(tail_width)
+    room = inner_right - TAP_SIDE - 2 * NFET_GAP
+    above = (matched_height("nfet", pair["l"], pair["w"] / pair_units / 2, pair_gates, pair_regions, [out, tail],
+                            [vref, mir, ota])
+             + matched_height("pfet", mirror["l"], mirror["w"] / mirror_units / 2, mirror_gates, mirror_regions,
+                              [mir, ota], ["vdd"])
+             + NFET_GAP + TAP_END + RING_CLEAR + 2 * (WELL_END + PFET_GAP) + PIN_PITCH)
+    rows_fit = int((HEIGHT_LIMIT - res_top - above) // (tail_width / count + NFET_EXTRA))
+    divisors = [d for d in range(1, count + 1) if count % d == 0]
+    per_row = max([d for d in divisors if row_width(d, tail_length) <= room] or [1])
+    per_row = min([d for d in divisors if d >= per_row and count // d <= max(rows_fit, 1)] or [count])
+    rows, y = [], res_top
+    for _ in range(count // per_row):
+        row = Mos(cell, parts, "xtail", count=per_row, width=snap(tail_width * per_row / count))
+        row.place(max(inner_right - NFET_GAP - row.width, pair_left), y, mirror=True)
+        inner_right = max(inner_right, row.box.right + NFET_GAP)
+        rows.append(row)
+        y = row.box.top
+    bias_x = rows[0].pad()[0]
+    wso_x = snap(min(head.center().x, bias_x - TRACK_PITCH))
+    if wso_x < mir_x + TRACK_PITCH or vref_x > bias_x - TRACK_PITCH:
+        raise ValueError("the tracks beside the matched rows do not fit")
+
+    # input pair
+    pair_row = matched_row(cell, pair_left, y, "nfet", pair["l"], pair["w"] / pair_units / 2, pair_gates,
+                           pair_regions, below=[out, tail], above=[vref, mir, ota])
+    lower, upper = rows[-1].drain, pair_row[tail]
+    shape(cell, "met1", max(lower.left, upper.left), lower.bottom, min(lower.right, upper.right), upper.top)
+    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, pair_row["box"].top + NFET_GAP), "ptap")
+    implant_fill(cell, pring, res_top)
+    tie_head(cell, other["a"], other["box"], pring)
+    lay.label_box(cell, "met1", pring["bottom"], "vss")
+
+    # pmos mirror
+    base = pring["box"].top + RING_CLEAR
+    mirror_row = matched_row(cell, mirror_left, base + WELL_END + PFET_GAP, "pfet", mirror["l"],
+                             mirror["w"] / mirror_units / 2, mirror_gates, mirror_regions, below=[mir, ota],
+                             above=["vdd"])
+    floor = snap(mirror_row["box"].top + METAL_SPACE + PAD / 2)
+    columns = {ota: (ota_x, 0), out: (out_x, 0), vref: (vref_x, 0), bias: (bias_x, 0)}
+    headroom = Wiring.headroom(columns, TRACK, pring["box"].right - TRACK, floor)
+    inner_top = max(mirror_row["box"].top + PFET_GAP, headroom - WELL_END)
+    inner_right = max(mirror_row["box"].right + PFET_GAP,
+                      mir_x + PAD / 2 + METAL_SPACE - (SLIM_TAP - RING_METAL) / 2)
+    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, inner_right, inner_top), "ntap")
+    strap(cell, mirror_row["vdd"], nring["left"])
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+
+    # tracks
+    # The ota track turns at the upper end of its head and the mir track at the lower end, so that neither
+    # run crosses the other track when both heads lie to the left.
+    for net, x, end, turn in ((ota, ota_x, first, first.top - PAD / 2), (mir, mir_x, last, last.bottom + PAD / 2)):
+        heights = [reach(cell, pair_row[net], x)[1], reach(cell, mirror_row[net], x)[1]]
+        turn = snap(turn)
+        wiring.track(net, x, [turn] + heights, vias=heights)
+        wiring.jog(net, turn, x, end.center().x)
+        wiring.drop(net, snap(end.center().x), turn)
+    for row in rows:
+        reach(cell, row.drain, tail_x)
+        reach(cell, row.source, wso_x)
+    wiring.track(tail, tail_x, [row.drain.center().y for row in rows])
+    wiring.track(degeneration, wso_x, [reach(cell, head, wso_x)[1]] + [row.source.center().y for row in rows])
+    wiring.track(bias, bias_x, [row.pad()[1] for row in rows])
+    ends = {ota: (ota_x, mirror_row[ota].center().y), bias: rows[-1].pad()}
+    for net, x in ((out, out_x), (vref, vref_x)):
+        ends[net] = wiring.drop(net, *reach(cell, pair_row[net], x))
+    frame = pring["box"] + nring["box"]
+    wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
+    return finish(layout, cell, folder, frame)
+
+
+# SLEW STAGE
+def draw_iso_slew_stage(folder):
+    parts = lay.subcircuit("iso_slew_stage")
+    layout, cell = lay.new_cell("iso_slew_stage")
+    wiring = Wiring(cell)
+    limit, stage, load = (Mos(cell, parts, name) for name in ("xlimit", "xm_cs", "xload"))
+    segments = chain(parts, load.nets["s"], "vss")
+
+    # load resistors
+    inner_left = TAP_SIDE
+    placed = resistors(cell, parts, segments, snap(inner_left + RES_SPACE), snap(TAP_END + RES_END_GAP))
+    head, vss_head = serpentine(cell, placed)
+    res_top = max(resistor["box"].top for resistor in placed)
+
+    # pmos columns
+    # The stage is aligned right over the limiter, its pad at least a track pitch from the limiter's.
+    well_left = WELL_SIDE + PFET_GAP
+    limit.at(well_left)
+    stage.at(well_left + max(limit.width - stage.width, TRACK_PITCH))
+    output_x = stage.planned("drains", -1)
+
+    # diode under the output track
+    load.at(0)
+    load.at(max(output_x - load.planned("drains", -1), inner_left + NFET_GAP))
+    load.place(y=res_top)
+    load.tie_gate()
+    source = load.source
+    shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
+    shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
+    inner_right = max(load.box.right + NFET_GAP, placed[-1]["poly"].right + RES_SPACE)
+    pring = ring(cell, db.DBox(inner_left, TAP_END, inner_right, load.box.top + NFET_GAP), "ptap")
+    implant_fill(cell, pring, res_top)
+    tie_head(cell, vss_head, placed[-1]["box"], pring)
+    lay.label_box(cell, "met1", pring["bottom"], "vss")
+
+    # pmos
+    base = pring["box"].top + RING_CLEAR
+    limit.place(y=snap(base + WELL_END + PFET_GAP))
+    stage.place(y=limit.box.top)
+    column = limit.box + stage.box
+    gate_x, gate_y = limit.pad()
+    stage_gate_x, stage_gate_y = stage.pad()
+    drain_y = stage.drain.center().y
+    ends = {limit.nets["g"]: (gate_x, gate_y), stage.nets["g"]: (stage_gate_x, stage_gate_y),
+            stage.nets["d"]: (output_x, drain_y)}
+    floor = snap(drain_y + PAD + METAL_SPACE)
+    right = max(pring["box"].right, column.right + PFET_GAP + WELL_SIDE)
+    inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
+    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, column.right + PFET_GAP, inner_top), "ntap")
+    bridge(cell, nring["box"], (limit, stage))
+    for device in (limit, stage):
+        strap(cell, device.body, nring["left" if device.nets["s"] == "vdd" else "right"])
+    lay.label_box(cell, "met1", nring["top"], "vdd")
+
+    # tracks
+    lim_low = reach(cell, limit.drain, stage_gate_x)
+    lim_high = reach(cell, stage.source, stage_gate_x)
+    wiring.track(limit.nets["d"], stage_gate_x, [lim_low[1], lim_high[1]])
+    wiring.track(load.nets["d"], output_x, [load.drain.center().y, drain_y])
+    wiring.drop(limit.nets["g"], gate_x, gate_y)
+    wiring.drop(stage.nets["g"], stage_gate_x, stage_gate_y)
+    frame = pring["box"] + nring["box"]
+    wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
+    return finish(layout, cell, folder, frame)
+
+
+# LEAF CELLS: MIM ARRAY
+ARRAY_FINGER_MAX = 2.0  # um, widest finger in these leaves
+ARRAY_TRACK = 0.26  # met1 channel track
+RISER = 0.2  # met2 from a terminal to its track
+PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # ptap ring footprint to the box it surrounds
+NTAP_INSET = (RING_GAP + TAP + WELL) / 1000
+
+
+# PLACEMENT HELPERS
+def array_snap(value):
+    return round(round(value * 1000 / GRID) * GRID / 1000, 3)
+
+
+def fingers_for(w, most=ARRAY_FINGER_MAX, even=False):
+    """Fewest fingers of at most `most` um that split w on the grid; even puts the source at both ends."""
+    width = nm(w)
+    count = max(1, -(-width // nm(most)))
+    while True:
+        if (not even or count % 2 == 0) and width % count == 0 and (width // count) % GRID == 0:
+            return count
+        count += 1
+
+
+_scratch = itertools.count()
+
+
+class Part:
+    """A device drawn into a scratch cell at the origin, then copied into the leaf by place()."""
+
+    def __init__(self, layout, draw, *args, **kwargs):
+        self.layout = layout
+        self.scratch = layout.create_cell(f"scratch{next(_scratch)}")
+        self.terminals = draw(self.scratch, 0, 0, *args, **kwargs)
+        self.width = self.terminals["box"].width()
+        self.height = self.terminals["box"].height()
+
+    def place(self, cell, x, y, mirror=None):
+        """Footprint's lower-left corner to (x, y); mirror "x" swaps left and right, "y" top and bottom."""
+        flip = {None: db.Trans.R0, "x": db.Trans.M90, "y": db.Trans.M0}[mirror]
+        box = db.Box(0, 0, nm(self.width), nm(self.height)).transformed(db.Trans(flip))
+        trans = db.Trans(nm(x) - box.left, nm(y) - box.bottom) * db.Trans(flip)
+        self.scratch.transform(trans)
+        cell.copy_shapes(self.scratch)
+        self.layout.delete_cell(self.scratch.cell_index())
+        moved = trans.to_dtype(0.001)
+        result = {}
+        for name, value in self.terminals.items():
+            if isinstance(value, list):
+                result[name] = [shape.transformed(moved) for shape in value]
+            else:
+                result[name] = value.transformed(moved)
+        return result
+
+
+def array_via(cell, x, y, bottom="met1", top="met2"):
+    return via_stack(cell, db.DBox(x, y, x, y), bottom, top)
+
+
+def array_box(cell, layer, left, bottom, right, top):
+    return rect(cell, layer, nm(array_snap(left)), nm(array_snap(bottom)), nm(array_snap(right)), nm(array_snap(top)))
+
+
+def array_draw(cell, layer, box):
+    return rect(cell, layer, box.left, box.bottom, box.right, box.top)
+
+
+def far_strip(strips, gate):
+    """The stripe farthest from the gate pad, where a array_via keeps clear of it."""
+    return max(strips, key=lambda strip: abs(strip.center().x - gate.center().x))
+
+
+# ISO_MIM_ARRAY
+# Lengths in nm. The array is planned on a grid of unit sites, core columns 0 to C-1 and rows 0 to R-1,
+# with the dummy ring on columns -1 and C and rows -1 and R.
+GROUND = "vss"
+SAME_PLATE = 1000  # capm to capm on one bottom plate
+CROSS_PLATE = 1480  # capm to capm on two plates, for 1.2 um between plates (capm.2b)
+PLATE = 140  # met3 past capm
+CAPM_TOP = 75  # capm past the unit's met4
+CLEAR = 1340  # capm to unrelated met3 (Magic capm.11)
+MET4_WIDE = 400  # met4 beside a wide met4
+BAND = 500  # ring plate past the dummy capm, room for the dummy ties
+RAIL = 1000  # vss rail along the bottom, over the switch rings
+LEAD = 2000  # met3 lead from a plate to its pin or switch
+SIGNAL_INSET = 500  # signal lead and strap from the edges of their unit
+TIE = 1000  # met4 tab from a dummy to its via3
+ARRAY_STUB = 640  # met3 pin
+
+
+def mim_plan(devices):
+    """Sites of every unit and dummy, the doors in the ring, and the gaps between columns and rows."""
+    caps, switches = [], {}
+    for name, (model, nodes, sizes) in devices.items():
+        if model.endswith("cap_mim_m3_1"):
+            caps.append((nodes[0], nodes[1], nm(sizes["w"]), nm(sizes["l"])))
+        elif model.endswith("nfet_01v8"):
+            switches[nodes[0]] = name
+    units = {(w, l) for _, _, w, l in caps}
+    if len(units) != 1:
+        raise ValueError(f"the array needs one unit size, not {sorted(units)}")
+    width, length = units.pop()
+
+    signal = [(top, bottom) for top, bottom, _, _ in caps if bottom != GROUND and bottom not in switches]
+    coded, fixed = {}, {}
+    for top, bottom, _, _ in caps:
+        if bottom in switches:
+            coded.setdefault(bottom, []).append(top)
+        elif bottom == GROUND:
+            fixed[top] = fixed.get(top, 0) + 1
+
+    # coded bits, one block of whole columns each in the bottom rows
+    side = math.isqrt(len(caps) - 1) + 1
+    rows_coded = math.gcd(*(len(tops) for tops in coded.values())) if coded else 1
+    while rows_coded > side:
+        rows_coded = max(divisor for divisor in range(1, rows_coded) if rows_coded % divisor == 0)
+    rows_coded = max(rows_coded, len(signal))
+    widths = {bottom: -(-len(tops) // rows_coded) for bottom, tops in coded.items()}
+    used = sum(widths.values())
+
+    # The bit order with the smallest spread of the bit centroids about the middle of the block.
+    def spread(order):
+        left, worst = 0, 0.0
+        for bottom in order:
+            worst = max(worst, abs(left + (widths[bottom] - used) / 2))
+            left += widths[bottom]
+        return worst
+    bits = min(itertools.permutations(sorted(coded)), key=spread) if coded else ()
+
+    # The array is kept a little taller than wide, as the shaper's outline is 100 by 110 um.
+    columns = max(1 + used, math.isqrt(len(caps) * 100 // 110))
+    extra = columns - 1 - used
+    rows = rows_coded
+    while (rows_coded - len(signal)) + extra * rows_coded + columns * (rows - rows_coded) < sum(fixed.values()):
+        rows += 1
+
+    sites, blocks, holes = {}, {}, {}
+    for row, (top, bottom) in enumerate(signal):
+        sites[(0, row)] = (top, bottom, False)
+    column = 1 + extra
+    for bottom in bits:
+        tops = coded[bottom]
+        blocks[bottom] = list(range(column, column + widths[bottom]))
+        for index, top in enumerate(tops):
+            sites[(column + index // rows_coded, index % rows_coded)] = (top, bottom, False)
+        # A block that its bit does not fill keeps its plate over the empty sites.
+        for index in range(len(tops), widths[bottom] * rows_coded):
+            holes[(column + index // rows_coded, index % rows_coded)] = bottom
+        column += widths[bottom]
+
+    # The fixed units follow one serpentine through the free sites, so that every top net stays one
+    # connected patch. Below the first full row only the columns left of the coded bits are free, and the
+    # last of those rows runs right to left to meet the full rows at column 0.
+    order = []
+    for row in range(rows):
+        span = [column for column in range(columns if row >= rows_coded else 1 + extra)
+                if (column, row) not in sites]
+        if (row - rows_coded) % 2:
+            span.reverse()
+        order += [(column, row) for column in span]
+    shared = {top for tops in coded.values() for top in tops}
+    nets = sorted(fixed, key=lambda top: (top not in shared, fixed[top], top))
+    queue = [top for top in nets for _ in range(fixed[top])]
+    for site in order:
+        sites[site] = (queue.pop(0), GROUND, False) if queue else (GROUND, GROUND, True)
+
+    # ring and doors
+    doors = {}
+    for bottom in bits:
+        doors[(blocks[bottom][len(blocks[bottom]) // 2], -1)] = bottom
+    for row, (_, bottom) in enumerate(signal):
+        doors[(-1, row)] = bottom
+    for column in range(-1, columns + 1):
+        for row in range(-1, rows + 1):
+            ring = column in (-1, columns) or row in (-1, rows)
+            if ring and (column, row) not in doors:
+                sites[(column, row)] = (GROUND, GROUND, True)
+
+    # gaps
+    def plate(site):
+        return sites[site][1] if site in sites else holes.get(site)
+
+    column_gap = {column: SAME_PLATE for column in range(-1, columns)}
+    row_gap = {row: SAME_PLATE for row in range(-1, rows)}
+    for (column, row) in list(sites) + list(holes):
+        here = plate((column, row))
+        right, up = plate((column + 1, row)), plate((column, row + 1))
+        if right is not None and right != here:
+            column_gap[column] = CROSS_PLATE
+        if up is not None and up != here:
+            row_gap[row] = CROSS_PLATE
+    for (column, row) in list(sites) + list(holes):
+        for step in (1, -1):
+            other = plate((column + 1, row + step))
+            if other is not None and other != plate((column, row)) and \
+                    column_gap[column] == SAME_PLATE and row_gap[row if step == 1 else row - 1] == SAME_PLATE:
+                column_gap[column] = CROSS_PLATE
+
+    x = {-1: BAND}
+    for column in range(-1, columns):
+        x[column + 1] = x[column] + width + column_gap[column]
+    y = {-1: RAIL + PLATE}
+    for row in range(-1, rows):
+        y[row + 1] = y[row] + length + row_gap[row]
+    return {
+        "width": width, "length": length, "columns": columns, "rows": rows, "sites": sites, "holes": holes,
+        "doors": doors, "signal": signal, "switches": switches, "x": x, "y": y,
+        "column_gap": column_gap, "row_gap": row_gap,
+    }
+
+
+def check_connected(sites):
+    """Every top net of the real units must be one patch of bridged met4."""
+    parent = {site: site for site, (_, _, dummy) in sites.items() if not dummy}
+
+    def root(site):
+        while parent[site] != site:
+            parent[site] = parent[parent[site]]
+            site = parent[site]
+        return site
+    for (column, row) in parent:
+        for neighbour in ((column + 1, row), (column, row + 1)):
+            if neighbour in parent and sites[neighbour][0] == sites[(column, row)][0]:
+                parent[root(neighbour)] = root((column, row))
+    patches = {}
+    for site in parent:
+        patches.setdefault(sites[site][0], set()).add(root(site))
+    broken = [net for net, roots in patches.items() if len(roots) > 1]
+    if broken:
+        raise ValueError(f"top nets {broken} fall apart into separate patches")
+
+
+def dummy_tie(cell, capm, direction, gap=None):
+    """via3 from a dummy's met4 down to its own plate, outside the capm on one side."""
+    centre_x, centre_y = capm.center().x // GRID * GRID, capm.center().y // GRID * GRID
+    near, far = (PLATE + 60, PLATE + 260) if gap is None else (gap // 2 - 100, gap // 2 + 100)
+    if direction == "down":
+        via3 = db.Box(centre_x - 100, capm.bottom - far, centre_x + 100, capm.bottom - near)
+        tab = db.Box(centre_x - TIE // 2, via3.bottom - 65, centre_x + TIE // 2, capm.bottom + CAPM_TOP + 10)
+    elif direction == "up":
+        via3 = db.Box(centre_x - 100, capm.top + near, centre_x + 100, capm.top + far)
+        tab = db.Box(centre_x - TIE // 2, capm.top - CAPM_TOP - 10, centre_x + TIE // 2, via3.top + 65)
+    elif direction == "left":
+        via3 = db.Box(capm.left - far, centre_y - 100, capm.left - near, centre_y + 100)
+        tab = db.Box(via3.left - 65, centre_y - TIE // 2, capm.left + CAPM_TOP + 10, centre_y + TIE // 2)
+    else:
+        via3 = db.Box(capm.right + near, centre_y - 100, capm.right + far, centre_y + 100)
+        tab = db.Box(capm.right - CAPM_TOP - 10, centre_y - TIE // 2, via3.right + 65, centre_y + TIE // 2)
+    array_draw(cell, "via3", via3)
+    array_draw(cell, "met4", tab)
+
+
+def draw_mim_array(folder, name, devices):
+    plan = mim_plan(devices)
+    sites, doors, x, y = plan["sites"], plan["doors"], plan["x"], plan["y"]
+    check_connected(sites)
+    layout, cell = new_cell(name)
+    width, length = plan["width"], plan["length"]
+    columns, rows = plan["columns"], plan["rows"]
+
+    def capm(site):
+        column, row = site
+        return db.Box(x[column], y[row], x[column] + width, y[row] + length)
+
+    # units
+    for site in sites:
+        box = capm(site)
+        _mim_unit(cell, box.left, box.bottom, width, length)
+
+    # plates
+    plates = {site: bottom for site, (_, bottom, _) in sites.items()}
+    plates.update(plan["holes"])
+    for (column, row), bottom in plates.items():
+        here = capm((column, row))
+        right, up = (column + 1, row), (column, row + 1)
+        array_draw(cell, "met3", here.enlarged(PLATE, PLATE))
+        if plates.get(right) == bottom:
+            array_draw(cell, "met3", db.Box(here.right, here.bottom - PLATE, capm(right).left, here.top + PLATE))
+        if plates.get(up) == bottom:
+            array_draw(cell, "met3", db.Box(here.left - PLATE, here.top, here.right + PLATE, capm(up).bottom))
+
+    # An inner corner is filled when three or four sites around it share one plate, as KLayout's capm.2b
+    # reads the open notch of an L-shaped plate as two plates 1 um apart.
+    for column in range(-1, columns):
+        for row in range(-1, rows):
+            square = [(column, row), (column + 1, row), (column, row + 1), (column + 1, row + 1)]
+            present = {plates[site] for site in square if site in plates}
+            if sum(site in plates for site in square) >= 3 and len(present) == 1:
+                array_draw(cell, "met3", db.Box(x[column] + width, y[row] + length, x[column + 1], y[row + 1]))
+
+    # top bridges
+    for (column, row), (top, _, dummy) in sites.items():
+        if dummy:
+            continue
+        here = capm((column, row)).enlarged(-CAPM_TOP, -CAPM_TOP)
+        right, up, corner = (column + 1, row), (column, row + 1), (column + 1, row + 1)
+        if sites.get(right, (None, None, True))[::2] == (top, False):
+            array_draw(cell, "met4", db.Box(here.right, here.bottom, capm(right).left + CAPM_TOP, here.top))
+        if sites.get(up, (None, None, True))[::2] == (top, False):
+            array_draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + CAPM_TOP))
+        if all(sites.get(site, (None, None, True))[::2] == (top, False) for site in (right, up, corner)):
+            array_draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + CAPM_TOP,
+                                          capm(corner).bottom + CAPM_TOP))
+
+    # dummy ties
+    ties = set()
+    for (column, row), (_, _, dummy) in sites.items():
+        if not dummy:
+            continue
+        if row in (-1, rows):
+            dummy_tie(cell, capm((column, row)), "down" if row == -1 else "up")
+        elif column in (-1, columns):
+            dummy_tie(cell, capm((column, row)), "left" if column == -1 else "right")
+        else:
+            # A spare core site ties into a gap it shares with its own plate.
+            for direction, neighbour, line in (("down", (column, row - 1), ("row", row - 1, column)),
+                                               ("up", (column, row + 1), ("row", row, column)),
+                                               ("left", (column - 1, row), ("column", column - 1, row)),
+                                               ("right", (column + 1, row), ("column", column, row))):
+                if plates.get(neighbour) == GROUND:
+                    gap = plan["row_gap" if line[0] == "row" else "column_gap"][line[1]]
+                    dummy_tie(cell, capm((column, row)), direction, gap)
+                    ties.add(line)
+                    break
+            else:
+                raise ValueError(f"spare site {(column, row)} has no neighbour on its plate")
+
+    # ring bands, broken at the doors
+    outer_left = x[-1] - BAND
+    ring_right = x[columns] + width + BAND
+    ring_top = y[rows] + length + BAND
+
+    def runs(line):
+        run = []
+        for site in line:
+            if site in sites:
+                run.append(site)
+            elif run:
+                yield run
+                run = []
+        if run:
+            yield run
+    for run in runs([(-1, row) for row in range(-1, rows + 1)]):
+        array_draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - PLATE, x[-1], capm(run[-1]).top + PLATE))
+    for run in runs([(columns, row) for row in range(-1, rows + 1)]):
+        array_draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - PLATE, ring_right,
+                                      capm(run[-1]).top + PLATE))
+    for run in runs([(column, rows) for column in range(-1, columns + 1)]):
+        array_draw(cell, "met3", db.Box(capm(run[0]).left - PLATE, y[rows] + length, capm(run[-1]).right + PLATE,
+                                      ring_top))
+
+    # top-plate exits
+    # A strap runs along one gap line, between two rows out to the right edge or between two columns out to
+    # the top edge. It may pass any site, but never a bridge of another net or a dummy tie on its line.
+    def bridged(first, second, net):
+        return (first in sites and second in sites and not sites[first][2] and not sites[second][2]
+                and sites[first][0] == sites[second][0] != net)
+
+    candidates = {top: [] for top, bottom, dummy in sites.values()
+                  if not dummy and (top, bottom) not in plan["signal"]}
+    for (column, row), (top, bottom, dummy) in sites.items():
+        if top not in candidates:
+            continue
+        for line in (row - 1, row):
+            if all(not bridged((c, line), (c, line + 1), top) and ("row", line, c) not in ties
+                   for c in range(column + 1, columns + 1)):
+                candidates[top].append(("right", line, column, row))
+        for line in (column - 1, column):
+            if all(not bridged((line, r), (line + 1, r), top) and ("column", line, r) not in ties
+                   for r in range(row + 1, rows + 1)):
+                candidates[top].append(("top", line, row, column))
+
+    def crosses(first, second):
+        if first[0] == second[0]:
+            return first[1] == second[1]
+        right, up = (first, second) if first[0] == "right" else (second, first)
+        return up[1] >= right[2] and right[1] >= up[2]
+
+    chosen = {}
+    for net in sorted(candidates, key=lambda net: len(candidates[net])):
+        free = [option for option in candidates[net] if not any(crosses(option, other) for other in chosen.values())]
+        if not free:
+            raise ValueError(f"no free way out for {net}")
+        chosen[net] = min(free, key=lambda option: (
+            option[0] != "top", (columns - option[2]) if option[0] == "right" else (rows - option[2]), option))
+
+    pin_x = x[columns] + width + CLEAR + 190
+    pin_y = y[rows] + length + CLEAR + ARRAY_STUB // 2
+    outer_right = pin_x + 200 if any(option[0] == "right" for option in chosen.values()) else ring_right
+    outer_top = pin_y + ARRAY_STUB // 2 if any(option[0] == "top" for option in chosen.values()) else ring_top
+    pins = {}
+    for net, (side, line, start, unit) in chosen.items():
+        gap = plan["row_gap" if side == "right" else "column_gap"][line]
+        half = min(1000, gap + 2 * CAPM_TOP - 2 * MET4_WIDE) // 20 * 10
+        if side == "right":
+            centre = y[line] + length + gap // 2
+            inner = capm((start, unit)).enlarged(-CAPM_TOP, -CAPM_TOP)
+            low, high = (inner.top - 10, centre + half) if unit == line else (centre - half, inner.bottom + 10)
+            array_draw(cell, "met4", db.Box(inner.right - TIE, low, inner.right, high))
+            array_draw(cell, "met4", db.Box(inner.right - TIE, centre - half, pin_x + 190, centre + half))
+            array_via(cell, pin_x / 1000, centre / 1000, "met3", "met4")
+            pins[net] = array_draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right, centre + ARRAY_STUB // 2))
+        else:
+            centre = x[line] + width + gap // 2
+            inner = capm((unit, start)).enlarged(-CAPM_TOP, -CAPM_TOP)
+            low, high = (inner.right - 10, centre + half) if unit == line else (centre - half, inner.left + 10)
+            array_draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
+            array_draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + 190))
+            array_via(cell, centre / 1000, pin_y / 1000, "met3", "met4")
+            pins[net] = array_draw(cell, "met3", db.Box(centre - ARRAY_STUB // 2, pin_y - ARRAY_STUB // 2, centre + ARRAY_STUB // 2,
+                                                      outer_top))
+
+    # signal units out through the left doors
+    for row, (top, bottom) in enumerate(plan["signal"]):
+        here = capm((0, row))
+        lead = db.Box(outer_left, here.bottom + SIGNAL_INSET, here.left, here.bottom + SIGNAL_INSET + LEAD)
+        centre = here.top - SIGNAL_INSET - LEAD // 2
+        stub = db.Box(outer_left, centre - ARRAY_STUB // 2, outer_left + 390, centre + ARRAY_STUB // 2)
+        below = capm((-1, row - 1)).top if (-1, row - 1) in sites else None
+        above = capm((-1, row + 1)).bottom if (-1, row + 1) in sites else None
+        if (below is not None and lead.bottom < below + CLEAR) or (above is not None and stub.top > above - CLEAR):
+            raise ValueError(f"the {bottom} and {top} pins are too close to the ring")
+        pins[bottom] = array_draw(cell, "met3", lead)
+        array_draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + CAPM_TOP + 10,
+                                      centre + LEAD // 2))
+        array_via(cell, (outer_left + 200) / 1000, centre / 1000, "met3", "met4")
+        pins[top] = array_draw(cell, "met3", stub)
+
+    rail = array_draw(cell, "met3", db.Box(outer_left, 0, outer_right, y[-1]))
+
+    # bottom-plate switches in the doors of the bottom ring
+    for (column, row), bottom in doors.items():
+        if row != -1:
+            continue
+        instance = plan["switches"][bottom]
+        _, nodes, sizes = devices[instance]
+        part = Part(layout, nfet, sizes["w"], sizes["l"], fingers=fingers_for(sizes["w"]))
+        door = capm((column, row))
+        device = part.place(cell, array_snap(door.center().x / 1000 - part.width / 2), PTAP_INSET)
+        ring = guard_ring(cell, device["box"], "ptap")
+        box = to_nm(ring["box"])
+        if box.left < door.left - plan["column_gap"][column - 1] // 2 or \
+                box.right > door.right + plan["column_gap"][column] // 2:
+            raise ValueError(f"switch {instance} does not fit its door")
+
+        source = device["source"]
+        array_box(cell, "met1", source.left, ring["bottom"].top - 0.01, source.right, source.bottom + 0.01)
+        array_via(cell, array_snap(ring["bottom"].right - 0.3), array_snap(ring["bottom"].center().y), "met1", "met3")
+
+        # The drain via1 lands on the bar, and via2 0.6 um higher, where its wider pad clears the gate pad.
+        drain = far_strip(device["drains"], device["gate"])
+        drain_x, drain_y = array_snap(drain.center().x), array_snap(device["drain"].center().y)
+        array_via(cell, drain_x, drain_y)
+        wire(cell, "met2", [(drain_x, drain_y), (drain_x, drain_y + 0.6)], RISER)
+        array_via(cell, drain_x, array_snap(drain_y + 0.6), "met2", "met3")
+        lead = db.Box(nm(drain_x) - LEAD // 2, nm(drain_y + 0.6) - 200, nm(drain_x) + LEAD // 2,
+                      capm((column, 0)).bottom - PLATE + 10)
+        if lead.left < capm((column - 1, -1)).right + CLEAR or lead.right > capm((column + 1, -1)).left - CLEAR:
+            raise ValueError(f"the lead of {bottom} is too close to the ring")
+        if lead.bottom < rail.top + MET4_WIDE:
+            raise ValueError(f"the lead of {bottom} is too close to the rail")
+        array_draw(cell, "met3", lead)
+
+        gate = device["gate"].center()
+        gate_x = array_snap(gate.x)
+        array_via(cell, gate_x, array_snap(gate.y))
+        wire(cell, "met2", [(gate_x, array_snap(gate.y)), (gate_x, 0.15)], 0.3)
+        label_box(cell, "met2", db.DBox(gate_x - 0.15, 0, gate_x + 0.15, 0.3), nodes[1])
+
+    for net, pin in pins.items():
+        label_box(cell, "met3", pin.to_dtype(0.001), net)
+    label_box(cell, "met3", db.DBox(outer_left / 1000, 0, outer_left / 1000 + 1, rail.top / 1000), GROUND)
+    array_draw(cell, "boundary", db.Box(outer_left, 0, outer_right, outer_top))
+    save(layout, cell, folder)
+
+
+def draw_iso_mim_array(folder):
+    draw_mim_array(folder, "iso_mim_array", subcircuit("iso_mim_array"))
+
+
+def draw_mim_small(folder):
+    """A few units of every net, to check the plate grouping."""
+    draw_mim_array(folder, "mim_small", local_subcircuit("mim_small"))
+
+
+# TOP ASSEMBLY
+# The leaves stand in one row on a vss rail, pins on their top edges. A channel
+# of met1 tracks runs above the row and met2 drops join pins to tracks. The MIM
+# array lies over everything: its top pins drop straight into the channel, its
+# side pins climb met2 gutters beside the row, and its vss rail ties to the row's.
+ROW = ("iso_differentiator", "iso_input_pair", "iso_output_stage", "iso_blr_ota", "iso_slew_stage", "iso_bias",
+       "iso_level_shift", "iso_lowpass", "iso_replica")
+PORTS = ("in", "out", "vref", "init", "ibp", "ibn", "ibl")
+GUTTER = 1.5  # met2 gutter beside the array, two tracks
+LEAF_GAP = 0.15
+ROW_BOTTOM = 6.6  # above the array's switch doors, which reach 5.92 um
+TOP_RAIL = 0.4
+TOP_TRACK_WIDTH = 0.3
+TOP_TRACK_PITCH = 0.6
+POWER_WIDTH = 0.8
+DROP_WIDTH = 0.3
+DROP_PITCH = 0.6
+TOP_LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+
+def top_metal(cell, layer, left, bottom, right, top):
+    return um(rect(cell, layer, nm(snap(min(left, right))), nm(snap(min(bottom, top))),
+                           nm(snap(max(left, right))), nm(snap(max(bottom, top)))))
+
+
+def top_via(cell, x, y, bottom, top):
+    return via_stack(cell, db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005),
+                         bottom, top)
+
+
+def top_texts(layout, cell):
+    """Every label of the cell and its children: [(net, layer name, DPoint)]."""
+    found = []
+    for name, (number, datatype) in TOP_LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                text = shape.text.transformed(shapes.trans())
+                found.append((text.string, name, db.DPoint(text.x * layout.dbu, text.y * layout.dbu)))
+            shapes.next()
+    return found
+
+
+def load(layout, path):
+    source = db.Layout()
+    source.read(str(path))
+    cell = layout.create_cell(source.top_cell().name)
+    cell.copy_tree(source.top_cell())
+    return cell
+
+
+IMPLANTS = {"nwell": ((64, 20), 1.27), "psdm": ((94, 20), 0.38), "nsdm": ((93, 44), 0.38)}
+
+
+def facing(layout, cell, side, reach):
+    """{layer: [(distance from the edge, bottom, top)]} of the implant pieces within reach of the cell's side.
+    A piece at the edge is cut into the stretches where it touches the edge."""
+    frame = cell.bbox()
+    band = 60
+    found = {}
+    for name, ((number, datatype), _) in IMPLANTS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        region = db.Region(cell.begin_shapes_rec(index)).merged()
+        if side == "left":
+            strip = db.Box(frame.left, frame.bottom, frame.left + band, frame.top)
+            near = db.Box(frame.left, frame.bottom, frame.left + round(reach * 1000), frame.top)
+        else:
+            strip = db.Box(frame.right - band, frame.bottom, frame.right, frame.top)
+            near = db.Box(frame.right - round(reach * 1000), frame.bottom, frame.right, frame.top)
+        pieces = found.setdefault(name, [])
+        for polygon in (region & db.Region(strip)).merged().each():
+            box = polygon.bbox()
+            pieces.append((0.0, box.bottom * layout.dbu, box.top * layout.dbu))
+        for polygon in (region & db.Region(near)).merged().each():
+            box = polygon.bbox()
+            distance = (box.left - frame.left if side == "left" else frame.right - box.right) * layout.dbu
+            if distance > band * layout.dbu:
+                pieces.append((distance, box.bottom * layout.dbu, box.top * layout.dbu))
+    return found
+
+
+def joint(layout, left, right):
+    """The gap between two neighbours, and the implant fills that merge their edge implants across it."""
+    gap, fills = LEAF_GAP, []
+    one, other = facing(layout, left, "right", 1.3), facing(layout, right, "left", 1.3)
+    for name, (_, space) in IMPLANTS.items():
+        for distance, bottom, top in one.get(name, []):
+            for other_distance, other_bottom, other_top in other.get(name, []):
+                if other_bottom > top + space or other_top < bottom - space:
+                    continue
+                if distance > 0 or other_distance > 0:
+                    gap = max(gap, space - distance - other_distance)
+                elif other_bottom < top and other_top > bottom:
+                    fills.append((name, max(bottom, other_bottom), min(top, other_top)))
+                else:
+                    gap = max(gap, space)
+    return snap(gap + 0.004), fills
+
+
+def edges(layout, cell):
+    """Top-edge met2 pins {net: [x]}, and the supply net of the met1 ring side along the top and bottom edges."""
+    frame = cell.dbbox()
+    found = top_texts(layout, cell)
+    pins = {}
+    for net, layer, point in found:
+        if layer == "met2" and frame.top - point.y < 0.5:
+            pins.setdefault(net, []).append(point.x)
+    region = db.Region(cell.begin_shapes_rec(layout.find_layer(68, 20))).merged()
+    supply = {}
+    for polygon in region.each():
+        side = polygon.bbox().to_dtype(layout.dbu)
+        if side.width() < 0.5 * frame.width():
+            continue
+        for edge, touches in (("top", frame.top - side.top < 0.3), ("bottom", side.bottom - frame.bottom < 0.3)):
+            if not touches:
+                continue
+            for net, layer, point in found:
+                if layer == "met1" and net in ("vdd", "vss") and polygon.inside(
+                        db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))):
+                    supply[edge] = net
+    if supply.get("bottom") != "vss":
+        raise ValueError(f"{cell.name}: the bottom edge must be the vss ring")
+    return pins, supply, frame
+
+
+class TopChannel:
+    """Horizontal met1 tracks above the row; every end is a met2 drop onto its net's track."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.ends = {}
+        self.reach = {}  # net: [x] that its track must span without a drop there
+        self.columns = []
+
+    def extend(self, net, x):
+        self.reach.setdefault(net, []).append(snap(x))
+
+    def join(self, net, x, y):
+        self.ends.setdefault(net, []).append((snap(x), snap(y)))
+
+    def claim(self, x, low, high):
+        for other, other_low, other_high in self.columns:
+            if abs(other - x) < DROP_PITCH - 0.001 and low < other_high + 0.4 and high > other_low - 0.4:
+                raise ValueError(f"met2 drops at x = {x:.3f} and {other:.3f} collide")
+        self.columns.append((x, low, high))
+
+    def free(self, near, low, high):
+        """The x nearest near for a met2 column from low to high."""
+        for step in range(2000):
+            for x in (near + step * 0.05, near - step * 0.05):
+                x = snap(x)
+                if all(abs(other - x) >= DROP_PITCH or high < other_low - 0.4 or low > other_high + 0.4
+                       for other, other_low, other_high in self.columns):
+                    return x
+        raise ValueError(f"no free column near x = {near:.3f}")
+
+    def route(self, bottom, power):
+        """Give every net a track, power first and lowest, and draw tracks, drops and vias. Returns {net: y}."""
+        spans = {}
+        for net, ends in self.ends.items():
+            xs = [x for x, _ in ends] + self.reach.get(net, [])
+            spans[net] = (min(xs), max(xs))
+        levels, y = {}, bottom
+        for net in power:
+            levels[net] = snap(y + POWER_WIDTH / 2)
+            y += POWER_WIDTH + TOP_TRACK_PITCH - TOP_TRACK_WIDTH
+        # Nets that also come down from above take the upper tracks, so that their drops from above never
+        # share a column's height with the drops that rise from the row.
+        above = {net for net, ends in self.ends.items() if any(end_y > bottom for _, end_y in ends)}
+        rows, first = [], 0
+        for group in ([net for net in spans if net not in power and net not in above],
+                      [net for net in spans if net not in power and net in above]):
+            for net in sorted(group, key=lambda net: spans[net]):
+                low, high = spans[net]
+                for index in range(first, len(rows)):
+                    if all(high + TOP_TRACK_PITCH < other_low or low - TOP_TRACK_PITCH > other_high
+                           for other_low, other_high in rows[index]):
+                        break
+                else:
+                    index = len(rows)
+                    rows.append([])
+                rows[index].append((low, high))
+                levels[net] = snap(y + TOP_TRACK_WIDTH / 2 + index * TOP_TRACK_PITCH)
+            first = len(rows)
+        for net, level in levels.items():
+            low, high = spans[net]
+            half = (POWER_WIDTH if net in power else TOP_TRACK_WIDTH) / 2
+            top_metal(self.cell, "met1", low - 0.2, level - half, high + 0.2, level + half)
+            for x, y in self.ends[net]:
+                lower, upper = sorted((y, level))
+                self.claim(x, lower, upper)
+                top_metal(self.cell, "met2", x - DROP_WIDTH / 2, lower - (0.16 if y > level else 0),
+                      x + DROP_WIDTH / 2, upper + (0.16 if y < level else 0))
+                top_via(self.cell, x, level, "met1", "met2")
+        self.top = max(levels.values()) + POWER_WIDTH / 2
+        return levels
+
+
+def assemble(folder, leaves, array):
+    """Draw iso_baseline from the leaves' GDS files ({name: path}) and the array's. Writes folder/iso_baseline.gds."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("iso_baseline")
+    channel = TopChannel(top)
+
+    # array, a gutter to each side
+    array_cell = load(layout, array)
+    array_frame = array_cell.dbbox()
+    array_left = GUTTER
+    array_right = array_left + array_frame.width()
+    top.insert(db.DCellInstArray(array_cell.cell_index(), db.DTrans(array_left, 0)))
+
+    # row of leaves on the rail
+    x = array_left
+    row_top, supplies, previous = 0.0, {}, None
+    for name in [name for name in ROW if name in leaves]:
+        cell = load(layout, leaves[name])
+        pins, supply, frame = edges(layout, cell)
+        if previous:
+            gap, fills = joint(layout, previous[0], cell)
+            x = snap(previous[1] + gap)
+            for layer, bottom, top_y in fills:
+                top_metal(top, layer, previous[1] - 0.1, ROW_BOTTOM + bottom - previous[2], x + 0.1,
+                      ROW_BOTTOM + top_y - previous[2])
+        origin = db.DPoint(snap(x - frame.left), snap(ROW_BOTTOM - frame.bottom))
+        top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin.x, origin.y)))
+        for net, xs in pins.items():
+            for pin_x in xs:
+                channel.join(net, origin.x + pin_x, origin.y + frame.top)
+        supplies[name] = (supply, frame.moved(origin.x, origin.y))
+        row_top = max(row_top, origin.y + frame.top)
+        previous = (cell, snap(x + frame.width()), frame.bottom)
+        x = previous[1]
+    row_right = x
+    if row_right > array_right + 0.2:
+        raise ValueError(f"the row ends at {row_right:.3f} um, into the gutter past {array_right:.3f} um")
+
+    # vss rail under the row, tied to the array's vss rail between the switch doors
+    top_metal(top, "met1", array_left, ROW_BOTTOM - TOP_RAIL, row_right, ROW_BOTTOM + 0.3)
+    doors = [(point.x - 2.5, point.x + 2.5) for net, layer, point in top_texts(layout, array_cell)
+             if layer == "met2" and net.startswith("code")]
+    array_rail = next(point for net, layer, point in top_texts(layout, array_cell) if net == "vss" and layer == "met3")
+    for tie in (10.0, 25.0, 55.0, 85.0):
+        if any(low - 1.0 < tie < high + 1.0 for low, high in doors):
+            raise ValueError(f"vss tie at {tie} um falls in a switch door")
+        tie_x = array_left + tie
+        top_via(top, tie_x, array_rail.y, "met2", "met3")
+        top_metal(top, "met2", tie_x - 0.15, array_rail.y, tie_x + 0.15, ROW_BOTTOM - TOP_RAIL / 2)
+        top_via(top, tie_x, ROW_BOTTOM - TOP_RAIL / 2, "met1", "met2")
+
+    # array pins: top ones drop into the channel, side ones climb the gutters
+    # A higher pin takes the gutter track nearer the array, so that no lead crosses another's climb.
+    gutters = {"left": [array_left - 0.45, array_left - 1.05], "right": [array_right + 0.45, array_right + 1.05]}
+    climbs = {"left": [], "right": []}
+    for net, layer, point in top_texts(layout, array_cell):
+        if layer != "met3" or net == "vss":
+            continue
+        px, py = array_left + point.x, point.y
+        if array_frame.top - point.y < 1.0:
+            top_via(top, px, py, "met2", "met3")
+            channel.join(net, px, py)
+        else:
+            climbs["left" if point.x < array_frame.width() / 2 else "right"].append((py, net))
+    for side, pins in climbs.items():
+        if len(pins) > len(gutters[side]):
+            raise ValueError(f"{len(pins)} array pins on the {side} edge, but {len(gutters[side])} gutter tracks")
+        for (py, net), gx in zip(sorted(pins, reverse=True), gutters[side]):
+            gx = snap(gx)
+            inner = array_left + 0.2 if side == "left" else array_right - 0.2
+            top_via(top, inner, py, "met2", "met3")
+            top_metal(top, "met2", min(inner, gx) - 0.15, py - 0.15, max(inner, gx) + 0.15, py + 0.15)
+            channel.join(net, gx, py)
+
+    # ports on the top edge, each in a column near its net's other ends and clear of every other drop
+    block_top = snap(array_frame.top + 0.3)
+    taken = [end_x for ends in channel.ends.values() for end_x, _ in ends]
+    for net in PORTS:
+        ends = [end_x for end_x, _ in channel.ends[net]]
+        near = sum(ends) / len(ends)
+        for step in range(4000):
+            x = snap(near + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1)) if step else snap(near)
+            if all(abs(x - other) >= DROP_PITCH for other in taken):
+                break
+        else:
+            raise ValueError(f"no free column for port {net}")
+        taken.append(x)
+        channel.join(net, x, block_top)
+        label(top, "met2", x, snap(block_top - 0.15), net)
+
+    # vdd ring tops to the vdd track, which is the lowest
+    channel_bottom = snap(row_top + 0.6)
+    # One jumper from the middle of each vdd ring's top side, clear of the ring's corners.
+    jumpers = []
+    for name, (supply, frame) in supplies.items():
+        if supply.get("top") == "vdd":
+            jumpers.append((snap(frame.center().x), frame.top - 0.35))
+            channel.extend("vdd", snap(frame.center().x))
+    levels = channel.route(channel_bottom, ("vdd",))
+    if channel.top + 0.5 > block_top:
+        raise ValueError(f"the channel reaches {channel.top:.3f} um, too close to the top edge at {block_top:.3f}")
+    for jumper_x, jumper_y in jumpers:
+        top_metal(top, "met1", jumper_x - 0.15, jumper_y, jumper_x + 0.15, levels["vdd"])
+    label(top, "met1", snap(array_left + 1.0), snap(ROW_BOTTOM - TOP_RAIL / 2), "vss")
+    label(top, "met1", min(end_x for end_x, _ in channel.ends["vdd"]), levels["vdd"], "vdd")
+    for net, layer, point in top_texts(layout, array_cell):
+        if layer == "met2" and net.startswith("code"):
+            label(top, "met2", snap(array_left + point.x), snap(point.y), net)
+
+    # inner nets that the benches read
+    for net in ("ota", "ref", "vcm", "lpf", "dif"):
+        label(top, "met1", snap(channel.ends[net][0][0]), levels[net], net)
+
+    frame = db.DBox(0, 0, snap(array_right + GUTTER), block_top)
+    folder.mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "iso_baseline.gds"))
+    return frame
+
+
+
+# ENTRY
+LEAVES = {
+    "iso_differentiator": draw_iso_differentiator,
+    "iso_input_pair": draw_iso_input_pair,
+    "iso_output_stage": draw_iso_output_stage,
+    "iso_blr_ota": draw_iso_blr_ota,
+    "iso_slew_stage": draw_iso_slew_stage,
+    "iso_lowpass": draw_iso_lowpass,
+    "iso_level_shift": draw_iso_level_shift,
+    "iso_replica": draw_iso_replica,
+    "iso_bias": draw_iso_bias,
+    "iso_mim_array": draw_iso_mim_array,
+}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw the iso-baseline leaves and assemble iso_baseline.")
+    parser.add_argument("folder", type=Path, help="where the GDS files are written")
+    arguments = parser.parse_args()
+    arguments.folder.mkdir(parents=True, exist_ok=True)
+    for name, draw_leaf in LEAVES.items():
+        draw_leaf(arguments.folder)
+    frame = assemble(arguments.folder, {name: arguments.folder / f"{name}.gds" for name in ROW},
+                     arguments.folder / "iso_mim_array.gds")
+    print(f"iso_baseline {frame.width():.3f} x {frame.height():.3f} um")
+
+
+if __name__ == "__main__":
+    main()
