@@ -56,9 +56,14 @@ xc_b2_12 lpf bottom2 sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xs_b2 bottom2 code2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * REPLICA HOLD CAPACITORS
+* 1 pF on the follower node keeps the 10 nA source's supply ripple off vcm.
 xc_copy1 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_copy2 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_copy3 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_copy4 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_copy5 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_copy6 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_copy7 lpf_copy vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 
 xc_vcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_vcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
@@ -75,10 +80,6 @@ xc_vcm12 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_vcm13 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_vcm14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_vcm15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
-xc_vcm16 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
-xc_vcm17 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
-xc_vcm18 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
-xc_vcm19 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 
 * REFERENCE INPUT FILTER
 * A pole near 10 MHz at ref, well above the restorer's crossover, takes the

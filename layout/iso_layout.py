@@ -2009,11 +2009,13 @@ def draw_iso_bias(folder):
     layout, cell = lay.new_cell("iso_bias")
     wiring = Wiring(cell)
     wide, narrow, sink = (Mos(cell, parts, name) for name in ("xp_ref", "xl_ref", "xn_ref"))
+    bypass = Mos(cell, parts, "xc_ibl", count=1)  # one tall finger keeps the cell narrow
 
     # pmos drains planned first, so that the nmos drain below can rise clear of them
     well_left = WELL_SIDE + PFET_GAP
     wide.at(well_left)
     narrow.at(well_left)
+    bypass.at(well_left, mirror=True)
     taken = [wide.planned("drains", -1), narrow.planned("drains", -1)]
 
     # nmos diode at the bottom, so that the bottom edge is the vss ring
@@ -2032,7 +2034,8 @@ def draw_iso_bias(folder):
     riser = sink.edge_drain()
     wide.place(y=base + WELL_END + PFET_GAP)
     narrow.place(y=wide.box.top)
-    column = wide.box + narrow.box
+    bypass.place(y=narrow.box.top)
+    column = wide.box + narrow.box + bypass.box
 
     # drains straight up
     ends = {}
@@ -2040,15 +2043,24 @@ def draw_iso_bias(folder):
         net = device.nets["d"]
         ends[net] = wiring.drop(net, device.edge_drain(), device.drain.center().y)
 
+    # bypass gate onto the ibl riser, which passes over it
+    gate_x, gate_y = bypass.pad()
+    riser_x = ends[narrow.nets["d"]][0]
+    via(cell, gate_x, gate_y)
+    wiring.jog(narrow.nets["d"], gate_y, gate_x, riser_x)
+
     # ntap ring on top, tall enough for the pin jogs
     floor = snap(max(y for _, y in ends.values()) + PAD + METAL_SPACE)
     right = max(column.right + PFET_GAP, sink.box.right + NFET_GAP, riser + PAD)
     inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
     nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, inner_top), "ntap")
-    bridge(cell, nring["box"], (wide, narrow))
+    bridge(cell, nring["box"], (wide, narrow, bypass))
     for device in (wide, narrow):
         device.tie_gate()
         strap(cell, device.body, nring["left"])
+    strap(cell, bypass.body, nring["left"])
+    for bar in (bypass.source, bypass.drain):
+        strap(cell, bar, nring["left"])
     lay.label_box(cell, "met1", nring["top"], "vdd")
     frame = nring["box"] + pring["box"]
     wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
@@ -3379,6 +3391,7 @@ def assemble(folder, leaves, array):
     # row of leaves on the rail
     x = array_left
     row_top, supplies, previous = 0.0, {}, None
+    placed, pins_of = {}, {}
     for name in [name for name in ROW if name in leaves]:
         cell = load(layout, leaves[name])
         pins, supply, frame = edges(layout, cell)
@@ -3390,6 +3403,7 @@ def assemble(folder, leaves, array):
                       ROW_BOTTOM + top_y - previous[2])
         origin = db.DPoint(snap(x - frame.left), snap(ROW_BOTTOM - frame.bottom))
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin.x, origin.y)))
+        placed[name], pins_of[name] = origin.x, pins
         for net, xs in pins.items():
             for pin_x in xs:
                 channel.join(net, origin.x + pin_x, origin.y + frame.top)
@@ -3427,6 +3441,13 @@ def assemble(folder, leaves, array):
             channel.join(net, px, py)
         else:
             climbs["left" if point.x < array_frame.width() / 2 else "right"].append((py, net))
+    # in: the differentiator's in pin is a met2 track down its left side, level with the array's in lead
+    for py, net in [pin for pin in climbs["left"] if pin[1] == "in"]:
+        climbs["left"].remove((py, net))
+        track_x = placed["iso_differentiator"] + min(pins_of["iso_differentiator"]["in"])
+        inner = array_left + 0.2
+        top_via(top, inner, py, "met2", "met3")
+        top_metal(top, "met2", inner - 0.15, py - 0.15, track_x + 0.15, py + 0.15)
     for side, pins in climbs.items():
         if len(pins) > len(gutters[side]):
             raise ValueError(f"{len(pins)} array pins on the {side} edge, but {len(gutters[side])} gutter tracks")
