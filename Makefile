@@ -1,11 +1,13 @@
 CONFIG := signoff/iso_baseline.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
-CROSSINGS := ss_cold_fast_supply,ff_hot_slow_supply,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high
+CROSSINGS := ss_cold_fast_supply,ff_hot_slow_supply,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high,ss_cold_rc_low
 SEED ?= 1
 SIGNOFF ?= signoff
 PYTHON ?= python3
+# The layout script needs klayout.db; PYTHON_EXE has it on the build machine.
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: typ corners crossings mc psrr pytest test clean
+.PHONY: typ corners crossings mc psrr layout extract layout_png pytest test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -33,11 +35,25 @@ psrr:
 	$(SIGNOFF) sim $(CONFIG) psrr --out build/psrr | tee build/psrr.log
 	$(PYTHON) tools/record.py build/psrr "make psrr" > results/psrr.md
 
+# LAYOUT
+# One script draws every leaf and the assembled iso_baseline into build/gds.
+layout:
+	$(LAYOUT_PYTHON) layout/iso_layout.py build/gds
+
+# The extracted netlist of iso_baseline, then the benches that run on it at tt.
+extract: layout
+	$(SIGNOFF) extract signoff/iso_layout.toml iso_baseline --out build/extract
+	$(SIGNOFF) sim $(CONFIG) typ ac train psrr --corner tt --out build/extract_sim
+
+# The picture of the drawn shaper in doc/, committed with this target's script.
+layout_png: layout
+	$(LAYOUT_PYTHON) tools/layout_png.py build/gds/iso_baseline.gds doc/layout.png
+
 # CHECKS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest
+test: pytest layout
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

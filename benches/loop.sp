@@ -7,6 +7,7 @@ rsup vsup vdd 1
 
 * LOOP BROKEN AT THE PAIR'S REF GATE
 * The inductor closes the loop at DC only; the test signal drives the gate through the capacitor.
+* The CSA's ac source is set to zero at every code, so that the return ratio sees the test signal alone.
 xbias ibp ibn ibl vdd 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 xfwd dif ref_gate out pdif pref ibp vdd 0 iso_forward
@@ -24,6 +25,8 @@ set wr_vecnames
 foreach level 0 1 2 3 4 5 6 7
   alterparam code = $level
   reset
+  * only the test source drives the loop: the CSA's small-signal source is silenced
+  alter vcsa acmag = 0
   op
   let vsupply = v(vdd)
   if v(out) < 0.1 | v(out) > vsupply - 0.1 | v(ota) < 0.1 | v(ota) > vsupply - 0.1

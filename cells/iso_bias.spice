@@ -9,8 +9,11 @@ xn_ref ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * FOLLOWER BIAS, 10 NA DRAWN OUT
 xl_ref ibl ibl vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long so leakage stays far below 10 nA
 
-* The ibl diode is a 2.6 MOhm node. A gate capacitor to vdd makes the line follow
-* supply ripple, which its wiring to vss would otherwise hold back from the 10 nA sources.
-xc_ibl vdd ibl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ about 0.27 pF
+* The ibl diode is a 2.6 MOhm node. A gate capacitor to vdd helps the line follow
+* supply ripple, which its wiring to vss holds back from the 10 nA sources. At a
+* VSG near 0.55 V the device is below threshold, so it gives only its overlap and
+* depletion capacitance, tens of fF rather than the 0.27 pF of its oxide; the
+* extracted line follows vdd at 0.81 at ss_cold (supply rejection failure note).
+xc_ibl vdd ibl vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ below threshold, see above
 
 .ends iso_bias

@@ -1,7 +1,7 @@
 Design note
 ===========
 
-iso-baseline shapes the output of a charge-sensitive amplifier into a unipolar pulse of about 17 ns FWHM and holds its baseline at Vref with a slew-limited baseline restorer. The forward path is a CR differentiator with pole-zero cancellation, a degenerated PMOS pair with resistor loads and a degenerated PMOS-input stage with an NMOS mirror and a gain resistor. The restorer compares out with Vref in an NMOS five-transistor OTA, drives a current-limited PMOS common-source stage, stores the result on a 10 nA follower into a 3-bit MIM bank, and shifts it down into the first pair's reference input. A replica of the restorer's levels makes vcm, the return of the differentiator.
+iso-baseline shapes the output of a charge-sensitive amplifier into a unipolar pulse of about 17 ns FWHM on the schematic and 21 ns extracted at tt and holds its baseline at Vref with a slew-limited baseline restorer. The forward path is a CR differentiator with pole-zero cancellation, a degenerated PMOS pair with resistor loads and a degenerated PMOS-input stage with an NMOS mirror and a gain resistor. The restorer compares out with Vref in an NMOS five-transistor OTA, drives a current-limited PMOS common-source stage, stores the result on a 10 nA follower into a 3-bit MIM bank, and shifts it down into the first pair's reference input. A replica of the restorer's levels makes vcm, the return of the differentiator.
 
 Cells
 -----
@@ -12,11 +12,11 @@ Cells
    * - cell
      - content
    * - iso_differentiator
-     - Rpz 2.02 MOhm in twenty segments, Rd 35.8 kOhm to vcm
+     - Rpz 2.02 MOhm in 24 segments, Rd 35.8 kOhm to vcm
    * - iso_input_pair
-     - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 6.7 kOhm between the sources, 38.2 kOhm loads, filtered tail bias
+     - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 6.7 kOhm between the sources, 38.2 kOhm loads, tail bias filtered by 50 kOhm
    * - iso_output_stage
-     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 42.8 kOhm from out to the mirror diode, filtered tail bias
+     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 46.7 kOhm from out to the mirror diode, tail bias filtered by 50 kOhm
    * - iso_blr_ota
      - NMOS pair 12/0.5, Widlar tail of 16.8 uA, PMOS mirror, 520 kOhm gain resistor
    * - iso_slew_stage
@@ -28,43 +28,45 @@ Cells
    * - iso_replica
      - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 4.5 uA behind 4.9 kOhm, makes vcm
    * - iso_mim_array
-     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 3 units on the replica's follower node, 19 on vcm and 7 on ref
+     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all inside a dummy ring
    * - iso_bias
-     - diode references for ibp, ibn and ibl
+     - diode references for ibp, ibn and ibl, and a PMOS gate capacitor from ibl to vdd
    * - iso_wire_load
-     - estimated wire capacitance, 5 to 20 fF a net
+     - estimated wire capacitance, 5 to 20 fF a net, for the benches that compose the blocks; not part of iso_baseline
 
-The parents are iso_forward, iso_restorer and iso_baseline. iso_forward and iso_restorer carry their inner nets (pdif, pref, vcm, lpf_copy, ota, sr, lpf) as ports, so that iso_mim_array and iso_wire_load can reach them and the benches can probe them.
+The parents are iso_forward, iso_restorer and iso_baseline. iso_forward and iso_restorer carry their inner nets (pdif, pref, vcm, lpf_copy, ota, sr, lpf) as ports, so that iso_mim_array and iso_wire_load can reach them and the benches can probe them. iso_baseline holds no wire load: the benches that instantiate it run on its extracted layout, and the benches that compose the blocks (op, offset, loop, mc, power) add iso_wire_load beside them.
 
 Forward gain
 ------------
 
 The first pair's gain is 2 RL over Rs plus 2/gm, and the output stage's is Rf over Rs plus 2/gm. Both would still follow gm times R, which rises at ss_cold (resistors high, gm high when cold) and falls at ff_hot. Every PMOS tail and the OTA's tail are therefore Widlar copies of their references: a wider device with a resistor in its source, whose current is about n UT ln(K) over R. That current rises with temperature and falls with the resistor corner, so gm stays within a few percent over the corners and the gains become ratios of resistors. The tails run near weak inversion, so they need about 0.1 V across the device, and the source resistors take another 0.1 V.
 
-The gain from ref to out (A_fwd) is 18.5 at tt, 15.2 at ff_hot and 21.1 at ss_cold, and the typ pulse peaks at 137 mV at tt, between 100 mV (ff_hot) and 168 mV (ss_cold) over the corners and the CSA baseline range. A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
+On the schematic with Rf at 42.8 kOhm, the gain from ref to out (A_fwd) was 18.5 at tt, 15.2 at ff_hot and 21.1 at ss_cold. With the 46.7 kOhm of the layout revision the schematic's typ pulse peaks at 154 mV at tt. Extracted, it peaks at 118 mV at tt and between 82 mV (ff_hot) and 147 mV (ss_cold) over the corners and the CSA baseline range, so the 30% window misses at ff_hot by 0.5 mV (doc/failures/forward_gain_spread.md). A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
 
-Each tail takes its gate from its own RC filter off ibp, a 100 kOhm resistor and a PMOS capacitor to vdd. On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
+Each tail takes its gate from its own RC filter off ibp, a 50 kOhm resistor and a PMOS capacitor to vdd. On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
 
 Restorer loop
 -------------
 
-The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 15.5 at tt and 11.7 at ff_hot (OTA 25, slew stage 0.75 to 0.96, follower 0.95, level shifter 0.65 to 0.73). The crossover is 2.5 MHz at code 0 and tt, and the worst phase margin over codes is 62 degrees at ss_hot, with 21 dB of gain margin (run of `signoff run signoff/iso_baseline.toml`, schematic).
+The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 15.5 at tt and 11.7 at ff_hot (OTA 25, slew stage 0.75 to 0.96, follower 0.95, level shifter 0.65 to 0.73). The crossover is 2.7 MHz at tt, and the worst phase margin over codes is 66 degrees at ss_hot, with 20.7 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-22, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
 The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 10 degrees at the crossover and takes the shifter's noise out of the shaper's band.
 
 Replica and vcm
 ---------------
 
-vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 0.43 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its 4.5 uA source, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.7 pF MIM on vcm through 4.9 kOhm, which filters its noise above 12 MHz and clears the returned charge within about 13 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
+vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 1.0 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its 4.5 uA source, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.1 pF MIM on vcm through 4.9 kOhm, which filters its noise above about 15 MHz and clears the returned charge within about 10 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
 
-The replica's source is fixed at 4.5 uA while the main shifter's current is ref over its resistor, 2.8 to 5.6 uA over the corners. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.8 and 1.2 uA.
+The replica's source is fixed at 4.5 uA while the main shifter's current is ref over its resistor, 2.4 to 7.4 uA over the corners and the CSA range. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.8 and 1.2 uA. At the crossing ss, 1.62 V, 0 C with low passives the difference is largest, and the offset row misses there by 6 uV (design review E1, doc/failures/replica_follower_current.md).
+
+After init releases, lpf lands below its settled level and climbs at about 1.5 mV/us until the loop takes over, so start-up is set by that slope rather than by the crossover (design review E4). It stays well inside the limit: 30 to 110 us over the corners in the signoff run.
 
 Departures from the plan
 ------------------------
 
 * The first pair and the output stage have a tail for each side with Rs between the sources, and each pair device sits in its own well at its source.
 * Every PMOS tail and the OTA tail are Widlar copies of their references, and the forward tails have filtered gates.
-* The output stage's gain is set by a 42.8 kOhm resistor from out to the mirror diode. The mirror is sized so that its diode sits near 0.9 V, the level of out.
+* The output stage's gain is set by a 46.7 kOhm resistor from out to the mirror diode. The mirror is sized so that its diode sits near 0.9 V, the level of out.
 * The OTA runs at 16.8 uA instead of 4 uA, and a 520 kOhm resistor from its output back to the mirror diode sets its gain to gm R / 2.
 * The slew stage's diode load has 80 kOhm in series, so the restorer can lift ref about 75 mV above vcm.
 * There is no separate C_SR capacitor. The node's own capacitance sets the slew pole.
@@ -72,3 +74,17 @@ Departures from the plan
 * The level shifter has a resistor sink, and its copy in the replica is a flipped voltage follower.
 * All MIM units are one cell, iso_mim_array, so that the layout can draw them as one array.
 * Narrow PMOS copies of the 10/1 reference are lengthened to undo their lower threshold (doc/failures/narrow_mirror_current.md).
+
+Layout
+------
+
+One script, layout/iso_layout.py, draws every leaf and the assembled iso_baseline with klayout.db and writes build/gds (`make layout`). It holds one drawing function for each device type (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1, taps and guard rings, via stacks) and one function for each leaf, which places the leaf's devices and joins them with straight segments. Device sizes are read from the leaf's own subcircuit in cells/, so a size changed there moves the drawing with it.
+
+* The leaves stand in one row on a vss rail with their pins on their top edges; a channel of met1 tracks above the row and met2 drops join them. The MIM array lies over the whole row on met3 and met4, its side pins climbing met2 gutters beside it.
+* The first pair and the output stage's pair are drawn as two split rows that cross, each device in its own well; the first pair's source and load resistors stand side by side. The BLR OTA's pair and mirror are interdigitated rows (A B B A) with dummies at both ends.
+* Every MIM unit (Cd, the bank, the replica's hold capacitors and ref's filter) is the same 8.3 um square in one array of 72 units with a dummy ring; the bank's bottom-plate switches stand at its lower edge. The 24 segments of Rpz form one serpentine.
+* Each analog group has a guard ring, drawn but not credited, since extraction gives capacitance only. Every port of iso_baseline is labelled on metal in the top cell.
+
+The block is 97.6 um by 106.3 um, 10,377 um2 against the plan's 100 um by 110 um (signoff run of signoff/iso_layout.toml on 2026-12-22, which also passed Magic and KLayout DRC, netgen LVS and extraction on all eleven cells). doc/layout.png is drawn from the GDS by tools/layout_png.py (`make layout_png`).
+
+The layout's wiring capacitance is about three times the schematic's wire-load estimates on the forward nets, and the extracted shaper is slower: the FWHM at ss_hot goes from 19.2 to 24.4 ns and the peak at tt from 154 to 118 mV (doc/failures/extracted_bandwidth.md). Supply rejection falls from 22.1 to 18.9 dB at ss_cold, mostly through the forward tails' filtered gates (doc/failures/supply_rejection.md).

@@ -7,7 +7,8 @@ to carry its fix. The last column names the bench, figure or test that now
 covers it. Findings R1 to R8 come from the first review of the plan; C1 to C4
 from a second reading of the plan and the specification. A1 to A5 and D1 to D5
 come from reading the first landed netlists and waveforms and from the review
-of the revision that followed them.
+of the revision that followed them. E1 to E5 come from a review of the revised
+circuit and its benches before the layout was assembled.
 
 .. list-table::
    :header-rows: 1
@@ -195,3 +196,43 @@ of the revision that followed them.
        in the top cell, and copy every level into a vector before testing it.
        op, offset, loop, mc and power compose the blocks.
      - tests/test_bench_guard.py; the analog configuration's LVS
+   * - E1
+     - At ss, 1.62 V, 0 C with res and cap low, -5 mV in series with the first
+       pair's input moves the baseline by 0.506 mV with the CSA at 0.9 V
+       (make crossings) and up to 0.56 mV with it at 1.2 V (review runs). The replica's follower runs on a fixed 4.5 uA while the main
+       shifter's current is ref over its resistor, 2.4 to 7.4 uA.
+     - medium
+     - None adopted: four fixes tried cost gain margin, phase margin, headroom
+       or residual (replica follower current failure note). The offset bench
+       now applies both signs and prints the worse; the crossing is a corner
+       of make crossings and the miss is listed in signoff/pending.
+     - offset bench at ss_cold_rc_low, make crossings
+   * - E2
+     - The loop bench left the CSA source's ac magnitude at 1, so the return
+       ratio also carried the forward path's response to the input.
+     - medium
+     - The loop bench sets the CSA source's ac magnitude to 0 at every code.
+     - loop_pm and loop_gm rows
+   * - E3
+     - The replica's flipped voltage follower is a feedback loop of its own
+       with no bench. Under mismatch its gain margin was found at 10.7 dB or
+       more and its closed-loop peaking at 1.7 dB or less, outside CI.
+     - low
+     - None yet; a bench of its own is listed in signoff/pending.
+     - not covered in CI
+   * - E4
+     - After init releases, lpf lands low and climbs at about 1.46 mV/us
+       before the baseline settles, so start-up is set by that slope, not by
+       the loop's crossover.
+     - low
+     - None needed: start-up is 30 to 110 us in the signoff run of
+       2026-12-22 and at most 210 us in the review's runs, against 500 us.
+       The design note describes the behaviour.
+     - startup row at every corner
+   * - E5
+     - The Widlar tails follow ibp at about half its relative change, and the
+       peak window holds only for ibp within about 7% of 10 uA.
+     - low
+     - None in the circuit; the README's port table gives the tolerance on
+       ibp.
+     - peak_window row at the nominal 10 uA only

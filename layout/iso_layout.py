@@ -778,6 +778,67 @@ def psdm_fill(cell, resistors, left=None, bottom=None, right=None, top=None):
     return metal(cell, "psdm", *edges)
 
 
+# ROW PIECES
+# Shared by split_row and matched_row: the strap rows of a side, the contact stripes and the met1 bars.
+def strap_rows(side, finger, gap):
+    """Poly strap, licon row and met1 bar (bottom, top) of a side, in the row's local frame (nm)."""
+    if side == "below":
+        poly = (-gap - lay.GATE_BAR, -gap)
+    else:
+        poly = (finger + gap, finger + gap + lay.GATE_BAR)
+    licon = (poly[0] + 80, poly[0] + 80 + lay.LICON)
+    middle = (licon[0] + licon[1]) // 2
+    return poly, licon, (middle - 160, middle + 160)
+
+
+def stripe_geometry(finger):
+    """Contact rows, li extent, the via1 level (middle) and the met1 strip of a source or drain stripe (nm)."""
+    licon_rows = lay.count(finger - 120, lay.LICON, lay.LICON_SPACE)
+    licon_height = licon_rows * lay.LICON + (licon_rows - 1) * lay.LICON_SPACE
+    licon_bottom = 60 + lay.floor_grid((finger - 120 - licon_height) // 2)
+    mcon_rows = lay.count(finger - 120, lay.MCON, lay.MCON_SPACE)
+    mcon_height = mcon_rows * lay.MCON + (mcon_rows - 1) * lay.MCON_SPACE
+    mcon_bottom = 60 + lay.floor_grid((finger - 120 - mcon_height) // 2)
+    li_bottom = min(licon_bottom - 80, mcon_bottom)
+    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
+    middle = lay.floor_grid(finger // 2)
+    strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
+    return {"licon_rows": licon_rows, "licon_bottom": licon_bottom, "mcon_rows": mcon_rows,
+            "mcon_bottom": mcon_bottom, "li": (li_bottom, li_top), "middle": middle, "strip": strip}
+
+
+def draw_stripe(box, centre, stripe):
+    """licon and mcon columns, the met1 strip and its via1 at one stripe centre."""
+    for row in range(stripe["licon_rows"]):
+        bottom = stripe["licon_bottom"] + row * (lay.LICON + lay.LICON_SPACE)
+        box("licon", centre - 85, bottom, centre + 85, bottom + lay.LICON)
+    for row in range(stripe["mcon_rows"]):
+        bottom = stripe["mcon_bottom"] + row * (lay.MCON + lay.MCON_SPACE)
+        box("mcon", centre - 85, bottom, centre + 85, bottom + lay.MCON)
+    box("met1", centre - 130, stripe["strip"][0], centre + 130, stripe["strip"][1])
+    middle = stripe["middle"]
+    box("via1", centre - 75, middle - 75, centre + 75, middle + 75)
+
+
+def stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, left, right):
+    """met1 bars of the nets not yet in bars, outward from the strap on a gated side or from the stripes."""
+    for side, nets in (("below", below), ("above", above)):
+        if side in gate_sides:
+            met1 = strap_rows(side, finger, gap)[2]
+            cursor = met1[0] if side == "below" else met1[1]
+        else:
+            cursor = stripe["strip"][0] if side == "below" else stripe["strip"][1]
+        for net in nets:
+            if net in bars:
+                continue
+            if side == "below":
+                bars[net] = box("met1", left, cursor - 160 - lay.BAR, right, cursor - 160)
+                cursor -= 160 + lay.BAR
+            else:
+                bars[net] = box("met1", left, cursor + 160, right, cursor + 160 + lay.BAR)
+                cursor += 160 + lay.BAR
+
+
 # ROWS
 def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP):
     """One row of separate diffusions (runs), each with a dummy at both ends and a tap of its own at the
@@ -812,26 +873,13 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         shapes.append((layer, db.Box(left, bottom, right, top)))
         return shapes[-1][1]
 
-    def strap_rows(side):
-        if side == "below":
-            poly = (-strap_gap - lay.GATE_BAR, -strap_gap)
-        else:
-            poly = (finger + strap_gap, finger + strap_gap + lay.GATE_BAR)
-        licon = (poly[0] + 80, poly[0] + 80 + lay.LICON)
-        middle = (licon[0] + licon[1]) // 2
-        return poly, licon, (middle - 160, middle + 160)
+    def straps(side):
+        return strap_rows(side, finger, strap_gap)
 
     # stripe geometry, shared by every run
-    licon_rows = lay.count(finger - 120, lay.LICON, lay.LICON_SPACE)
-    licon_height = licon_rows * lay.LICON + (licon_rows - 1) * lay.LICON_SPACE
-    licon_bottom = 60 + lay.floor_grid((finger - 120 - licon_height) // 2)
-    mcon_rows = lay.count(finger - 120, lay.MCON, lay.MCON_SPACE)
-    mcon_height = mcon_rows * lay.MCON + (mcon_rows - 1) * lay.MCON_SPACE
-    mcon_bottom = 60 + lay.floor_grid((finger - 120 - mcon_height) // 2)
-    li_bottom = min(licon_bottom - 80, mcon_bottom)
-    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
-    middle = lay.floor_grid(finger // 2)
-    strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
+    stripe = stripe_geometry(finger)
+    li_bottom, li_top = stripe["li"]
+    middle = stripe["middle"]
 
     stripes, extents, left = [], [], 0
     for gate, regions in runs:
@@ -845,14 +893,7 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         centres = [left + index * pitch + lay.SD // 2 for index in range(count + 1)]
         columns = {index: [li_bottom, li_top] for index in range(count + 1)}
         for centre in centres:
-            for row in range(licon_rows):
-                bottom = licon_bottom + row * (lay.LICON + lay.LICON_SPACE)
-                box("licon", centre - 85, bottom, centre + 85, bottom + lay.LICON)
-            for row in range(mcon_rows):
-                bottom = mcon_bottom + row * (lay.MCON + lay.MCON_SPACE)
-                box("mcon", centre - 85, bottom, centre + 85, bottom + lay.MCON)
-            box("met1", centre - 130, strip[0], centre + 130, strip[1])
-            box("via1", centre - 75, middle - 75, centre + 75, middle + 75)
+            draw_stripe(box, centre, stripe)
 
         # real gates on their strap, dummies tied on the other side
         side = sides[gate]
@@ -862,7 +903,7 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
             gate_left = left + index * pitch + lay.SD
             centre = gate_left + length // 2
             dummy = index in (0, count - 1)
-            poly, licon, _ = strap_rows(away if dummy else side)
+            poly, licon, _ = straps(away if dummy else side)
             if (away if dummy else side) == "below":
                 box("poly", gate_left, poly[0], gate_left + length, finger + lay.ENDCAP)
             else:
@@ -883,7 +924,7 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
             column[0], column[1] = min(column[0], poly[0]), max(column[1], poly[1])
         for index, (bottom, top) in columns.items():
             box("li", centres[index] - 85, bottom, centres[index] + 85, top)
-        poly, licon, _ = strap_rows(side)
+        poly, licon, _ = straps(side)
         extend = max(0, 135 - length // 2)
         box("poly", positions[0] - length // 2 - extend, poly[0], positions[-1] + length // 2 + extend, poly[1])
         box("li", positions[0] - 85, poly[0], positions[-1] + 85, poly[1])
@@ -898,23 +939,9 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
     row_left, row_right = extents[0][0], extents[-1][1]
     bars = {}
     for side, net in gate_sides.items():
-        bottom, top = strap_rows(side)[2]
+        bottom, top = straps(side)[2]
         bars[net] = box("met1", row_left, bottom, row_right, top)
-    for side, nets in (("below", below), ("above", above)):
-        if side in gate_sides:
-            met1 = strap_rows(side)[2]
-            cursor = met1[0] if side == "below" else met1[1]
-        else:
-            cursor = strip[0] if side == "below" else strip[1]
-        for net in nets:
-            if net in bars:
-                continue
-            if side == "below":
-                bars[net] = box("met1", row_left, cursor - 160 - lay.BAR, row_right, cursor - 160)
-                cursor -= 160 + lay.BAR
-            else:
-                bars[net] = box("met1", row_left, cursor + 160, row_right, cursor + 160 + lay.BAR)
-                cursor += 160 + lay.BAR
+    stack_bars(box, bars, gate_sides, below, above, stripe, finger, strap_gap, row_left, row_right)
 
     # taps under everything, each tied to its run's outer stripes
     metal_bottom = min(shape.bottom for layer, shape in shapes if layer == "met1")
@@ -2345,41 +2372,20 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         shapes.append((layer, db.Box(left, bottom, right, top)))
         return shapes[-1][1]
 
-    def strap_rows(side):
-        """Poly strap, licon row and met1 bar (bottom, top) of a side, in the local frame."""
-        if side == "below":
-            poly = (-gap - lay.GATE_BAR, -gap)
-        else:
-            poly = (finger + gap, finger + gap + lay.GATE_BAR)
-        licon = (poly[0] + 80, poly[0] + 80 + lay.LICON)
-        middle = (licon[0] + licon[1]) // 2
-        return poly, licon, (middle - 160, middle + 160)
+    def straps(side):
+        return strap_rows(side, finger, gap)
 
     box("diff", 0, 0, diff_length, finger)
     box("nsdm" if kind == "nfet" else "psdm", -side_margin, -lay.IMPLANT, diff_length + side_margin,
         finger + lay.IMPLANT)
 
     # stripes
-    licon_rows = lay.count(finger - 120, lay.LICON, lay.LICON_SPACE)
-    licon_height = licon_rows * lay.LICON + (licon_rows - 1) * lay.LICON_SPACE
-    licon_bottom = 60 + lay.floor_grid((finger - 120 - licon_height) // 2)
-    mcon_rows = lay.count(finger - 120, lay.MCON, lay.MCON_SPACE)
-    mcon_height = mcon_rows * lay.MCON + (mcon_rows - 1) * lay.MCON_SPACE
-    mcon_bottom = 60 + lay.floor_grid((finger - 120 - mcon_height) // 2)
-    li_bottom = min(licon_bottom - 80, mcon_bottom)
-    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
-    middle = lay.floor_grid(finger // 2)
-    strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
+    stripe = stripe_geometry(finger)
+    li_bottom, li_top = stripe["li"]
+    middle = stripe["middle"]
     centres = [index * pitch + lay.SD // 2 for index in range(count + 1)]
     for centre in centres:
-        for row in range(licon_rows):
-            bottom = licon_bottom + row * (lay.LICON + lay.LICON_SPACE)
-            box("licon", centre - 85, bottom, centre + 85, bottom + lay.LICON)
-        for row in range(mcon_rows):
-            bottom = mcon_bottom + row * (lay.MCON + lay.MCON_SPACE)
-            box("mcon", centre - 85, bottom, centre + 85, bottom + lay.MCON)
-        box("met1", centre - 130, strip[0], centre + 130, strip[1])
-        box("via1", centre - 75, middle - 75, centre + 75, middle + 75)
+        draw_stripe(box, centre, stripe)
     li_columns = {index: [li_bottom, li_top] for index in range(count + 1)}
 
     # gates and their straps
@@ -2389,7 +2395,7 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         centre = left + length // 2
         if net is None:
             side = "below" if "below" in gate_sides else "above"
-            poly, licon, _ = strap_rows(side)
+            poly, licon, _ = straps(side)
             half = max(length // 2, 135)
             if side == "below":
                 box("poly", left, poly[0], left + length, finger + lay.ENDCAP)
@@ -2405,7 +2411,7 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
             column[0], column[1] = min(column[0], poly[0]), max(column[1], poly[1])
             continue
         side = sides[net]
-        poly, licon, _ = strap_rows(side)
+        poly, licon, _ = straps(side)
         if side == "below":
             box("poly", left, poly[0], left + length, finger + lay.ENDCAP)
         else:
@@ -2418,7 +2424,7 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
 
     bars = {}
     for side, net in gate_sides.items():
-        poly, licon, met1 = strap_rows(side)
+        poly, licon, met1 = straps(side)
         positions = [index * pitch + lay.SD + length // 2 for index, gate in enumerate(gates) if gate == net]
         extend = max(0, 135 - length // 2)
         left = positions[0] - length // 2 - extend
@@ -2428,28 +2434,12 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         bars[net] = box("met1", -side_margin, met1[0], diff_length + side_margin, met1[1])
     for side, positions in licon_x.items():
         if positions:
-            _, licon, _ = strap_rows(side)
+            _, licon, _ = straps(side)
             box("npc", min(positions) - 85 - lay.NPC, licon[0] - lay.NPC, max(positions) + 85 + lay.NPC,
                 licon[1] + lay.NPC)
 
     # bars, outward from the diffusion or the strap
-    for side, nets in (("below", below), ("above", above)):
-        if side in gate_sides:
-            met1 = strap_rows(side)[2]
-            cursor = met1[0] if side == "below" else met1[1]
-        else:
-            cursor = strip[0] if side == "below" else strip[1]
-        for net in nets:
-            if net in bars:
-                continue
-            if side == "below":
-                top = cursor - 160
-                bars[net] = box("met1", -side_margin, top - lay.BAR, diff_length + side_margin, top)
-                cursor = top - lay.BAR
-            else:
-                bottom = cursor + 160
-                bars[net] = box("met1", -side_margin, bottom, diff_length + side_margin, bottom + lay.BAR)
-                cursor = bottom + lay.BAR
+    stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, -side_margin, diff_length + side_margin)
 
     # stubs from the stripes to their bars
     for centre, net in zip(centres, regions):

@@ -1,6 +1,6 @@
 # iso-baseline
 
-iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 17 ns FWHM, with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. The layout, the Verilog-A model and the configuration register are not built yet (signoff/pending).
+iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 21 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). The Verilog-A model, the configuration register and the datasheet are not built yet (signoff/pending).
 
 ```
                 iso_differentiator         iso_forward                        out
@@ -16,33 +16,44 @@ iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-
 
 ## Results
 
-Schematic figures, with estimated wire loads, from the run of `signoff run signoff/iso_baseline.toml` on this commit. No figure is extracted yet, because the layout is not drawn.
+From the signoff run of `signoff run signoff/iso_baseline.toml` on 2026-12-22 (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on the same day, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks.
 
-| figure | limit | tt | worst | worst corner | status |
+| figure | limit | schematic, worst | extracted, tt | extracted, worst | corner | status |
+|---|---|---|---|---|---|---|
+| pulse check, tt and every corner | 1 | 1 | 1 | 1 | | met |
+| FWHM | at most 25 ns | 19.2 ns | 21.1 ns | 24.4 ns | ss_hot | met |
+| peak AC gain | at least 14 dB | 17.3 dB | 17.7 dB | 14.8 dB | ff_hot | met |
+| residual 40 ns after each of three peaks | at most 10% | 5.2% | 5.3% | 8.0% | ss_hot | met |
+| supply rejection at 1 MHz | at least 20 dB | 22.1 dB | 21.2 dB | 18.9 dB | ss_cold | missed, pending |
+| peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 118.1 mV | 82.2 mV | ff_hot | missed, pending |
+| output noise, .noise estimate | at most 3 mV | 4.01 mV | 3.10 mV | 3.38 mV | ss_hot | missed, pending |
+| inverter-chain disturbance (stretch) | at most 2 mV | | 7.5 mV | 10.5 mV | ff_cold | missed |
+
+| figure (schematic, composed blocks) | limit | tt | worst | corner | status |
 |---|---|---|---|---|---|
-| pulse check at tt | 1 | 1 | | | met |
-| pulse check at every corner | 1 | 1 | 0 | ss_hot | missed, pending |
-| FWHM | at most 25 ns | 17.2 ns | 22.1 ns | ss_hot | met |
-| peak AC gain | at least 14 dB | 20.1 dB | 14.7 dB | ff_hot | met |
-| baseline move for 5 mV offset | at most 0.5 mV | 0.36 mV | 0.47 mV | ff_hot | met |
-| residual 40 ns after each of three peaks | at most 10% | 4.0% | 5.4% | ss_hot | met |
-| supply rejection at 1 MHz | at least 20 dB | 10.3 dB | 4.9 dB | ss_cold | missed, pending |
-| baseline error, 3 sigma of 30 samples | within 15 mV | | 12.2 mV | tt | met |
-| power | at most 300 uW | 265 uW | | | met |
-| BLR phase margin, worst code | at least 45 deg | 75.5 deg | 54.0 deg | ss_cold | met |
-| start-up at code 7 | at most 500 us | | 85.9 us | ff_hot | met |
-| inverter-chain disturbance (stretch) | at most 2 mV | | 6.0 mV | ff_cold | missed |
+| baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.31 mV | 0.38 mV | ff_hot | met |
+| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V | within 15 mV | | 10.8 mV | CSA 1.2 V | met |
+| power | at most 300 uW | 261 uW | | | met |
+| power with init high | at most 300 uW | 272 uW | | | met |
+| BLR phase margin, worst code | at least 45 deg | 71.8 deg | 66.1 deg | ss_hot | met |
+| BLR gain margin, worst code | at least 10 dB | 21.7 dB | 20.7 dB | ss_cold | met |
+| start-up at code 7 | at most 500 us | 49 us | 110 us | ff_hot | met |
+
+The drawn cells pass Magic and KLayout DRC, netgen LVS and extraction, and the block is 97.6 um by 106.3 um (10,377 um2 against 11,000 um2): `signoff run signoff/iso_layout.toml` on 2026-12-22, SIGNOFF PASS, with the planted layout fault caught by LVS. results/ holds the longer runs (make corners, make crossings, make mc, make psrr), each naming its run.
 
 signoff/pending lists every row that is not met and every part that is not built, with its reason. doc/failures/ holds a note for each design failure met so far.
 
 ## Use
 
 ```
-make typ     # the whole shaper at tt, prints peak_mv, fwhm_ns and baseline_mv
-make test    # pytest, then signoff run on each configuration in signoff/
+make typ         # the whole shaper at tt, prints peak_mv, fwhm_ns and baseline_mv
+make layout      # draws every leaf and iso_baseline into build/gds
+make extract     # extracts iso_baseline, then runs typ, ac, train and psrr on it at tt
+make layout_png  # redraws doc/layout.png from the GDS
+make test        # pytest, the layout, then signoff run on each configuration in signoff/
 ```
 
-`make corners`, `make mc SEED=1` and `make psrr` run the longer sweeps and write their results, failures too, under results/.
+`make corners`, `make crossings`, `make mc SEED=1` and `make psrr` run the longer sweeps and write their results, failures too, under results/. signoff/iso_baseline.toml holds the rows of the specification; signoff/iso_layout.toml the drawn cells, their areas and the planted layout fault.
 
 ## Ports of iso_baseline
 
@@ -53,7 +64,7 @@ make test    # pytest, then signoff run on each configuration in signoff/
 | vref | 0.9 V | gates only |
 | code0, code1, code2 | 0 or VDD | bank code, mid code 4 |
 | init | VDD during power-up, then 0 | holds lpf at VDD |
-| ibp | 10 uA drawn out | PMOS tails |
+| ibp | 10 uA drawn out, within about 7% | PMOS tails; the Widlar tails follow it at about half its change, and the peak window holds only inside that tolerance |
 | ibn | 1 uA pushed in | OTA tail and sinks |
 | ibl | 10 nA drawn out | the lowpass follower |
 | vdd | 1.62 to 1.98 V | 0 to 70 C |
@@ -61,6 +72,6 @@ make test    # pytest, then signoff run on each configuration in signoff/
 
 ## Tools
 
-The project needs ngspice, Python 3 with numpy and pytest, and `signoff`, the sign-off command installed on the build machine, which runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
+The project needs ngspice, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on the build machine, which runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 doc/architecture.rst describes the design and its departures from the plan, and doc/design_review.rst the review findings with the bench or test that covers each.

@@ -2,6 +2,8 @@
 
 The gain from the reference input to out (A_fwd) was 13.6 at tt but 21.6 at ss_cold and 7.9 at ff_hot. The output stage's gain was gm ro of 0.15 um devices, and both stages still followed gm times R, which is high at ss_cold (resistors high, gm high when cold) and low at ff_hot. Over the CSA baseline range the typ pulse peaked between 77 and 209 mV.
 
-We made both gains ratios of resistors. The output stage got split tails with Rs between its sources and a gain resistor from out to the mirror diode. Degeneration alone moved the spread little, because gm at a fixed tail current still falls with temperature and does not track the resistors. Every tail is now a Widlar copy of its reference, whose current follows UT over R, so gm tracks 1/R. A_fwd is now 15.2 to 21.1 around 18.5, and the peak stays between 100 and 168 mV around 137 mV (peak_window row).
+We made both gains ratios of resistors. The output stage got split tails with Rs between its sources and a gain resistor from out to the mirror diode. Degeneration alone moved the spread little, because gm at a fixed tail current still falls with temperature and does not track the resistors. Every tail is now a Widlar copy of its reference, whose current follows UT over R, so gm tracks 1/R. A_fwd is now 15.2 to 21.1 around 18.5, and on the schematic the peak stays between 100 and 168 mV around 137 mV.
 
 The peak still moves by about 8% either way with the differentiator's RC corner, which the bench's 20 kOhm source does not follow. That part of the window is left as it is.
+
+Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 118.1 mV at tt and 82.2 to 147.2 mV over the corners and the CSA baseline range. The window of the peak_window row is 30% either side of the extracted tt peak, 82.7 to 153.5 mV, and ff_hot misses it by 0.5 mV (82.2 mV with the CSA at 1.2 V, 82.6 mV at 0.6 V). Against the schematic with its wire-load estimates (a signoff sim run with --schematic, same day), the layout costs 23% of the peak at tt (154.1 to 118.1 mV), 22% at ss_hot (168.9 to 132.2 mV) and 27% at ff_hot (112.7 to 82.6 mV), so the spread widens most at ff_hot, where the stages are fastest (extracted bandwidth failure note). No attempt aimed at this ratio is recorded yet; the layout commit's longer Rf (46.7 kOhm) raised the gain at every corner and was not aimed at it. The row stays open.

@@ -1,5 +1,14 @@
 # Supply rejection below 20 dB
 
-10 mV at 1 MHz on VDD gave 10.3 dB of rejection at tt and 4.9 dB at ss_cold. The path was vcm. Its replica follower's gate was a bare 10 nA node, which VDD reached through the overlap capacitance of its current source and of the followers, and vcm feeds dif through Rd.
+10 mV at 1 MHz on VDD gave 10.3 dB of rejection at tt and 4.9 dB at ss_cold in the first landed shaper. The path was vcm. Its replica follower's gate was a bare 10 nA node, which VDD reached through the overlap capacitance of its current source and of the followers, and vcm feeds dif through Rd.
 
-MIM now holds the replica's follower node (0.43 pF) and vcm (2.7 pF), and the tails' filtered gates are bypassed to vdd. Rejection is 29.5 to 32.3 dB over the corners.
+MIM now holds the replica's follower node (7 units, 1.0 pF) and vcm (15 units, 2.1 pF), and the tails' filtered gates are bypassed to vdd. On the schematic with the wire-load estimates the rejection at ss_cold is 22.1 dB (an ac run at 1 MHz, outside CI).
+
+Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 18.9 dB at ss_cold and 20.0 to 22.3 dB at the other corners, so the row is open. Attempts on the drawn block:
+1. A PMOS gate capacitor from the ibl line to vdd (xc_ibl), since the extracted line follows vdd only at 0.81. At a VSG of 0.55 V the device is below threshold and adds tens of fF; even an ideal 1 pF there, in a diagnostic ac run, raises the rejection by only 1.0 dB at ss_cold.
+2. The lpf_copy hold from 3 to 7 MIM units: the ripple on lpf_copy falls, the output's hardly moves.
+3. The lpf_copy hold at 11 units: no gain at ss_cold, and four units of the array taken from vcm; reverted to 7.
+
+Diagnostic ac runs on the extracted netlist at ss_cold, with one ideal element added at a time, show where the rest comes from. Holding vcm (10 pF), lpf_copy (3 pF) or lpf (3 pF) to vss lowers the rejection (to 18.0, 18.3 and 17.4 dB): their ripple partly cancels the forward path's own. Holding the output stage's tail bias to vdd with 10 pF raises it to 21.5 dB, and both tail biases with 3 pF each to 21.1 dB; 1 pF each gives only 19.7 dB. The forward path's tails, whose filtered gates follow vdd at about 0.95, are the larger part, and a bypass that fixes it is several pF, more than the area holds. A lower filter resistance makes it worse (17.2 dB with 10 kOhm), since ibp lags vdd too.
+
+The remaining fix is a tail bias that follows vdd by construction (a gate referred to vdd through a resistor with no path to vss at 1 MHz), which changes both forward cells and their layout; it is left for a later revision.
