@@ -4,7 +4,7 @@
 
 MIM now holds the replica's follower node (7 units, 1.0 pF) and vcm (15 units, 2.1 pF), and the tails' filtered gates are bypassed to vdd. On the schematic with the wire-load estimates the rejection at ss_cold is 22.1 dB (an ac run at 1 MHz, outside CI).
 
-Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 18.9 dB at ss_cold and 20.0 to 22.3 dB at the other corners, so the row is open. Attempts on the drawn block:
+Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 18.9 dB at ss_cold and 20.0 to 22.3 dB at the other corners, so the row is open. make crossings (results/crossings.md) gives 17.6 dB at ss, 1.62 V, 0 C with low passives and 19.7 dB at ss, 1.8 V, 27 C with low passives: both have low resistors, which fits the diagnostic run below in which a lower filter resistance lowered the rejection. Attempts on the drawn block:
 1. A PMOS gate capacitor from the ibl line to vdd (xc_ibl), since the extracted line follows vdd only at 0.81. At a VSG of 0.55 V the device is below threshold and adds tens of fF; even an ideal 1 pF there, in a diagnostic ac run, raises the rejection by only 1.0 dB at ss_cold.
 2. The lpf_copy hold from 3 to 7 MIM units: the ripple on lpf_copy falls, the output's hardly moves.
 3. The lpf_copy hold at 11 units: no gain at ss_cold, and four units of the array taken from vcm; reverted to 7.
