@@ -32,7 +32,7 @@ From the signoff run of `signoff run signoff/iso_baseline.toml` on 2026-12-22 (S
 | figure (schematic, composed blocks) | limit | tt | worst | corner | status |
 |---|---|---|---|---|---|
 | baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.31 mV | 0.38 mV | ff_hot | met |
-| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V | within 15 mV | | 10.8 mV | CSA 1.2 V | met |
+| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 10.3 and 10.6 mV) | within 15 mV | | 10.8 mV | CSA 1.2 V | met |
 | power | at most 300 uW | 261 uW | | | met |
 | power with init high | at most 300 uW | 272 uW | | | met |
 | BLR phase margin, worst code | at least 45 deg | 71.8 deg | 66.1 deg | ss_hot | met |
