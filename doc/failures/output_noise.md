@@ -5,5 +5,6 @@
 Attempts so far:
 - 1 pF of MIM on ref, which took the level shifter from 2.1 to 1.3 mV and the total from 3.96 to 3.68 mV at ss_hot.
 - More MIM on vcm (19 units instead of 14), which changed the total by less than 0.01 mV.
+- Two more MIM units on ref (9 units, 1.3 pF), taken from lpf_copy: 4.009 to 4.006 mV at ss_hot on the schematic of the layout revision (signoff sim noise --schematic, 2026-12-22), with the worst phase margin down from 66.1 to 62.6 degrees. Not kept.
 
 Rd's noise sits in the band between the restorer's crossover and the differentiator's 20 MHz corner, where dif sees all of Rd, and the first pair runs at 11.8 uA a side. Either needs a change of the differentiator or more current than the power budget holds, so the noise row stays open.
