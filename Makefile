@@ -15,25 +15,25 @@ typ:
 # LONGER RUNS, RECORDED IN results/
 corners:
 	mkdir -p results build
-	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor noise op \
+	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor noise op gains \
 		--corner $(CORNERS) --samples 0 --out build/corners | tee build/corners.log
-	$(PYTHON) tools/record.py build/corners "make corners" > results/corners.md
+	$(PYTHON) tools/record.py build/corners "make corners" build/corners.log > results/corners.md
 
 crossings:
 	mkdir -p results build
-	$(SIGNOFF) sim benches/crossings.toml op typ ac offset train psrr loop powerup noise \
+	$(SIGNOFF) sim benches/crossings.toml op gains typ ac offset train psrr loop powerup noise \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
-	$(PYTHON) tools/record.py build/crossings "make crossings" > results/crossings.md
+	$(PYTHON) tools/record.py build/crossings "make crossings" build/crossings.log > results/crossings.md
 
 mc:
 	mkdir -p results build
 	$(SIGNOFF) sim $(CONFIG) mc --corner tt --samples 200 --seed $(SEED) --out build/mc | tee build/mc.log
-	$(PYTHON) tools/record.py build/mc "make mc SEED=$(SEED)" > results/mc.md
+	$(PYTHON) tools/record.py build/mc "make mc SEED=$(SEED)" build/mc.log > results/mc.md
 
 psrr:
 	mkdir -p results build
 	$(SIGNOFF) sim $(CONFIG) psrr --out build/psrr | tee build/psrr.log
-	$(PYTHON) tools/record.py build/psrr "make psrr" > results/psrr.md
+	$(PYTHON) tools/record.py build/psrr "make psrr" build/psrr.log > results/psrr.md
 
 # LAYOUT
 # One script draws every leaf and the assembled iso_baseline into build/gds.

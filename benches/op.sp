@@ -30,6 +30,9 @@ if v(xdut.xfwd.xpair.wsb) - v(xdut.xfwd.xpair.tail_b) < vsd_first
   let vsd_first = v(xdut.xfwd.xpair.wsb) - v(xdut.xfwd.xpair.tail_b)
 end
 let vsd_out = v(xdut.xfwd.xout.wsb) - v(xdut.xfwd.xout.cs_dif)
+if v(xdut.xfwd.xout.wsa) - v(xdut.xfwd.xout.cs_ref) < vsd_out
+  let vsd_out = v(xdut.xfwd.xout.wsa) - v(xdut.xfwd.xout.cs_ref)
+end
 let tail_vsd_min_mv = 1e3*vsd_first
 if vsd_out < vsd_first
   let tail_vsd_min_mv = 1e3*vsd_out

@@ -3,7 +3,8 @@
 * TAIL
 * A Widlar copy of the 2/1 reference, 64 times wider with 3.1 kOhm in its
 * source. Its current rises with temperature and falls with the resistor
-* corner, so gm Rg and the OTA's gain stay within 4% over the corners.
+* corner, so gm Rg and the OTA's gain stay within 3% of 26 over the corners
+* (gains bench, 25.3 to 26.8).
 xrw_tail wso vss vss sky130_fd_pr__res_high_po w=0.69 l=5.5 $ 3.1 kOhm
 xtail tail ibn wso vss sky130_fd_pr__nfet_01v8 w=128 l=1 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ 16.8 uA at tt
 
@@ -20,7 +21,7 @@ xp_out ota mir vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 * Rg from ota back to the diode sets the gain to gm Rg / 2, which holds over
 * the corners far better than gm ro. Rg is also the whole resistance at ota,
 * so it sets that pole.
-xrg1 ota rg1 vss sky130_fd_pr__res_high_po w=0.35 l=42.5 $ Rg = 520 kOhm in twelve segments, a_blr 11.7 at ff_hot
+xrg1 ota rg1 vss sky130_fd_pr__res_high_po w=0.35 l=42.5 $ Rg = 520 kOhm in twelve segments, a_blr 13.1 at ff_hot (gains bench)
 xrg2 rg1 rg2 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 xrg3 rg2 rg3 vss sky130_fd_pr__res_high_po w=0.35 l=42.5
 xrg4 rg3 rg4 vss sky130_fd_pr__res_high_po w=0.35 l=42.5

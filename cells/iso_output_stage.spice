@@ -1,8 +1,11 @@
 .subckt iso_output_stage pdif pref out ibp vdd vss
 
 * BIAS FILTER
+* As in the first pair: the tails get their own filtered copy of ibp, so that
+* their drain-to-gate capacitance does not carry the signal back into the
+* first pair's tails through the shared line.
 xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm
-xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate to vdd, so the tails' VSG follows supply ripple; about 0.95 of it at 1 MHz (supply rejection failure note)
 
 * TAILS
 * Widlar copies of the reference as in the first pair, so that gm tracks 1/R.

@@ -21,14 +21,14 @@ xinit lpf_copy initb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * A flipped voltage follower: the follower carries exactly its source current,
 * so its VGS copies the shifter's, and the shunt device holds vcm against the
 * current that Rd returns during a pulse.
-xsource_fvf fvf ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.5 uA, the shifter's current at tt
+xsource_fvf fvf ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.7 uA at tt, as the main shifter carries there (gains bench)
 xfollow fvf lpf_copy held vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshunt held fvf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ISOLATION
-* vcm keeps its MIM hold behind 4.9 kOhm. The resistor filters the follower's
-* noise above 12 MHz, while its 13 ns time constant still clears the charge
-* that Rd returns before the next pulse.
+* vcm keeps its MIM hold behind 4.9 kOhm. With the 2.1 pF on vcm the resistor
+* filters the follower's noise above about 15 MHz, while its 10.5 ns time
+* constant still clears the charge that Rd returns before the next pulse.
 xriso held vcm vss sky130_fd_pr__res_high_po w=0.35 l=4 $ 4.9 kOhm
 
 .ends iso_replica

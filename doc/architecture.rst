@@ -26,7 +26,7 @@ Cells
    * - iso_level_shift
      - NMOS follower 4/2 and a 74 kOhm sink resistor
    * - iso_replica
-     - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 4.5 uA behind 4.9 kOhm, makes vcm
+     - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 4.7 uA behind 4.9 kOhm, makes vcm
    * - iso_mim_array
      - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all inside a dummy ring
    * - iso_bias
@@ -41,23 +41,23 @@ Forward gain
 
 The first pair's gain is 2 RL over Rs plus 2/gm, and the output stage's is Rf over Rs plus 2/gm. Both would still follow gm times R, which rises at ss_cold (resistors high, gm high when cold) and falls at ff_hot. Every PMOS tail and the OTA's tail are therefore Widlar copies of their references: a wider device with a resistor in its source, whose current is about n UT ln(K) over R. That current rises with temperature and falls with the resistor corner, so gm stays within a few percent over the corners and the gains become ratios of resistors. The tails run near weak inversion, so they need about 0.1 V across the device, and the source resistors take another 0.1 V.
 
-On the schematic with Rf at 42.8 kOhm, the gain from ref to out (A_fwd) was 18.5 at tt, 15.2 at ff_hot and 21.1 at ss_cold. With the 46.7 kOhm of the layout revision the schematic's typ pulse peaks at 154 mV at tt. Extracted, it peaks at 118 mV at tt and between 82 mV (ff_hot) and 147 mV (ss_cold) over the corners and the CSA baseline range, so the 30% window misses at ff_hot by 0.5 mV (doc/failures/forward_gain_spread.md). A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
+With the 46.7 kOhm Rf the gain from ref to out (A_fwd) is 19.9 at tt, 15.9 at ff_hot and 22.6 at ss_cold (gains bench, recorded by make corners), and the schematic's typ pulse peaks at 154 mV at tt. Extracted, it peaks at 118 mV at tt and between 82 mV (ff_hot) and 147 mV (ss_cold) over the corners and the CSA baseline range, so the 30% window misses at ff_hot by 0.5 mV (doc/failures/forward_gain_spread.md). A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
 
 Each tail takes its gate from its own RC filter off ibp, a 50 kOhm resistor and a PMOS capacitor to vdd. On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
 
 Restorer loop
 -------------
 
-The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 15.5 at tt and 11.7 at ff_hot (OTA 25, slew stage 0.75 to 0.96, follower 0.95, level shifter 0.65 to 0.73). The crossover is 2.7 MHz at tt, and the worst phase margin over codes is 66 degrees at ss_hot, with 20.7 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-22, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
+The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 16.0 at tt, 13.1 at ff_hot and 16.7 at ss_cold (OTA 25.3 to 26.8, slew stage 0.81 to 0.94, follower 0.94 to 0.96, level shifter 0.64 to 0.74; gains bench, recorded by make corners). The crossover is 2.7 MHz at tt, and the worst phase margin over codes is 66 degrees at ss_hot, with 20.7 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-22, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
-The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 10 degrees at the crossover and takes the shifter's noise out of the shaper's band.
+The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 14 degrees at the 2.7 MHz crossover (the arctangent of their ratio) and takes the shifter's noise out of the shaper's band.
 
 Replica and vcm
 ---------------
 
-vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 1.0 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its 4.5 uA source, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.1 pF MIM on vcm through 4.9 kOhm, which filters its noise above about 15 MHz and clears the returned charge within about 10 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
+vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 1.0 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its source's 4.6 to 4.8 uA, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.1 pF MIM on vcm through 4.9 kOhm, which filters its noise above about 15 MHz and clears the returned charge within about 10 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
 
-The replica's source is fixed at 4.5 uA while the main shifter's current is ref over its resistor, 2.4 to 7.4 uA over the corners and the CSA range. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.8 and 1.2 uA. At the crossing ss, 1.62 V, 0 C with low passives the difference is largest, and the offset row misses there by 6 uV (design review E1, doc/failures/replica_follower_current.md).
+The replica's source is fixed near 4.7 uA while the main shifter's current is ref over its resistor, 3.0 to 5.7 uA over the corners (gains bench, make corners) and 2.4 to 7.4 uA over the crossings and the CSA range in the review's runs. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.81 and 1.18 uA over the corners and up to 1.35 uA at the crossing ss_cold_rc_low (op bench, make corners and make crossings). At the crossing ss, 1.62 V, 0 C with low passives the difference is largest, and the offset row misses there by 6 uV (design review E1, doc/failures/replica_follower_current.md).
 
 After init releases, lpf lands below its settled level and climbs at about 1.5 mV/us until the loop takes over, so start-up is set by that slope rather than by the crossover (design review E4). It stays well inside the limit: 30 to 110 us over the corners in the signoff run.
 

@@ -112,7 +112,8 @@ circuit and its benches before the layout was assembled.
        current from the init switch.
      - medium
      - An NMOS switch in the follower's drain opens while init is high.
-     - power_init row (power bench with init held high), 264 uW at tt
+     - power_init row (power bench with init held high), 272 uW at tt in the
+       signoff run of 2026-12-22
    * - C4
      - The forward gain from the reference input is high and spreads with gm
        over the corners, so the loop gain and the offset figure spread with it.
@@ -126,7 +127,7 @@ circuit and its benches before the layout was assembled.
        the same node. Supply rejection was 4.9 to 13.1 dB and the ss_hot tail
        missed the pulse check.
      - high
-     - MIM on the replica's follower node (3 units) and on vcm (19 units). The
+     - MIM on the replica's follower node (now 7 units) and on vcm (now 15). The
        replica's shifter became a flipped voltage follower behind 4.9 kOhm,
        because the charge that Rd returns on every pulse then raised the
        residual to 16% (doc/failures/vcm_pulse_charge.md).
@@ -137,21 +138,25 @@ circuit and its benches before the layout was assembled.
      - high
      - The output stage's gain is Rf over its degeneration, and every tail is a
        Widlar copy whose current follows UT over R, so gm tracks 1/R. A_fwd is
-       15.2 to 21.1, the peak 100 to 168 mV around 137 mV.
+       15.9 to 22.6 (gains bench, make corners). On the schematic the peak is
+       112.6 to 187.5 mV around 154.1 mV; extracted it is 82.2 to 147.2 mV
+       around 118.1 mV, 0.5 mV outside the window at ff_hot.
      - peak_window row (typ at CSA 0.6 and 1.2 V, every corner)
    * - A3
      - Several binding rows sat within a few percent of their limits.
      - medium
-     - Margins of 10% or more at the worst corner on every binding row of
-       this configuration but noise; see the README's results.
+     - Margins of 10% or more at the worst corner were reached on the
+       schematic for every binding row but noise. Extracted, FWHM, AC gain,
+       power with init high, supply rejection and the peak window fall short
+       (doc/failures/extracted_bandwidth.md, signoff/pending).
      - signoff run and make corners
    * - A4
      - The output noise from .noise was 9.7 mV rms at tt, four times the
        budget. ref and vcm carried 89 and 48 nV/rtHz into the first pair.
      - high
      - Resistor sink and 1 pF on ref, filtered replica, noise bench. The
-       noise is now 3.05 to 3.68 mV, still above 3 mV
-       (doc/failures/output_noise.md).
+       noise is now 2.78 to 3.38 mV extracted (3.31 to 4.01 mV on the
+       schematic), still above 3 mV (doc/failures/output_noise.md).
      - noise row, open in signoff/pending
    * - A5
      - The output stage's common source kept only 34 mV at ff_hot, and lpf sat
@@ -166,14 +171,17 @@ circuit and its benches before the layout was assembled.
        515 to 555 us, because that node charges at 10 nA.
      - high
      - Init switch to vdd on the node and its drain switch open while init is
-       high. Start-up is 27 to 163 us.
+       high. Start-up is 30 to 110 us over the corners (signoff run of
+       2026-12-22).
      - startup row at every corner
    * - D2
      - Once the replica stops loading the shared ibn line, out reaches ref
        through that line and the shifter's sink gate, and the gain margin at
        code 0 falls to 5.4 dB while the phase margin looks fine.
      - high
-     - The shifter's sink is a resistor. The gain margin is 21 dB or more.
+     - The shifter's sink is a resistor. The gain margin is 20.7 dB or more
+       over the corners (signoff run of 2026-12-22) and 19.0 dB or more over
+       the crossings (make crossings).
      - loop_gm row at every code and corner
    * - D3
      - A fully degenerated output stage would need a tail near 170 uA.
@@ -199,8 +207,11 @@ circuit and its benches before the layout was assembled.
    * - E1
      - At ss, 1.62 V, 0 C with res and cap low, -5 mV in series with the first
        pair's input moves the baseline by 0.506 mV with the CSA at 0.9 V
-       (make crossings) and up to 0.56 mV with it at 1.2 V (review runs). The replica's follower runs on a fixed 4.5 uA while the main
-       shifter's current is ref over its resistor, 2.4 to 7.4 uA.
+       (make crossings) and up to 0.56 mV with it at 1.2 V (review runs).
+       The replica's follower runs on a fixed source near 4.7 uA while the
+       main shifter's current is ref over its resistor: 3.0 to 5.7 uA over
+       the corners (gains bench), 2.4 to 7.4 uA over the crossings and the
+       CSA range (review runs).
      - medium
      - None adopted: four fixes tried cost gain margin, phase margin, headroom
        or residual (replica follower current failure note). The offset bench

@@ -1,16 +1,49 @@
 #!/usr/bin/env python3
+"""Write a results page from a signoff sim run folder and, optionally, the log that the run printed.
+
+    record.py RUN_FOLDER COMMAND [LOG]
+
+The rows come from RUN_FOLDER/spec/table.md and values.csv. With LOG, every figure that a bench
+printed ("bench corner: name=value, ...") is listed too, so that figures with no row of their own
+(the op and gains benches) are recorded with the run that made them.
+"""
 import csv
+import re
 import sys
 from pathlib import Path
 
+# "op tt: slew_ua=1.0373, follower_na=10.019" or "typ ss_hot csa_base=0.6: peak_mv=132.19, ..."
+BENCH_LINE = re.compile(r"^([a-z][a-z0-9_]*) ([^:]+): ([a-z][a-z0-9_]*=.*)$")
+# A value is a number, or under mismatch "least..greatest(sigma s)".
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)=(\S+|\S+\(sigma \S+\))$")
+
+
+def bench_figures(log):
+    """(bench, where, name, value) for every bench line of a signoff sim log."""
+    figures = []
+    for number, line in enumerate(log.read_text().splitlines(), 1):
+        match = BENCH_LINE.match(line)
+        if not match:
+            continue
+        bench, where, rest = match.groups()
+        for item in rest.split(", "):
+            figure = FIGURE.match(item.strip())
+            if not figure:
+                raise ValueError(f"{log}:{number}: cannot read the figure {item!r}")
+            figures.append((bench, where, figure.group(1), figure.group(2)))
+    if not figures:
+        raise ValueError(f"{log} holds no bench figures")
+    return figures
+
 
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: record.py RUN_FOLDER COMMAND")
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: record.py RUN_FOLDER COMMAND [LOG]")
     folder, command = Path(sys.argv[1]), sys.argv[2]
+    log = Path(sys.argv[3]) if len(sys.argv) == 4 else None
     values = folder / "spec" / "values.csv"
     table = folder / "spec" / "table.md"
-    for needed in (values, table):
+    for needed in (values, table) + ((log,) if log else ()):
         if not needed.is_file():
             sys.exit(f"record.py: {needed} is missing, so the run left no results")
 
@@ -18,6 +51,10 @@ def main():
         rows = list(csv.DictReader(handle))
     if not rows:
         sys.exit(f"record.py: {values} holds no figures")
+    try:
+        figures = bench_figures(log) if log else []
+    except ValueError as error:
+        sys.exit(f"record.py: {error}")
 
     print(f"# Results of `{command}`")
     print()
@@ -29,6 +66,14 @@ def main():
     print("|---|---|---|---|---|")
     for row in rows:
         print(f"| {row['row']} | {row['where']} | {row['value']} | {row['unit']} | {row['netlist']} |")
+    if figures:
+        print()
+        print("Every figure that the benches printed, with or without a row:")
+        print()
+        print("| bench | where | figure | value |")
+        print("|---|---|---|---|")
+        for bench, where, name, value in figures:
+            print(f"| {bench} | {where} | {name} | {value} |")
 
 
 if __name__ == "__main__":

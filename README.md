@@ -64,7 +64,7 @@ make test        # pytest, the layout, then signoff run on each configuration in
 | vref | 0.9 V | gates only |
 | code0, code1, code2 | 0 or VDD | bank code, mid code 4 |
 | init | VDD during power-up, then 0 | holds lpf at VDD |
-| ibp | 10 uA drawn out, within about 7% | PMOS tails; the Widlar tails follow it at about half its change, and the peak window holds only inside that tolerance |
+| ibp | 10 uA drawn out, within about 7% | PMOS tails; the Widlar tails follow it at about half its change, and the peak window needs it inside that tolerance (review runs, design review E5) |
 | ibn | 1 uA pushed in | OTA tail and sinks |
 | ibl | 10 nA drawn out | the lowpass follower |
 | vdd | 1.62 to 1.98 V | 0 to 70 C |

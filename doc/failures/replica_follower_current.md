@@ -1,6 +1,6 @@
 # Offset at the slow, cold, low-supply crossing
 
-At the crossing ss, 1.62 V, 0 C with res and cap low, the offset bench gives 0.506 mV for -5 mV in series with the first pair's input, against 0.5 mV (make crossings, outside CI; the design review's row E1 found 0.51 to 0.56 mV there with the CSA at 1.2 V). The replica's flipped voltage follower runs on a fixed 4.5 uA PMOS source, while the main level shifter's current is ref over its resistor, 2.4 to 7.4 uA over the corners. Their VGS then differ most at this crossing, where the baseline moves most with an input offset; the mechanism was not traced further than that.
+At the crossing ss, 1.62 V, 0 C with res and cap low, the offset bench gives 0.506 mV for -5 mV in series with the first pair's input, against 0.5 mV (make crossings, outside CI; the design review's row E1 found 0.51 to 0.56 mV there with the CSA at 1.2 V). The replica's flipped voltage follower runs on a fixed PMOS source near 4.7 uA, while the main level shifter's current is ref over its resistor: 3.0 to 5.7 uA over the corners (gains bench, make corners) and 2.4 to 7.4 uA over the crossings and the CSA range (review runs). Their VGS then differ most at this crossing, where the baseline moves most with an input offset; the mechanism was not traced further than that.
 
 Fixes tried during the review, none adopted:
 - the main shifter as a flipped voltage follower too: gain margin down to about 10 dB and noise up;
