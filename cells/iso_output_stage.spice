@@ -4,8 +4,13 @@
 * As in the first pair: the tails get their own filtered copy of ibp, so that
 * their drain-to-gate capacitance does not carry the signal back into the
 * first pair's tails through the shared line.
-xrbias ibp pbias vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 50 kOhm
-xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate to vdd, so the tails' VSG follows supply ripple; about 0.95 of it at 1 MHz (supply rejection failure note)
+* ibp lags supply ripple, so the tails' gates must follow vdd through xcbias
+* and not through the filter. 114 kOhm gave 22.3 dB of extracted supply
+* rejection at ss_cold, where 50 kOhm gave 19 dB.
+xrbias1 ibp bias1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3 $ 114 kOhm in three segments, as much as the two left columns hold
+xrbias2 bias1 bias2 vss sky130_fd_pr__res_high_po w=0.35 l=30
+xrbias3 bias2 pbias vss sky130_fd_pr__res_high_po w=0.35 l=33
+xcbias vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate to vdd, so the tails' VSG holds against supply ripple
 
 * TAILS
 * Widlar copies of the reference as in the first pair, so that gm tracks 1/R.

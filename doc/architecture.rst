@@ -16,7 +16,7 @@ Cells
    * - iso_input_pair
      - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 6.7 kOhm between the sources, 38.2 kOhm loads, tail bias filtered by 50 kOhm
    * - iso_output_stage
-     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 46.7 kOhm from out to the mirror diode, tail bias filtered by 50 kOhm
+     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 46.7 kOhm from out to the mirror diode, tail bias filtered by 114 kOhm
    * - iso_blr_ota
      - NMOS pair 12/0.5, Widlar tail of 16.8 uA, PMOS mirror, 520 kOhm gain resistor
    * - iso_slew_stage
@@ -43,7 +43,7 @@ The first pair's gain is 2 RL over Rs plus 2/gm, and the output stage's is Rf ov
 
 With the 46.7 kOhm Rf the gain from ref to out (A_fwd) is 19.9 at tt, 15.9 at ff_hot and 22.6 at ss_cold (gains bench, recorded by make corners), and the schematic's typ pulse peaks at 154 mV at tt. Extracted, it peaks at 118 mV at tt and between 82 mV (ff_hot) and 147 mV (ss_cold) over the corners and the CSA baseline range, so the 30% window misses at ff_hot by 0.5 mV (doc/failures/forward_gain_spread.md). A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
 
-Each tail takes its gate from its own RC filter off ibp, a 50 kOhm resistor and a PMOS capacitor to vdd. On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
+Each tail takes its gate from its own RC filter off ibp, a resistor (50 kOhm in the first pair, 114 kOhm in the output stage) and a PMOS capacitor to vdd. ibp itself lags supply ripple, so the output stage's filter is made long enough that its tails' gates follow vdd through the capacitor, which is what keeps the supply rejection above 20 dB on the extracted layout (doc/failures/supply_rejection.md). On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
 
 Restorer loop
 -------------

@@ -33,6 +33,7 @@ def parser():
     command.add_argument("--file", required=True)
     command.add_argument("--band-mv", type=float, required=True)
     command.add_argument("--tail-us", type=float, required=True)
+    command.add_argument("--step-us", type=float, help="time of a code step, which settles again from there")
     return main
 
 
@@ -69,7 +70,8 @@ def figures(arguments):
         return ripple.from_file(arguments.file, frequency, int(positive(arguments.cycles, "--cycles")))
     band = positive(arguments.band_mv, "--band-mv") * 1e-3
     tail = positive(arguments.tail_us, "--tail-us") * 1e-6
-    return settle.from_file(arguments.file, band, tail)
+    step = None if arguments.step_us is None else positive(arguments.step_us, "--step-us") * 1e-6
+    return settle.from_file(arguments.file, band, tail, step)
 
 
 def main(argv=None):

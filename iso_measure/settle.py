@@ -24,6 +24,20 @@ def measure(time, out, band, tail):
     return {"settle_us": 1e6 * settled}
 
 
-def from_file(name, band, tail):
+def measure_step(time, out, band, tail, step):
+    """Settling after the power-up ramp, up to step, and again after a code step at step, from step."""
+    time = np.asarray(time, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if not time[0] + 2 * tail <= step <= time[-1] - 2 * tail:
+        raise MeasureError(f"code step at {step * 1e6:g} us leaves less than twice the tail on either side")
+    before, after = time <= step, time >= step
+    ramp = measure(time[before], out[before], band, tail)["settle_us"]
+    code = measure(time[after] - step, out[after], band, tail)["settle_us"]
+    return {"settle_us": max(ramp, code), "ramp_settle_us": ramp, "code_settle_us": code}
+
+
+def from_file(name, band, tail, step=None):
     record = wrdata.read(name, "time")
-    return measure(record.scale, record.column("out"), band, tail)
+    if step is None:
+        return measure(record.scale, record.column("out"), band, tail)
+    return measure_step(record.scale, record.column("out"), band, tail, step)

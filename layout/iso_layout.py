@@ -1194,13 +1194,12 @@ def rw_pair(cell, parts, names, x, tails, xs, ring):
     return drawn
 
 
-def pbias_exit(cell, tails, capacitor, gate_x, bias):
-    """The pbias track over the gate pads, and its exit to the left at the bias resistor's foot."""
-    foot = bias["a"]
-    y = forward_snap(foot.center().y)
+def pbias_exit(cell, tails, capacitor, gate_x, head):
+    """The pbias track over the gate pads, and its exit to the left at the bias resistor's head."""
+    y = forward_snap(head.center().y)
     collect(cell, gate_x, [mos["gate"] for _, mos in tails] + [capacitor["gate"]], low=y, high=y)
-    jog(cell, foot.center().x, gate_x, y)
-    head_via(cell, foot, y)
+    jog(cell, head.center().x, gate_x, y)
+    head_via(cell, head, y)
     return y
 
 
@@ -1382,7 +1381,7 @@ def draw_iso_input_pair(folder):
         collect(cell, x, bars, low=forward_snap(rs[part]["b"].center().y))
         drop(cell, x, rs[part]["b"])
     join_upper(cell, rows, source_b, forward_snap(pair_left - RES_CLEAR))
-    pbias_exit(cell, tails, capacitor, xs[0], bias)
+    pbias_exit(cell, tails, capacitor, xs[0], bias["a"])
 
     # drains out to the loads, which take their pins
     for net, x in ((drain_b, near), (drain_a, far)):
@@ -1444,11 +1443,12 @@ def draw_iso_output_stage(folder):
     layout, cell = lay.new_cell(name)
     size = {instance: parts[instance][2] for instance in parts}
     pins = ports(name)
-    ibp = [net for net in parts["xrbias"][1][:2] if net in pins][0]
+    ibp = next(net for part in parts if part.startswith("xrbias") for net in parts[part][1][:2] if net in pins)
     out = [net for net in parts["xrf"][1][:2] if net in pins][0]
-    if ends(parts, "xrbias", ibp)[1] != parts["xtail_ref"][1][1]:
-        raise ValueError("the bias resistor feeds the tails' gates")
-    bias_w, rf_w, rw_w = size["xrbias"]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
+    chain, _ = gain_chain(parts, ibp, parts["xtail_ref"][1][1])
+    if len(chain) != 3 or len({size[part]["w"] for part in chain} | {size["xrf"]["w"]}) != 1:
+        raise ValueError("the bias filter must be three segments as wide as Rf")
+    bias_w, rf_w, rw_w = size[chain[0]]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
 
     # heights up the device column
     scratch_layout, scratch = lay.new_cell("scratch")
@@ -1508,16 +1508,25 @@ def draw_iso_output_stage(folder):
         raise ValueError("the pair drives the mirror's diode and out, which Rf joins")
     height = rows[-1]["box"].top
 
-    # bias resistor and Rf reach the top
-    bias = res_column(cell, ca, forward_snap(height - res_height(size["xrbias"]["l"])), bias_w, size["xrbias"]["l"])
+    # bias filter down the first column and up under Rf, whose foot the last segment must clear
+    upper, lower, last = (size[part]["l"] for part in chain)
+    base = forward_snap(height - res_height(upper) - stacked(lower))
     rf = res_column(cell, cb, forward_snap(height - res_height(size["xrf"]["l"])), rf_w, size["xrf"]["l"])
+    if base < 0 or base + stacked(last) > rf["box"].bottom:
+        raise ValueError("the bias filter's segments are too long for the columns")
+    first = res_stack(cell, ca, base, [(bias_w, lower), (bias_w, upper)])
+    join_column(cell, *first)
+    bias = res_column(cell, cb, base, bias_w, last)
+    rpm_gap(cell, bias, rf)
+    join_heads(cell, first[0]["a"], bias["a"])
+    filters = first + [bias]
 
     # outer ring and implants
     ring = lay.guard_ring(cell, db.DBox(0, 0, right, height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
     lay.label_box(cell, "met1", ring["top"], "vss")
     edges = {"bottom": ring["bottom"].center().y, "top": ring["top"].center().y}
-    psdm_fill(cell, [bias, rf], left=ring["left"].center().x, **edges)
+    psdm_fill(cell, filters + [rf], left=ring["left"].center().x, **edges)
     for row in mirror:
         tie_right(cell, row[source], ring)
 
@@ -1539,7 +1548,7 @@ def draw_iso_output_stage(folder):
         collect(cell, x, bars, low=forward_snap(rs[end].center().y))
         drop(cell, x, rs[end])
     join_upper(cell, rows, source_b, forward_snap(pair_left - RES_CLEAR))
-    pbias = pbias_exit(cell, tails, capacitor, xs[0], bias)
+    pbias = pbias_exit(cell, tails, capacitor, xs[0], bias["b"])
 
     # diode net on a track right of Rf
     mir_x = forward_snap(device - 0.25)
@@ -1568,7 +1577,7 @@ def draw_iso_output_stage(folder):
     pin(cell, out, out_x, low, frame)
 
     gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
-    x, y = head_via(cell, bias["b"])
+    x, y = head_via(cell, first[1]["b"])
     ibp_x = min(x, forward_snap(out_x - PIN_PITCH))
     if ibp_x < x:
         jog(cell, ibp_x, x, y)

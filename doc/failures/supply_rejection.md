@@ -11,4 +11,10 @@ Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 18.9
 
 Diagnostic ac runs on the extracted netlist at ss_cold, with one ideal element added at a time, show where the rest comes from. Holding vcm (10 pF), lpf_copy (3 pF) or lpf (3 pF) to vss lowers the rejection (to 18.0, 18.3 and 17.4 dB): their ripple partly cancels the forward path's own. Holding the output stage's tail bias to vdd with 10 pF raises it to 21.5 dB, and both tail biases with 3 pF each to 21.1 dB; 1 pF each gives only 19.7 dB. The forward path's tails, whose filtered gates follow vdd at about 0.95, are the larger part, and a bypass that fixes it is several pF, more than the area holds. A lower filter resistance makes it worse (17.2 dB with 10 kOhm), since ibp lags vdd too.
 
-The remaining fix is a tail bias that follows vdd by construction (a gate referred to vdd through a resistor with no path to vss at 1 MHz), which changes both forward cells and their layout; it is left for a later revision.
+## Fix
+
+The fourth attempt lengthened the output stage's filter resistor instead. With the capacitor to vdd unchanged, a longer resistor leaves the tails' gates to follow vdd through the capacitor rather than follow the lagging ibp. Diagnostic ac runs on the extracted netlist at ss_cold, with only that resistor's length changed, gave 19.0 dB at 50 kOhm, 21.2 dB at 90 kOhm, 24.0 dB at 150 kOhm and 27.0 dB at 500 kOhm. The first pair's filter does not matter here: the same change there moved the schematic's figure by 0.1 dB.
+
+The stage's two left columns hold 114 kOhm in three segments (49.3, 30 and 33 um) without widening the cell, since the leaf row has no width to spare under the MIM array. Extracted, `signoff sim signoff/iso_baseline.toml psrr` on 2026-12-22 gives 22.3 dB at ss_cold and 22.7 to 24.4 dB at the other corners. The typ, ac, train, noise and powerup figures at tt, ss_hot, ss_cold and ff_hot were unchanged within 0.1 dB, 0.02 mV of noise and 0.1 us.
+
+At the crossings (`signoff sim benches/crossings.toml psrr`, 2026-12-22) the rejection is 21.0 to 24.3 dB, except 19.8 dB at ss, 1.62 V, 0 C with low passives, which stays listed in signoff/pending. There an ideal 1 pF more from the output stage's tail bias to vdd moves it by less than 0.1 dB, so that path no longer sets it.
