@@ -15,13 +15,13 @@ typ:
 # LONGER RUNS, RECORDED IN results/
 corners:
 	mkdir -p results build
-	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor noise op gains \
+	$(SIGNOFF) sim $(CONFIG) typ ac offset train psrr power loop powerup aggressor noise op gains fvf \
 		--corner $(CORNERS) --samples 0 --out build/corners | tee build/corners.log
 	$(PYTHON) tools/record.py build/corners "make corners" build/corners.log > results/corners.md
 
 crossings:
 	mkdir -p results build
-	$(SIGNOFF) sim benches/crossings.toml op gains typ ac offset train psrr loop powerup noise \
+	$(SIGNOFF) sim benches/crossings.toml op gains typ ac offset train psrr loop powerup noise fvf \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
 	$(PYTHON) tools/record.py build/crossings "make crossings" build/crossings.log > results/crossings.md
 

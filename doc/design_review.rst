@@ -229,8 +229,12 @@ circuit and its benches before the layout was assembled.
        with no bench. Under mismatch its gain margin was found at 10.7 dB or
        more and its closed-loop peaking at 1.7 dB or less, outside CI.
      - low
-     - None yet; a bench of its own is listed in signoff/pending.
-     - not covered in CI
+     - benches/fvf.sp reads the follower's closed-loop response from lpf_copy to
+       its output at every corner. Its loop cannot be opened from outside the
+       cell, so the gain margin is not measured, and the row bounds the peaking
+       at 2.3 dB, that of a two-pole loop at 45 degrees. 1.2 to 1.9 dB
+       (ff_cold) in `signoff sim signoff/iso_baseline.toml fvf` on 2026-12-22.
+     - fvf_peaking
    * - E4
      - After init releases, lpf lands low and climbs at about 1.46 mV/us
        before the baseline settles, so start-up is set by that slope, not by
