@@ -7,7 +7,7 @@ PYTHON ?= python3
 # The layout script needs klayout.db; PYTHON_EXE has it on the build machine.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: typ corners crossings mc psrr layout extract layout_png pytest test clean
+.PHONY: typ corners crossings mc psrr layout extract layout_png lef curves pytest test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -49,11 +49,26 @@ extract: layout
 layout_png: layout
 	$(LAYOUT_PYTHON) tools/layout_png.py build/gds/iso_baseline.gds doc/layout.png
 
+# VIEWS
+# The LEF abstract of iso_baseline for the pixel tile.
+lef: layout
+	$(LAYOUT_PYTHON) tools/lef.py build/gds/iso_baseline.gds build/lef/iso_baseline.lef
+
+# The datasheet's curves in doc/curves, each naming the run that made it. A missed row does not
+# stop the runs, and tools/curves.py fails on any data file that a run left out.
+curves:
+	rm -rf build/curves
+	mkdir -p build/curves
+	$(SIGNOFF) sim benches/curves.toml typ ac_curve psrr_curve --corner $(CORNERS) --samples 0 \
+		--out build/curves/corners | tee build/curves/corners.log
+	$(SIGNOFF) sim benches/curves.toml loop linearity --corner tt --out build/curves/tt | tee build/curves/tt.log
+	$(PYTHON) tools/curves.py build/curves/corners build/curves/tt --name "make curves" --out doc/curves
+
 # CHECKS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest layout
+test: pytest layout lef
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \

@@ -87,4 +87,4 @@ One script, layout/iso_layout.py, draws every leaf and the assembled iso_baselin
 
 The block is 97.6 um by 106.3 um, 10,377 um2 against the plan's 100 um by 110 um (signoff run of signoff/iso_layout.toml on 2026-12-22, which also passed Magic and KLayout DRC, netgen LVS and extraction on all eleven cells). doc/layout.png is drawn from the GDS by tools/layout_png.py (`make layout_png`).
 
-The layout's wiring capacitance is about three times the schematic's wire-load estimates on the forward nets, and the extracted shaper is slower: the FWHM at ss_hot goes from 19.2 to 24.4 ns and the peak at tt from 154 to 118 mV (doc/failures/extracted_bandwidth.md). Supply rejection falls from 22.1 to 18.9 dB at ss_cold, mostly through the forward tails' filtered gates (doc/failures/supply_rejection.md).
+The layout's wiring capacitance is about three times the schematic's wire-load estimates on the forward nets, and the extracted shaper is slower: the FWHM at ss_hot goes from 19.2 to 24.4 ns and the peak at tt from 154 to 118 mV (doc/failures/extracted_bandwidth.md). Supply rejection fell from 22.1 to 18.9 dB at ss_cold, mostly through the output stage's filtered tail gates, until that filter's resistor was raised to 114 kOhm (22.3 dB extracted at ss_cold, doc/failures/supply_rejection.md).
