@@ -2,12 +2,13 @@ CONFIG := signoff/iso_baseline.toml
 CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 CROSSINGS := ss_cold_fast_supply,ff_hot_slow_supply,tt_rc_high,tt_rc_low,ss_rc_low,ff_rc_high,ss_cold_rc_low
 SEED ?= 1
+RATE ?= 0.5e6 1e6 2e6 3e6 4e6
 SIGNOFF ?= signoff
 PYTHON ?= python3
 # The layout script needs klayout.db; PYTHON_EXE has it on the build machine.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: typ corners crossings mc psrr layout extract layout_png lef curves pytest test clean
+.PHONY: typ corners crossings mc psrr layout extract layout_png lef curves flow logic model rate pytest test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -64,11 +65,33 @@ curves:
 	$(SIGNOFF) sim benches/curves.toml loop linearity --corner tt --out build/curves/tt | tee build/curves/tt.log
 	$(PYTHON) tools/curves.py build/curves/corners build/curves/tt --name "make curves" --out doc/curves
 
+# BEHAVIOURAL MODEL
+# The model fitted and compared with the extracted shaper at every corner, then the
+# count-rate sweep through it at tt, recorded in results/.
+model:
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNERS) --out build/model
+
+rate:
+	rm -rf build/rate
+	mkdir -p results build/rate
+	for rate in $(RATE); do \
+		ISO_RATE=$$rate $(SIGNOFF) sim $(CONFIG) rate --corner tt --out build/rate/$$rate | tee build/rate/$$rate.log; \
+	done
+	$(PYTHON) tools/rate_table.py build/rate "make rate" $(RATE) > results/rate.md
+
+# CONFIGURATION REGISTER
+# iso_cfg through the stock flow, then its gate netlist in SPICE for the powerup bench.
+flow:
+	flow/run.sh
+
+logic:
+	tb/run.sh
+
 # CHECKS
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest layout lef
+test: pytest layout lef flow
 	@for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
