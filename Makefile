@@ -8,7 +8,7 @@ PYTHON ?= python3
 # The layout script needs klayout.db; PYTHON_EXE has it on the build machine.
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 
-.PHONY: typ corners crossings mc psrr layout extract layout_png lef curves flow logic model rate pytest test clean
+.PHONY: typ corners crossings mc psrr layout extract layout_png lef curves datasheet flow logic model rate pytest test clean
 
 typ:
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --out build/typ
@@ -63,7 +63,13 @@ curves:
 	$(SIGNOFF) sim benches/curves.toml typ ac_curve psrr_curve --corner $(CORNERS) --samples 0 \
 		--out build/curves/corners | tee build/curves/corners.log
 	$(SIGNOFF) sim benches/curves.toml loop linearity --corner tt --out build/curves/tt | tee build/curves/tt.log
-	$(PYTHON) tools/curves.py build/curves/corners build/curves/tt --name "make curves" --out doc/curves
+	$(PYTHON) tools/curves.py build/curves/corners build/curves/tt --rate results/rate.md --name "make curves" --out doc/curves
+
+# The datasheet's electrical table from a whole sign-off run, and its curves. The rate curve
+# reads results/rate.md, which make rate writes.
+datasheet: layout lef flow curves
+	$(SIGNOFF) run $(CONFIG) | tee build/datasheet.log
+	$(PYTHON) tools/datasheet_table.py --date $$(date +%F) --command "signoff run $(CONFIG)" --out doc/datasheet_table.rst
 
 # BEHAVIOURAL MODEL
 # The model fitted and compared with the extracted shaper at every corner, then the
