@@ -75,6 +75,18 @@ Departures from the plan
 * All MIM units are one cell, iso_mim_array, so that the layout can draw them as one array.
 * Narrow PMOS copies of the 10/1 reference are lengthened to undo their lower threshold (doc/failures/narrow_mirror_current.md).
 
+Configuration register
+----------------------
+
+iso_cfg (rtl/iso_cfg.sv) holds the bank code of one pixel. A 3-bit shift register with sin and sout daisy-chains the pixels, and load copies it to the code outputs. The asynchronous active-low reset sets both to code 4 and raises init. init falls on the 200th clock edge after the reset's release, and a load of a code that differs from the held one raises it again for 200 edges. 200 cycles of 20 ns are about 4.5 times the slowest recharge of lpf into the code 7 bank through the init switch found at the slow corners (885 ns from 0 V), so the clock can stop on the edge that drops init.
+
+`make flow` runs the stock ORFS sky130hd flow on it with the slow and fast Liberty corners and writes its routed gate netlist as SPICE on the kit's cells (tools/netlist_spice.py). The powerup bench runs that netlist on transistors beside the extracted shaper: reset during the supply ramp, release at 12 us, then code 7 shifted in and loaded at 150 us. The clock runs only in those two bursts. ngspice resolves the flip-flops' internal nodes only with a truncation error tolerance of 2 or less, so the bench sets it and checks that init falls on the right edges (doc/failures/register_time_step.md).
+
+Behavioural model
+-----------------
+
+model/iso_baseline.va is continuous-time Verilog-A for OpenVAF. The differentiator, the forward path with two poles, the OTA as a tanh-limited transconductor, the slew stage's two limits, the follower's pole into the bank and the level shift are written as their equations. The model bench fits the forward path on the extracted shaper, with ota and vcm held, and the restorer's parameters on the schematic blocks at the extracted operating point, at each corner, then compares the model's typ pulse with the extracted shaper's. vcm is held at its level in the model, so the replica's dynamics are left out. The rate bench refits the model at its corner and sends 1,000 seeded Poisson arrivals through it.
+
 Layout
 ------
 

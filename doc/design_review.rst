@@ -103,10 +103,13 @@ circuit and its benches before the layout was assembled.
        units, and lpf can only rise again at 10 nA / C_LPF, so the baseline
        can stay off for hundreds of microseconds.
      - medium
-     - iso_cfg must raise init at every load of a new code and hold it until
-       lpf is recharged. Not built yet.
-     - signoff/pending (iso_cfg), and the powerup bench will step the code
-       from 4 to 7 after release once iso_cfg exists
+     - iso_cfg raises init at every load of a new code and holds it for 200
+       cycles of 20 ns, about 4.5 times the slowest recharge of the code 7
+       bank found at the slow corners.
+     - startup row: the powerup bench runs iso_cfg's routed gate netlist on
+       transistors and steps the code from 4 to 7 after release; the logic
+       bench checks the hold, and the planted fault load_without_init is
+       caught by it
    * - C3
      - While init holds lpf at VDD the follower's VSG is large, and it draws
        current from the init switch.

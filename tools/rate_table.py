@@ -3,14 +3,7 @@ import re
 import sys
 from pathlib import Path
 
-COLUMNS = (
-    ("count_loss_pct", "count loss (%)"),
-    ("threshold_mv", "threshold (mV)"),
-    ("noise_estimate_mv", "noise estimate (mV)"),
-    ("baseline_shift_mv", "baseline shift (mV)"),
-    ("arrivals", "arrivals"),
-    ("counts", "counts"),
-)
+COLUMNS = ("count_loss_pct", "threshold_mv", "noise_estimate_mv", "baseline_shift_mv", "arrivals", "counts")
 BENCH_LINE = re.compile(r"^rate (\S+): (.*)$")
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)=(\S+)$")
 
@@ -27,7 +20,7 @@ def rate_figures(text):
             if not figure:
                 raise ValueError(f"cannot read '{item}'")
             figures[figure.group(1)] = figure.group(2)
-        missing = [name for name, _ in COLUMNS if name not in figures]
+        missing = [name for name in COLUMNS if name not in figures]
         if missing:
             raise ValueError(f"no {', '.join(missing)} in '{line}'")
         return match.group(1), figures
@@ -44,7 +37,9 @@ def page(command, runs):
         "CSA step through it. The threshold is eight times the output noise, an estimate from .noise on",
         "the transistor shaper at the same corner.",
         "",
-        "| arrivals per second | corner | " + " | ".join(title for _, title in COLUMNS) + " |",
+        "Rates are in arrivals per second, and each column is named by the bench's figure.",
+        "",
+        "| rate | corner | " + " | ".join(COLUMNS) + " |",
         "|---" * (len(COLUMNS) + 2) + "|",
     ]
     complete = True
@@ -56,7 +51,7 @@ def page(command, runs):
             reason = error.strerror if isinstance(error, OSError) else str(error)
             lines.append(f"| {rate} | | failed: {reason} ({log}) |" + " |" * (len(COLUMNS) - 1))
             continue
-        lines.append(f"| {rate} | {corner} | " + " | ".join(figures[name] for name, _ in COLUMNS) + " |")
+        lines.append(f"| {rate} | {corner} | " + " | ".join(figures[name] for name in COLUMNS) + " |")
     return "\n".join(lines) + "\n", complete
 
 

@@ -1,6 +1,6 @@
 # iso-baseline
 
-iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 21 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). The Verilog-A model, the configuration register and the datasheet are not built yet (signoff/pending).
+iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 21 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). A small SystemVerilog register, iso_cfg, holds the bank code and drives init, and a Verilog-A model of the shaper carries the count-rate study. doc/datasheet.rst is the block's datasheet.
 
 ```
                 iso_differentiator         iso_forward                        out
@@ -16,44 +16,67 @@ iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-
 
 ## Results
 
-From the signoff run of `signoff run signoff/iso_baseline.toml` on 2026-12-22 (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on the same day, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks.
+From `signoff run signoff/iso_baseline.toml` on 2026-12-23, run by `make datasheet` (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on 2026-12-22, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
 
 | figure | limit | schematic, worst | extracted, tt | extracted, worst | corner | status |
 |---|---|---|---|---|---|---|
 | pulse check, tt and every corner | 1 | 1 | 1 | 1 | | met |
-| FWHM | at most 25 ns | 19.2 ns | 21.1 ns | 24.4 ns | ss_hot | met |
-| peak AC gain | at least 14 dB | 17.3 dB | 17.7 dB | 14.8 dB | ff_hot | met |
-| residual 40 ns after each of three peaks | at most 10% | 5.2% | 5.3% | 8.0% | ss_hot | met |
-| supply rejection at 1 MHz | at least 20 dB | 22.1 dB | 21.2 dB | 18.9 dB | ss_cold | missed, pending |
-| peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 118.1 mV | 82.2 mV | ff_hot | missed, pending |
-| output noise, .noise estimate | at most 3 mV | 4.01 mV | 3.10 mV | 3.38 mV | ss_hot | missed, pending |
+| FWHM | at most 25 ns | 19.2 ns | 21.0 ns | 24.4 ns | ss_hot | met |
+| peak AC gain | at least 14 dB | 17.3 dB | 17.8 dB | 14.9 dB | ff_hot | met |
+| residual 40 ns after each of three peaks | at most 10% | 5.2% | 5.3% | 7.9% | ss_hot | met |
+| supply rejection at 1 MHz | at least 20 dB | | 22.9 dB | 22.3 dB | ss_cold | met |
+| peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 118.0 mV | 82.1 mV | ff_hot | missed, pending |
+| output noise, .noise estimate | at most 3 mV | 4.01 mV | 3.08 mV | 3.37 mV | ss_hot | missed, pending |
+| model against the extracted shaper, pulse peak | at most 10% | | 0.8% | 2.9% | ff_hot | met |
 | inverter-chain disturbance (stretch) | at most 2 mV | | 7.5 mV | 10.5 mV | ff_cold | missed |
 
 | figure (schematic, composed blocks) | limit | tt | worst | corner | status |
 |---|---|---|---|---|---|
 | baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.31 mV | 0.38 mV | ff_hot | met |
-| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 10.3 and 10.6 mV) | within 15 mV | | 10.8 mV | CSA 1.2 V | met |
+| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 10.3 and 10.6 mV) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
 | power | at most 300 uW | 261 uW | | | met |
 | power with init high | at most 300 uW | 272 uW | | | met |
-| BLR phase margin, worst code | at least 45 deg | 71.8 deg | 66.1 deg | ss_hot | met |
-| BLR gain margin, worst code | at least 10 dB | 21.7 dB | 20.7 dB | ss_cold | met |
-| start-up at code 7 | at most 500 us | 49 us | 110 us | ff_hot | met |
+| BLR phase margin, worst code | at least 45 deg | 71.2 deg | 65.4 deg | ss_hot | met |
+| BLR gain margin, worst code | at least 10 dB | 21.8 dB | 20.8 dB | ss_cold | met |
+| replica follower's closed-loop peaking | at most 2.3 dB | 1.6 dB | 1.9 dB | ff_cold | met |
+| start-up, then code 4 to 7 through iso_cfg's gate netlist | at most 500 us | 52 us | 104 us | ff_hot | met |
+| slew stage's limit, fitted for the model | 1.6 to 2.4 uA | 1.97 uA | 1.92 uA | ss_hot | met |
+| count loss at 2 Mcps on the model (stretch) | at most 10% | 7.9% | 9.0% | ss_cold | met |
 
-The drawn cells pass Magic and KLayout DRC, netgen LVS and extraction, and the block is 97.6 um by 106.3 um (10,377 um2 against 11,000 um2): `signoff run signoff/iso_layout.toml` on 2026-12-22, SIGNOFF PASS, with the planted layout fault caught by LVS. results/ holds the longer runs (make corners, make crossings, make mc, make psrr), each naming its run.
+| figure (iso_cfg) | limit | value | status |
+|---|---|---|---|
+| self-checking testbench failures, Icarus | 0 | 0 | met |
+| unknown outputs in the reset test | 0 | 0 | met |
+| setup slack, slow corner, 5% derate | at least 0 ns | 7.83 ns | met |
+| hold slack, fast corner, 5% derate | at least 0 ns | 0.129 ns | met |
+| routing violations | 0 | 0 | met |
+| testbench failures on the routed netlist | 0 | 0 | met |
+| routed netlist on transistors, every corner | 1 | 1 | met |
+
+The start-up row runs the register's gate netlist from `make flow` on the kit's cells, which signoff labels schematic, beside the extracted shaper. The planted faults (OTA inputs swapped, the slew stage's limiter at twice its width, a load that does not raise init) are each caught by their row.
+
+The drawn cells pass Magic and KLayout DRC, netgen LVS and extraction, and the block is 97.6 um by 106.3 um (10,377 um2 against 11,000 um2): `signoff run signoff/iso_layout.toml` on 2026-12-23, SIGNOFF PASS, with the planted layout fault caught by LVS and the LEF abstract checked by its lef check. results/ holds the longer runs (make corners, make crossings, make mc, make psrr), each naming its run.
 
 signoff/pending lists every row that is not met and every part that is not built, with its reason. doc/failures/ holds a note for each design failure met so far.
 
 ## Use
 
 ```
-make typ         # the whole shaper at tt, prints peak_mv, fwhm_ns and baseline_mv
-make layout      # draws every leaf and iso_baseline into build/gds
-make extract     # extracts iso_baseline, then runs typ, ac, train and psrr on it at tt
-make layout_png  # redraws doc/layout.png from the GDS
-make test        # pytest, the layout, then signoff run on each configuration in signoff/
+make typ              # the whole shaper at tt, prints peak_mv, fwhm_ns and baseline_mv
+make layout           # draws every leaf and iso_baseline into build/gds
+make extract          # extracts iso_baseline, then runs typ, ac, train and psrr on it at tt
+make lef              # the LEF abstract of iso_baseline, build/lef/iso_baseline.lef
+make layout_png       # redraws doc/layout.png from the GDS
+make flow             # iso_cfg through the stock ORFS sky130hd flow, and its gate netlist in SPICE
+make logic            # iso_cfg's self-checking testbench and reset test in Icarus
+make model            # fits the Verilog-A model at every corner and compares it with the extracted shaper
+make rate RATE=2e6    # Poisson arrivals through the model at 2 Mcps; without RATE, 0.5 to 4 Mcps
+make curves           # the datasheet's curves in doc/curves
+make datasheet        # a whole sign-off run, the datasheet's electrical table and its curves
+make test             # pytest, the layout, the LEF, the flow, then signoff run on each configuration in signoff/
 ```
 
-`make corners`, `make crossings`, `make mc SEED=1` and `make psrr` run the longer sweeps and write their results, failures too, under results/. signoff/iso_baseline.toml holds the rows of the specification; signoff/iso_layout.toml the drawn cells, their areas and the planted layout fault.
+`make corners`, `make crossings`, `make mc SEED=1`, `make psrr` and `make rate` run the longer sweeps and write their results, failures too, under results/. signoff/iso_baseline.toml holds the rows of the specification; signoff/iso_layout.toml the drawn cells, their areas, the LEF and the planted layout fault.
 
 ## Ports of iso_baseline
 
@@ -72,6 +95,6 @@ make test        # pytest, the layout, then signoff run on each configuration in
 
 ## Tools
 
-The project needs ngspice, Python 3 with numpy, pytest and the klayout module, and `signoff`, the sign-off command installed on the build machine, which runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
+The project needs ngspice, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the ORFS flow scripts ($FLOW_HOME) and the sky130A PDK ($PDK_ROOT), Python 3 with numpy, matplotlib, pytest and the klayout module, and `signoff`, the sign-off command installed on the build machine, which runs the benches at every corner and judges each figure against the specification's limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending.
 
 doc/architecture.rst describes the design and its departures from the plan, and doc/design_review.rst the review findings with the bench or test that covers each.

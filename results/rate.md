@@ -5,7 +5,9 @@ which fits the Verilog-A model from its own block runs and sends seeded Poisson 
 CSA step through it. The threshold is eight times the output noise, an estimate from .noise on
 the transistor shaper at the same corner.
 
-| arrivals per second | corner | count loss (%) | threshold (mV) | noise estimate (mV) | baseline shift (mV) | arrivals | counts |
+Rates are in arrivals per second, and each column is named by the bench's figure.
+
+| rate | corner | count_loss_pct | threshold_mv | noise_estimate_mv | baseline_shift_mv | arrivals | counts |
 |---|---|---|---|---|---|---|---|
 | 0.5e6 | tt | 1.3 | 24.671 | 3.0839 | -0.0013757 | 1000 | 987 |
 | 1e6 | tt | 3.9 | 24.671 | 3.0839 | 0.0069055 | 1000 | 961 |
