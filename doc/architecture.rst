@@ -48,7 +48,7 @@ Each tail takes its gate from its own RC filter off ibp, a resistor (50 kOhm in 
 Restorer loop
 -------------
 
-The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 16.0 at tt, 13.1 at ff_hot and 16.7 at ss_cold (OTA 25.3 to 26.8, slew stage 0.81 to 0.94, follower 0.94 to 0.96, level shifter 0.64 to 0.74; gains bench, recorded by make corners). The crossover is 2.7 MHz at tt, and the worst phase margin over codes is 66 degrees at ss_hot, with 20.7 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-22, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
+The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 16.0 at tt, 13.1 at ff_hot and 16.7 at ss_cold (OTA 25.3 to 26.8, slew stage 0.81 to 0.94, follower 0.94 to 0.96, level shifter 0.64 to 0.74; gains bench, recorded by make corners). The crossover is 2.7 MHz at tt, and the worst phase margin over codes is 65 degrees at ss_hot, with 20.8 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-23, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
 The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 14 degrees at the 2.7 MHz crossover (the arctangent of their ratio) and takes the shifter's noise out of the shaper's band.
 
@@ -59,7 +59,7 @@ vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy
 
 The replica's source is fixed near 4.7 uA while the main shifter's current is ref over its resistor, 3.0 to 5.7 uA over the corners (gains bench, make corners) and 2.4 to 7.4 uA over the crossings and the CSA range in the review's runs. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.81 and 1.18 uA over the corners and up to 1.35 uA at the crossing ss_cold_rc_low (op bench, make corners and make crossings). At the crossing ss, 1.62 V, 0 C with low passives the difference is largest, and the offset row misses there by 6 uV (design review E1, doc/failures/replica_follower_current.md).
 
-After init releases, lpf lands below its settled level and climbs at about 1.5 mV/us until the loop takes over, so start-up is set by that slope rather than by the crossover (design review E4). It stays well inside the limit: 30 to 110 us over the corners in the signoff run.
+After init releases, lpf lands below its settled level and climbs at about 1.5 mV/us until the loop takes over, so start-up is set by that slope rather than by the crossover (design review E4). It stays well inside the limit: 24 to 104 us over the corners in the signoff run of 2026-12-23, where the powerup bench runs iso_cfg's gate netlist.
 
 Departures from the plan
 ------------------------
@@ -97,6 +97,6 @@ One script, layout/iso_layout.py, draws every leaf and the assembled iso_baselin
 * Every MIM unit (Cd, the bank, the replica's hold capacitors and ref's filter) is the same 8.3 um square in one array of 72 units with a dummy ring; the bank's bottom-plate switches stand at its lower edge. The 24 segments of Rpz form one serpentine.
 * Each analog group has a guard ring, drawn but not credited, since extraction gives capacitance only. Every port of iso_baseline is labelled on metal in the top cell.
 
-The block is 97.6 um by 106.3 um, 10,377 um2 against the plan's 100 um by 110 um (signoff run of signoff/iso_layout.toml on 2026-12-22, which also passed Magic and KLayout DRC, netgen LVS and extraction on all eleven cells). doc/layout.png is drawn from the GDS by tools/layout_png.py (`make layout_png`).
+The block is 97.6 um by 106.3 um, 10,377 um2 against the plan's 100 um by 110 um (signoff run of signoff/iso_layout.toml on 2026-12-23, which also passed Magic and KLayout DRC, netgen LVS and extraction on all eleven cells). doc/layout.png is drawn from the GDS by tools/layout_png.py (`make layout_png`).
 
 The layout's wiring capacitance is about three times the schematic's wire-load estimates on the forward nets, and the extracted shaper is slower: the FWHM at ss_hot goes from 19.2 to 24.4 ns and the peak at tt from 154 to 118 mV (doc/failures/extracted_bandwidth.md). Supply rejection fell from 22.1 to 18.9 dB at ss_cold, mostly through the output stage's filtered tail gates, until that filter's resistor was raised to 114 kOhm (22.3 dB extracted at ss_cold, doc/failures/supply_rejection.md).

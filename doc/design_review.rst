@@ -116,7 +116,7 @@ circuit and its benches before the layout was assembled.
      - medium
      - An NMOS switch in the follower's drain opens while init is high.
      - power_init row (power bench with init held high), 272 uW at tt in the
-       signoff run of 2026-12-22
+       signoff run of 2026-12-23
    * - C4
      - The forward gain from the reference input is high and spreads with gm
        over the corners, so the loop gain and the offset figure spread with it.
@@ -158,8 +158,8 @@ circuit and its benches before the layout was assembled.
        budget. ref and vcm carried 89 and 48 nV/rtHz into the first pair.
      - high
      - Resistor sink and 1 pF on ref, filtered replica, noise bench. The
-       noise is now 2.78 to 3.38 mV extracted (3.31 to 4.01 mV on the
-       schematic), still above 3 mV (doc/failures/output_noise.md).
+       noise is now 2.77 to 3.37 mV extracted (3.29 to 3.99 mV on the
+       schematic, 2026-12-23 runs), still above 3 mV (doc/failures/output_noise.md).
      - noise row, open in signoff/pending
    * - A5
      - The output stage's common source kept only 34 mV at ff_hot, and lpf sat
@@ -174,16 +174,16 @@ circuit and its benches before the layout was assembled.
        515 to 555 us, because that node charges at 10 nA.
      - high
      - Init switch to vdd on the node and its drain switch open while init is
-       high. Start-up is 30 to 110 us over the corners (signoff run of
-       2026-12-22).
+       high. Start-up is 24 to 104 us over the corners, now through
+       iso_cfg's gate netlist (signoff run of 2026-12-23).
      - startup row at every corner
    * - D2
      - Once the replica stops loading the shared ibn line, out reaches ref
        through that line and the shifter's sink gate, and the gain margin at
        code 0 falls to 5.4 dB while the phase margin looks fine.
      - high
-     - The shifter's sink is a resistor. The gain margin is 20.7 dB or more
-       over the corners (signoff run of 2026-12-22) and 19.0 dB or more over
+     - The shifter's sink is a resistor. The gain margin is 20.8 dB or more
+       over the corners (signoff run of 2026-12-23) and 19.0 dB or more over
        the crossings (make crossings).
      - loop_gm row at every code and corner
    * - D3
@@ -236,15 +236,15 @@ circuit and its benches before the layout was assembled.
        its output at every corner. Its loop cannot be opened from outside the
        cell, so the gain margin is not measured, and the row bounds the peaking
        at 2.3 dB, that of a two-pole loop at 45 degrees. 1.2 to 1.9 dB
-       (ff_cold) in `signoff sim signoff/iso_baseline.toml fvf` on 2026-12-22.
+       (ff_cold) in `signoff sim signoff/iso_baseline.toml fvf` on 2026-12-23.
      - fvf_peaking
    * - E4
      - After init releases, lpf lands low and climbs at about 1.46 mV/us
        before the baseline settles, so start-up is set by that slope, not by
        the loop's crossover.
      - low
-     - None needed: start-up is 30 to 110 us in the signoff run of
-       2026-12-22 and at most 210 us in the review's runs, against 500 us.
+     - None needed: start-up is 24 to 104 us in the signoff run of
+       2026-12-23 and at most 210 us in the review's runs, against 500 us.
        The design note describes the behaviour.
      - startup row at every corner
    * - E5

@@ -16,24 +16,24 @@ iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-
 
 ## Results
 
-From `signoff run signoff/iso_baseline.toml` on 2026-12-23, run by `make datasheet` (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on 2026-12-22, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
+From `signoff run signoff/iso_baseline.toml` on 2026-12-23, run by `make datasheet` (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on 2026-12-23, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
 
 | figure | limit | schematic, worst | extracted, tt | extracted, worst | corner | status |
 |---|---|---|---|---|---|---|
 | pulse check, tt and every corner | 1 | 1 | 1 | 1 | | met |
 | FWHM | at most 25 ns | 19.2 ns | 21.0 ns | 24.4 ns | ss_hot | met |
-| peak AC gain | at least 14 dB | 17.3 dB | 17.8 dB | 14.9 dB | ff_hot | met |
+| peak AC gain | at least 14 dB | 17.4 dB | 17.8 dB | 14.9 dB | ff_hot | met |
 | residual 40 ns after each of three peaks | at most 10% | 5.2% | 5.3% | 7.9% | ss_hot | met |
 | supply rejection at 1 MHz | at least 20 dB | | 22.9 dB | 22.3 dB | ss_cold | met |
 | peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 118.0 mV | 82.1 mV | ff_hot | missed, pending |
-| output noise, .noise estimate | at most 3 mV | 4.01 mV | 3.08 mV | 3.37 mV | ss_hot | missed, pending |
+| output noise, .noise estimate | at most 3 mV | 3.99 mV | 3.08 mV | 3.37 mV | ss_hot | missed, pending |
 | model against the extracted shaper, pulse peak | at most 10% | | 0.8% | 2.9% | ff_hot | met |
 | inverter-chain disturbance (stretch) | at most 2 mV | | 7.5 mV | 10.5 mV | ff_cold | missed |
 
 | figure (schematic, composed blocks) | limit | tt | worst | corner | status |
 |---|---|---|---|---|---|
 | baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.31 mV | 0.38 mV | ff_hot | met |
-| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 10.3 and 10.6 mV) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
+| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 11.3 and 11.7 mV, results/mc.md) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
 | power | at most 300 uW | 261 uW | | | met |
 | power with init high | at most 300 uW | 272 uW | | | met |
 | BLR phase margin, worst code | at least 45 deg | 71.2 deg | 65.4 deg | ss_hot | met |

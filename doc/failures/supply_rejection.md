@@ -15,6 +15,6 @@ Diagnostic ac runs on the extracted netlist at ss_cold, with one ideal element a
 
 The fourth attempt lengthened the output stage's filter resistor instead. With the capacitor to vdd unchanged, a longer resistor leaves the tails' gates to follow vdd through the capacitor rather than follow the lagging ibp. Diagnostic ac runs on the extracted netlist at ss_cold, with only that resistor's length changed, gave 19.0 dB at 50 kOhm, 21.2 dB at 90 kOhm, 24.0 dB at 150 kOhm and 27.0 dB at 500 kOhm. The first pair's filter does not matter here: the same change there moved the schematic's figure by 0.1 dB.
 
-The stage's two left columns hold 114 kOhm in three segments (49.3, 30 and 33 um) without widening the cell, since the leaf row has no width to spare under the MIM array. Extracted, `signoff sim signoff/iso_baseline.toml psrr` on 2026-12-22 gives 22.3 dB at ss_cold and 22.7 to 24.4 dB at the other corners. The typ, ac, train, noise and powerup figures at tt, ss_hot, ss_cold and ff_hot were unchanged within 0.1 dB, 0.02 mV of noise and 0.1 us.
+The stage's two left columns hold 114 kOhm in three segments (49.3, 30 and 33 um) without widening the cell, since the leaf row has no width to spare under the MIM array. Extracted, `signoff sim signoff/iso_baseline.toml psrr` on 2026-12-23 gives 22.3 dB at ss_cold and 22.7 to 24.4 dB at the other corners. The typ, ac, train, noise and powerup figures at tt, ss_hot, ss_cold and ff_hot were unchanged within 0.1 dB, 0.02 mV of noise and 0.1 us.
 
-At the crossings (`signoff sim benches/crossings.toml psrr`, 2026-12-22) the rejection is 21.0 to 24.3 dB, except 19.8 dB at ss, 1.62 V, 0 C with low passives, which stays listed in signoff/pending. There an ideal 1 pF more from the output stage's tail bias to vdd moves it by less than 0.1 dB, so that path no longer sets it.
+At the crossings (`signoff sim benches/crossings.toml psrr`, 2026-12-23) the rejection is 21.0 to 24.3 dB, except 19.8 dB at ss, 1.62 V, 0 C with low passives, which stays listed in signoff/pending. There an ideal 1 pF more from the output stage's tail bias to vdd moves it by less than 0.1 dB, so that path no longer sets it.
