@@ -18,8 +18,8 @@ xtail_ref tail_b pbias wsb vdd sky130_fd_pr__pfet_01v8 w=72 l=1 ad=20.88 as=20.8
 * DEGENERATION
 * Each side has its own tail, with Rs between the two sources, so the
 * degeneration costs no headroom.
-xrs_dif tail_a mid vss sky130_fd_pr__res_high_po w=0.69 l=6 $ Rs/2 = 3.35 kOhm
-xrs_ref mid tail_b vss sky130_fd_pr__res_high_po w=0.69 l=6
+xrs_dif tail_a mid vss sky130_fd_pr__res_high_po w=0.69 l=3.5 $ Rs/2 = 2.17 kOhm, light, as its noise adds to the pair's own
+xrs_ref mid tail_b vss sky130_fd_pr__res_high_po w=0.69 l=3.5
 
 * PAIR
 * Each device sits in its own well, tied to its source, so no body effect eats

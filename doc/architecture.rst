@@ -14,9 +14,9 @@ Cells
    * - iso_differentiator
      - Rpz 2.02 MOhm in 24 segments, Rd 35.8 kOhm to vcm
    * - iso_input_pair
-     - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 6.7 kOhm between the sources, 38.2 kOhm loads, tail bias filtered by 50 kOhm
+     - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 4.35 kOhm between the sources, 38.2 kOhm loads, tail bias filtered by 50 kOhm
    * - iso_output_stage
-     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 46.7 kOhm from out to the mirror diode, tail bias filtered by 114 kOhm
+     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 39.6 kOhm from out to the mirror diode, tail bias filtered by 114 kOhm
    * - iso_blr_ota
      - NMOS pair 12/0.5, Widlar tail of 16.8 uA, PMOS mirror, 520 kOhm gain resistor
    * - iso_slew_stage
@@ -24,9 +24,9 @@ Cells
    * - iso_lowpass
      - 10 nA PMOS follower 4/0.18, drain switch, init switch
    * - iso_level_shift
-     - NMOS follower 4/2 and a 74 kOhm sink resistor
+     - NMOS follower 16/2 and a 74 kOhm sink resistor
    * - iso_replica
-     - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 4.7 uA behind 4.9 kOhm, makes vcm
+     - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 5.5 uA behind 4.9 kOhm, makes vcm
    * - iso_mim_array
      - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all inside a dummy ring
    * - iso_bias
@@ -41,25 +41,25 @@ Forward gain
 
 The first pair's gain is 2 RL over Rs plus 2/gm, and the output stage's is Rf over Rs plus 2/gm. Both would still follow gm times R, which rises at ss_cold (resistors high, gm high when cold) and falls at ff_hot. Every PMOS tail and the OTA's tail are therefore Widlar copies of their references: a wider device with a resistor in its source, whose current is about n UT ln(K) over R. That current rises with temperature and falls with the resistor corner, so gm stays within a few percent over the corners and the gains become ratios of resistors. The tails run near weak inversion, so they need about 0.1 V across the device, and the source resistors take another 0.1 V.
 
-With the 46.7 kOhm Rf the gain from ref to out (A_fwd) is 19.9 at tt, 15.9 at ff_hot and 22.6 at ss_cold (gains bench, recorded by make corners), and the schematic's typ pulse peaks at 154 mV at tt. Extracted, it peaks at 118 mV at tt and between 82 mV (ff_hot) and 147 mV (ss_cold) over the corners and the CSA baseline range, so the 30% window misses at ff_hot by 0.5 mV (doc/failures/forward_gain_spread.md). A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
+With the 39.6 kOhm Rf the gain from ref to out (A_fwd) is 19.6 at tt, 15.5 at ff_hot and 22.4 at ss_cold (gains bench, recorded by make corners), and the schematic's typ pulse peaks at 159 mV at tt. Extracted, it peaks at 121 mV at tt and between 84 mV (ff_hot) and 152 mV (ss_cold) over the corners and the CSA baseline range, inside the 30% window of the peak_window row (doc/failures/forward_gain_spread.md). The first pair's Rs is light (4.35 kOhm against about 15 kOhm of 2/gm), because its thermal noise adds to the pair's own, and the peak then follows ibp at about half its relative change. A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
 
 Each tail takes its gate from its own RC filter off ibp, a resistor (50 kOhm in the first pair, 114 kOhm in the output stage) and a PMOS capacitor to vdd. ibp itself lags supply ripple, so the output stage's filter is made long enough that its tails' gates follow vdd through the capacitor, which is what keeps the supply rejection above 20 dB on the extracted layout (doc/failures/supply_rejection.md). On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
 
 Restorer loop
 -------------
 
-The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 16.0 at tt, 13.1 at ff_hot and 16.7 at ss_cold (OTA 25.3 to 26.8, slew stage 0.81 to 0.94, follower 0.94 to 0.96, level shifter 0.64 to 0.74; gains bench, recorded by make corners). The crossover is 2.7 MHz at tt, and the worst phase margin over codes is 65 degrees at ss_hot, with 20.8 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-23, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
+The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 17.2 at tt, 14.1 at ff_hot and 18.2 at ss_cold (OTA 25.5 to 26.8, slew stage 0.83 to 0.96, follower 0.94 to 0.96, level shifter 0.70 to 0.78; gains bench, recorded by make corners). The crossover is 2.9 MHz at tt, and the worst phase margin over codes is 71 degrees at ss_hot, with 19.4 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-23, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
-The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 14 degrees at the 2.7 MHz crossover (the arctangent of their ratio) and takes the shifter's noise out of the shaper's band.
+The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 16 degrees at the 2.9 MHz crossover (the arctangent of their ratio) and filters the shifter's noise above about 10 MHz. Below that, from the crossover up, the shifter's noise reaches the pair with the whole forward gain, so the follower is a 16/2 device drawn as one tall finger (doc/failures/output_noise.md).
 
 Replica and vcm
 ---------------
 
-vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 1.0 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its source's 4.6 to 4.8 uA, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.1 pF MIM on vcm through 4.9 kOhm, which filters its noise above about 15 MHz and clears the returned charge within about 10 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
+vcm is the return of Rd, so it must be an AC ground. Its follower node (lpf_copy) holds 1.0 pF of MIM with its own init switch and drain switch, like lpf. The level shifter's copy is a flipped voltage follower: the follower carries exactly its source's 5.4 to 5.7 uA, and a shunt device takes the current that Rd returns during a pulse. It drives the 2.1 pF MIM on vcm through 4.9 kOhm, which filters its noise above about 15 MHz and clears the returned charge within about 10 ns. With a plain follower, vcm rose by a few millivolts on every pulse and decayed in 40 ns, and the residual reached 16% (doc/failures/vcm_pulse_charge.md).
 
-The replica's source is fixed near 4.7 uA while the main shifter's current is ref over its resistor, 3.0 to 5.7 uA over the corners (gains bench, make corners) and 2.4 to 7.4 uA over the crossings and the CSA range in the review's runs. The loop absorbs the difference in VGS, which moves the slew stage's current between 0.81 and 1.18 uA over the corners and up to 1.35 uA at the crossing ss_cold_rc_low (op bench, make corners and make crossings). At the crossing ss, 1.62 V, 0 C with low passives the difference is largest, and the offset row misses there by 6 uV (design review E1, doc/failures/replica_follower_current.md).
+The replica's source is fixed near 5.5 uA while the main shifter's current is ref over its resistor, 4.0 to 6.7 uA over the corners and 4.0 to 8.4 uA over the crossings (gains bench, make corners and make crossings). The loop absorbs the difference in VGS, which moves the slew stage's current between 0.90 and 1.13 uA over the corners and up to 1.22 uA at the crossing ss_cold_rc_low (op bench). At the crossing ss, 1.62 V, 0 C with low passives the difference is largest, and the offset there is 0.41 mV against the 0.5 mV limit (design review E1, doc/failures/replica_follower_current.md).
 
-After init releases, lpf lands below its settled level and climbs at about 1.5 mV/us until the loop takes over, so start-up is set by that slope rather than by the crossover (design review E4). It stays well inside the limit: 24 to 104 us over the corners in the signoff run of 2026-12-23, where the powerup bench runs iso_cfg's gate netlist.
+After init releases, lpf lands below its settled level and climbs at about 1.5 mV/us until the loop takes over, so start-up is set by that slope rather than by the crossover (design review E4). It stays well inside the limit: 24 to 107 us over the corners in the signoff run of 2026-12-23, where the powerup bench runs iso_cfg's gate netlist.
 
 Departures from the plan
 ------------------------
@@ -99,4 +99,4 @@ One script, layout/iso_layout.py, draws every leaf and the assembled iso_baselin
 
 The block is 97.6 um by 106.3 um, 10,377 um2 against the plan's 100 um by 110 um (signoff run of signoff/iso_layout.toml on 2026-12-23, which also passed Magic and KLayout DRC, netgen LVS and extraction on all eleven cells). doc/layout.png is drawn from the GDS by tools/layout_png.py (`make layout_png`).
 
-The layout's wiring capacitance is about three times the schematic's wire-load estimates on the forward nets, and the extracted shaper is slower: the FWHM at ss_hot goes from 19.2 to 24.4 ns and the peak at tt from 154 to 118 mV (doc/failures/extracted_bandwidth.md). Supply rejection fell from 22.1 to 18.9 dB at ss_cold, mostly through the output stage's filtered tail gates, until that filter's resistor was raised to 114 kOhm (22.3 dB extracted at ss_cold, doc/failures/supply_rejection.md).
+The layout's wiring capacitance is about three times the schematic's wire-load estimates on the forward nets, and the extracted shaper is slower: the FWHM at ss_hot goes from 18.4 to 23.3 ns and the peak at tt from 159 to 121 mV (doc/failures/extracted_bandwidth.md). Supply rejection fell from 22.1 to 18.9 dB at ss_cold, mostly through the output stage's filtered tail gates, until that filter's resistor was raised to 114 kOhm (now 23.1 to 24.3 dB extracted in the signoff run of 2026-12-23, doc/failures/supply_rejection.md).

@@ -115,7 +115,7 @@ circuit and its benches before the layout was assembled.
        current from the init switch.
      - medium
      - An NMOS switch in the follower's drain opens while init is high.
-     - power_init row (power bench with init held high), 272 uW at tt in the
+     - power_init row (power bench with init held high), 276 uW at tt in the
        signoff run of 2026-12-23
    * - C4
      - The forward gain from the reference input is high and spreads with gm
@@ -141,25 +141,27 @@ circuit and its benches before the layout was assembled.
      - high
      - The output stage's gain is Rf over its degeneration, and every tail is a
        Widlar copy whose current follows UT over R, so gm tracks 1/R. A_fwd is
-       15.9 to 22.6 (gains bench, make corners). On the schematic the peak is
-       112.6 to 187.5 mV around 154.1 mV; extracted it is 82.2 to 147.2 mV
-       around 118.1 mV, 0.5 mV outside the window at ff_hot.
+       15.5 to 22.4 (gains bench, make corners). Extracted, the peak is 84.0
+       to 151.8 mV around 121.4 mV, inside the window by 1.6% at ff_hot and
+       1.1% at ss_cold (signoff run of 2026-12-23).
      - peak_window row (typ at CSA 0.6 and 1.2 V, every corner)
    * - A3
      - Several binding rows sat within a few percent of their limits.
      - medium
      - Margins of 10% or more at the worst corner were reached on the
        schematic for every binding row but noise. Extracted, FWHM, AC gain,
-       power with init high, supply rejection and the peak window fall short
-       (doc/failures/extracted_bandwidth.md, signoff/pending).
+       power with init high and the peak window fall short, and noise is
+       missed (doc/failures/extracted_bandwidth.md, signoff/pending).
      - signoff run and make corners
    * - A4
      - The output noise from .noise was 9.7 mV rms at tt, four times the
        budget. ref and vcm carried 89 and 48 nV/rtHz into the first pair.
      - high
-     - Resistor sink and 1 pF on ref, filtered replica, noise bench. The
-       noise is now 2.77 to 3.37 mV extracted (3.29 to 3.99 mV on the
-       schematic, 2026-12-23 runs), still above 3 mV (doc/failures/output_noise.md).
+     - Resistor sink and 1 pF on ref, filtered replica, noise bench, then
+       16/2 followers and a lighter Rs in the first pair. The noise is now
+       2.55 to 3.13 mV extracted (3.07 to 3.74 mV on the schematic,
+       2026-12-23 runs), still above 3 mV at ss_hot
+       (doc/failures/output_noise.md).
      - noise row, open in signoff/pending
    * - A5
      - The output stage's common source kept only 34 mV at ff_hot, and lpf sat
@@ -174,7 +176,7 @@ circuit and its benches before the layout was assembled.
        515 to 555 us, because that node charges at 10 nA.
      - high
      - Init switch to vdd on the node and its drain switch open while init is
-       high. Start-up is 24 to 104 us over the corners, now through
+       high. Start-up is 24 to 107 us over the corners, now through
        iso_cfg's gate netlist (signoff run of 2026-12-23).
      - startup row at every corner
    * - D2
@@ -182,21 +184,21 @@ circuit and its benches before the layout was assembled.
        through that line and the shifter's sink gate, and the gain margin at
        code 0 falls to 5.4 dB while the phase margin looks fine.
      - high
-     - The shifter's sink is a resistor. The gain margin is 20.8 dB or more
-       over the corners (signoff run of 2026-12-23) and 19.0 dB or more over
+     - The shifter's sink is a resistor. The gain margin is 19.4 dB or more
+       over the corners (signoff run of 2026-12-23) and 17.8 dB or more over
        the crossings (make crossings).
      - loop_gm row at every code and corner
    * - D3
      - A fully degenerated output stage would need a tail near 170 uA.
      - high
      - Partial degeneration with Widlar tails of 41 uA a side. Power is
-       261 uW at tt.
+       264 uW at tt.
      - power and peak_window rows
    * - D4
      - The offset row at ff_hot sat at 0.472 mV with a_blr 10.5.
      - medium
-     - Widlar OTA tail and a 520 kOhm gain resistor: a_blr is 13.1 to 16.7 and
-       the shift at most 0.38 mV.
+     - Widlar OTA tail and a 520 kOhm gain resistor: a_blr is 14.1 to 18.2 and
+       the shift at most 0.36 mV.
      - offset row at every corner
    * - D5
      - On a flat extracted netlist, hierarchical probes vanish and ngspice only
@@ -216,10 +218,11 @@ circuit and its benches before the layout was assembled.
        the corners (gains bench), 2.4 to 7.4 uA over the crossings and the
        CSA range (review runs).
      - medium
-     - None adopted: four fixes tried cost gain margin, phase margin, headroom
-       or residual (replica follower current failure note). The offset bench
-       now applies both signs and prints the worse; the crossing is a corner
-       of make crossings and the miss is listed in signoff/pending.
+     - Four fixes tried cost gain margin, phase margin, headroom or residual
+       (replica follower current failure note). The offset bench applies both
+       signs and prints the worse, and the crossing is a corner of make
+       crossings. With the 16/2 followers a_blr rose and the crossing gives
+       0.41 mV (make crossings, 2026-12-23), so the row is met there.
      - offset bench at ss_cold_rc_low, make crossings
    * - E2
      - The loop bench left the CSA source's ac magnitude at 1, so the return
@@ -235,15 +238,16 @@ circuit and its benches before the layout was assembled.
      - benches/fvf.sp reads the follower's closed-loop response from lpf_copy to
        its output at every corner. Its loop cannot be opened from outside the
        cell, so the gain margin is not measured, and the row bounds the peaking
-       at 2.3 dB, that of a two-pole loop at 45 degrees. 1.2 to 1.9 dB
-       (ff_cold) in `signoff sim signoff/iso_baseline.toml fvf` on 2026-12-23.
+       at 2.3 dB, that of a two-pole loop at 45 degrees. 0.84 to 1.38 dB
+       (ff_hot) in the signoff run of signoff/iso_baseline.toml on 2026-12-23,
+       with the 16/2 follower.
      - fvf_peaking
    * - E4
      - After init releases, lpf lands low and climbs at about 1.46 mV/us
        before the baseline settles, so start-up is set by that slope, not by
        the loop's crossover.
      - low
-     - None needed: start-up is 24 to 104 us in the signoff run of
+     - None needed: start-up is 24 to 107 us in the signoff run of
        2026-12-23 and at most 210 us in the review's runs, against 500 us.
        The design note describes the behaviour.
      - startup row at every corner
@@ -252,5 +256,7 @@ circuit and its benches before the layout was assembled.
        peak window holds only for ibp within about 7% of 10 uA.
      - low
      - None in the circuit; the README's port table gives the tolerance on
-       ibp.
+       ibp. With the lighter Rs of the noise work the peak moves by about
+       half of ibp's relative change, and the window holds for ibp within
+       -3% and +2% (typ runs at 9.7 and 10.3 uA, 2026-12-23).
      - peak_window row at the nominal 10 uA only

@@ -1999,7 +1999,8 @@ def draw_iso_level_shift(folder):
     parts = lay.subcircuit("iso_level_shift")
     layout, cell = lay.new_cell("iso_level_shift")
     wiring = Wiring(cell)
-    follower = Mos(cell, parts, "xfollow")
+    # one tall finger, as the row has no width to spare
+    follower = Mos(cell, parts, "xfollow", count=1)
     segments = chain(parts, follower.nets["s"], "vss")
 
     # sink segments
@@ -2232,7 +2233,8 @@ def draw_iso_replica(folder):
     layout, cell = lay.new_cell("iso_replica")
     wiring = Wiring(cell)
     core = Follower(cell, parts, ("xfol_source", "xfol", "xrun", "xinv_p", "xinv_n", "xinit"))
-    load, shunt, follow = (Mos(cell, parts, name) for name in ("xload", "xshunt", "xfollow"))
+    load, shunt = (Mos(cell, parts, name) for name in ("xload", "xshunt"))
+    follow = Mos(cell, parts, "xfollow", count=1)  # one tall finger, as in the level shifter
     fvf_source, bias = Mos(cell, parts, "xsource_fvf"), Mos(cell, parts, "xsource")
     segments = chain(parts, load.nets["s"], "vss")
     isolation = next(name for name, (model, _, _) in parts.items() if kind_of(model) == "res" and name not in segments)

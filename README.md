@@ -1,6 +1,6 @@
 # iso-baseline
 
-iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 21 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). A small SystemVerilog register, iso_cfg, holds the bank code and drives init, and a Verilog-A model of the shaper carries the count-rate study. doc/datasheet.rst is the block's datasheet.
+iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 20 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). A small SystemVerilog register, iso_cfg, holds the bank code and drives init, and a Verilog-A model of the shaper carries the count-rate study. doc/datasheet.rst is the block's datasheet.
 
 ```
                 iso_differentiator         iso_forward                        out
@@ -16,32 +16,32 @@ iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-
 
 ## Results
 
-From `signoff run signoff/iso_baseline.toml` on 2026-12-23, run by `make datasheet` (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on 2026-12-23, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
+From `signoff run signoff/iso_baseline.toml` on 2026-12-23, the run behind doc/datasheet_table.rst (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on 2026-12-23, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
 
 | figure | limit | schematic, worst | extracted, tt | extracted, worst | corner | status |
 |---|---|---|---|---|---|---|
 | pulse check, tt and every corner | 1 | 1 | 1 | 1 | | met |
-| FWHM | at most 25 ns | 19.2 ns | 21.0 ns | 24.4 ns | ss_hot | met |
-| peak AC gain | at least 14 dB | 17.4 dB | 17.8 dB | 14.9 dB | ff_hot | met |
-| residual 40 ns after each of three peaks | at most 10% | 5.2% | 5.3% | 7.9% | ss_hot | met |
-| supply rejection at 1 MHz | at least 20 dB | | 22.9 dB | 22.3 dB | ss_cold | met |
-| peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 118.0 mV | 82.1 mV | ff_hot | missed, pending |
-| output noise, .noise estimate | at most 3 mV | 3.99 mV | 3.08 mV | 3.37 mV | ss_hot | missed, pending |
-| model against the extracted shaper, pulse peak | at most 10% | | 0.8% | 2.9% | ff_hot | met |
-| inverter-chain disturbance (stretch) | at most 2 mV | | 7.5 mV | 10.5 mV | ff_cold | missed |
+| FWHM | at most 25 ns | 18.4 ns | 20.1 ns | 23.3 ns | ss_hot | met |
+| peak AC gain | at least 14 dB | 17.3 dB | 17.9 dB | 14.9 dB | ff_hot | met |
+| residual 40 ns after each of three peaks | at most 10% | 4.7% | 4.5% | 7.1% | ss_hot | met |
+| supply rejection at 1 MHz | at least 20 dB | | 23.1 dB | 23.1 dB | tt | met |
+| peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 121.4 mV | 84.0 and 151.8 mV | ff_hot, ss_cold | met |
+| output noise, .noise estimate | at most 3 mV | 3.74 mV | 2.86 mV | 3.13 mV | ss_hot | missed, pending |
+| model against the extracted shaper, pulse peak | at most 10% | | 0.9% | 3.2% | ff_hot | met |
+| inverter-chain disturbance (stretch) | at most 2 mV | | 7.5 mV | 10.4 mV | ff_cold | missed |
 
 | figure (schematic, composed blocks) | limit | tt | worst | corner | status |
 |---|---|---|---|---|---|
-| baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.31 mV | 0.38 mV | ff_hot | met |
-| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 11.3 and 11.7 mV, results/mc.md) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
-| power | at most 300 uW | 261 uW | | | met |
-| power with init high | at most 300 uW | 272 uW | | | met |
-| BLR phase margin, worst code | at least 45 deg | 71.2 deg | 65.4 deg | ss_hot | met |
-| BLR gain margin, worst code | at least 10 dB | 21.8 dB | 20.8 dB | ss_cold | met |
-| replica follower's closed-loop peaking | at most 2.3 dB | 1.6 dB | 1.9 dB | ff_cold | met |
-| start-up, then code 4 to 7 through iso_cfg's gate netlist | at most 500 us | 52 us | 104 us | ff_hot | met |
+| baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.29 mV | 0.36 mV | ff_hot | met |
+| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 11.2 and 11.6 mV, results/mc.md) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
+| power | at most 300 uW | 264 uW | | | met |
+| power with init high | at most 300 uW | 276 uW | | | met |
+| BLR phase margin, worst code | at least 45 deg | 76.5 deg | 71.2 deg | ss_hot | met |
+| BLR gain margin, worst code | at least 10 dB | 20.6 dB | 19.4 dB | ss_cold | met |
+| replica follower's closed-loop peaking | at most 2.3 dB | 1.2 dB | 1.4 dB | ff_hot | met |
+| start-up, then code 4 to 7 through iso_cfg's gate netlist | at most 500 us | 62 us | 107 us | ff_hot | met |
 | slew stage's limit, fitted for the model | 1.6 to 2.4 uA | 1.97 uA | 1.92 uA | ss_hot | met |
-| count loss at 2 Mcps on the model (stretch) | at most 10% | 7.9% | 9.0% | ss_cold | met |
+| count loss at 2 Mcps on the model (stretch) | at most 10% | 7.7% | 8.8% | ss_cold | met |
 
 | figure (iso_cfg) | limit | value | status |
 |---|---|---|---|
@@ -87,7 +87,7 @@ make test             # pytest, the layout, the LEF, the flow, then signoff run 
 | vref | 0.9 V | gates only |
 | code0, code1, code2 | 0 or VDD | bank code, mid code 4 |
 | init | VDD during power-up, then 0 | holds lpf at VDD |
-| ibp | 10 uA drawn out, within about 7% | PMOS tails; the Widlar tails follow it at about half its change, and the peak window needs it inside that tolerance (review runs, design review E5) |
+| ibp | 10 uA drawn out, within -3% and +2% | PMOS tails; the peak follows it at about half its change, and the peak window needs it inside that tolerance (typ runs at 9.7 and 10.3 uA, design review E5) |
 | ibn | 1 uA pushed in | OTA tail and sinks |
 | ibl | 10 nA drawn out | the lowpass follower |
 | vdd | 1.62 to 1.98 V | 0 to 70 C |

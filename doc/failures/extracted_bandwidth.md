@@ -8,3 +8,5 @@ The pulse pays for it. From the schematic (signoff sim --schematic, same day) to
 - power with init held high, 271.6 uW at tt against the 270 uW aim (limit 300 uW); this row stays on the schematic, so the layout does not move it, and its 10.7 uW over the settled power was not broken down by device.
 
 The fix is in the layout: the output stage's 200/1 tails and 60/0.22 pair make long source nodes, and the forward nets cross the block between the differentiator's column and the output stage. A tighter forward floorplan, with the output stage next to the first pair and the OTA's input next to out, is the next step; it was not tried in this revision.
+
+After the noise work of 2026-12-23 (a lighter Rs in the first pair, a shorter Rf, 16/2 followers) the signoff run of signoff/iso_baseline.toml gives 23.3 ns at ss_hot (18.4 ns on the schematic) and 14.9 dB at ff_hot, and power with init held high is 275.6 uW at tt. The FWHM stays 0.8 ns short of the 22.5 ns aim and the AC gain 0.6 dB short of the 15.5 dB aim, and power with init high is 5.6 uW over the 270 uW aim.

@@ -9,3 +9,7 @@ Fixes tried during the review, none adopted:
 - the sink's gate taken from the follower's fvf node: phase margin 36 degrees and residual 11 to 13%.
 
 The crossing is kept as the corner ss_cold_rc_low of benches/crossings.toml and the miss is listed in signoff/pending.
+
+## Resolution
+
+The noise work widened both followers from 4/2 to 16/2 and set the replica's source to 4/0.88, so that the two currents match at tt (5.5 and 5.6 uA, gains bench). The wider shifter raises a_blr by about 7%, and `make crossings` on 2026-12-23 gives 0.41 mV at this crossing, so the row is met there and has left signoff/pending. The currents still differ over the corners (shifter 4.0 to 6.7 uA, replica 5.4 to 5.7 uA).
