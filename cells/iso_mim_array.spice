@@ -82,8 +82,9 @@ xc_vcm14 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_vcm15 vcm vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 
 * REFERENCE INPUT FILTER
-* A pole near 10 MHz at ref, well above the restorer's crossover, takes the
-* level shifter's noise out of the shaper's band.
+* With the shifter's 130 uS of gm and gmb at tt, 1 pF puts the pole at ref near
+* 20 MHz, far above the restorer's crossover. It filters the shifter's noise only
+* from there up, and more units here did not lower the output noise.
 xc_ref1 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_ref2 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_ref3 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315

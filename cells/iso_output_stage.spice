@@ -34,6 +34,6 @@ xn_out out mir vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 
 * GAIN RESISTOR
 * Rf from out back to the diode makes the stage's gain Rf over the pair's
 * degenerated source resistance, instead of gm ro.
-xrf out mir vss sky130_fd_pr__res_high_po w=0.35 l=38.8 $ 39.6 kOhm
+xrf out mir vss sky130_fd_pr__res_high_po w=0.35 l=38.8 $ 39.6 kOhm, which sets the peak between the ends of its corner window
 
 .ends iso_output_stage

@@ -41,7 +41,7 @@ Forward gain
 
 The first pair's gain is 2 RL over Rs plus 2/gm, and the output stage's is Rf over Rs plus 2/gm. Both would still follow gm times R, which rises at ss_cold (resistors high, gm high when cold) and falls at ff_hot. Every PMOS tail and the OTA's tail are therefore Widlar copies of their references: a wider device with a resistor in its source, whose current is about n UT ln(K) over R. That current rises with temperature and falls with the resistor corner, so gm stays within a few percent over the corners and the gains become ratios of resistors. The tails run near weak inversion, so they need about 0.1 V across the device, and the source resistors take another 0.1 V.
 
-With the 39.6 kOhm Rf the gain from ref to out (A_fwd) is 19.6 at tt, 15.5 at ff_hot and 22.4 at ss_cold (gains bench, recorded by make corners), and the schematic's typ pulse peaks at 159 mV at tt. Extracted, it peaks at 121 mV at tt and between 84 mV (ff_hot) and 152 mV (ss_cold) over the corners and the CSA baseline range, inside the 30% window of the peak_window row (doc/failures/forward_gain_spread.md). The first pair's Rs is light (4.35 kOhm against about 15 kOhm of 2/gm), because its thermal noise adds to the pair's own, and the peak then follows ibp at about half its relative change. A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
+With the 39.6 kOhm Rf the gain from ref to out (A_fwd) is 19.6 at tt, 15.5 at ff_hot and 22.4 at ss_cold (gains bench, recorded by make corners), and the schematic's typ pulse peaks at 159 mV at tt. Extracted, it peaks at 121 mV at tt and between 84 mV (ff_hot) and 152 mV (ss_cold) over the corners and the CSA baseline range, inside the 30% window of the peak_window row (doc/failures/forward_gain_spread.md). The first pair's Rs is light (4.35 kOhm against 10.9 kOhm of 2/gm, with 184 uS a device at tt in the operating point of the noise bench on the schematic), because its thermal noise adds to the pair's own, and the peak then follows ibp at about half its relative change. A larger Rd (35.8 kOhm) with a smaller Cd (0.143 pF) keeps the 8 ns differentiator and passes 64% of the CSA step to dif.
 
 Each tail takes its gate from its own RC filter off ibp, a resistor (50 kOhm in the first pair, 114 kOhm in the output stage) and a PMOS capacitor to vdd. ibp itself lags supply ripple, so the output stage's filter is made long enough that its tails' gates follow vdd through the capacitor, which is what keeps the supply rejection above 20 dB on the extracted layout (doc/failures/supply_rejection.md). On the shared line the output stage's tails coupled the signal back into the first pair's tails, which put about 0.4 pF on pdif (doc/failures/shared_tail_bias.md).
 
@@ -50,7 +50,7 @@ Restorer loop
 
 The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 17.2 at tt, 14.1 at ff_hot and 18.2 at ss_cold (OTA 25.5 to 26.8, slew stage 0.83 to 0.96, follower 0.94 to 0.96, level shifter 0.70 to 0.78; gains bench, recorded by make corners). The crossover is 2.9 MHz at tt, and the worst phase margin over codes is 71 degrees at ss_hot, with 19.4 dB of gain margin at ss_cold (signoff run of signoff/iso_baseline.toml on 2026-12-23, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
-The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. Its pole near 10 MHz costs about 16 degrees at the 2.9 MHz crossover (the arctangent of their ratio) and filters the shifter's noise above about 10 MHz. Below that, from the crossover up, the shifter's noise reaches the pair with the whole forward gain, so the follower is a 16/2 device drawn as one tall finger (doc/failures/output_noise.md).
+The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss. With the shifter's gm and gmb of 130 uS at tt (operating point of the noise bench on the schematic) its pole lies near 20 MHz, where it costs about 8 degrees at the 2.9 MHz crossover (the arctangent of their ratio), and it filters the shifter's noise only from there up. Below that, from the crossover up, the shifter's noise reaches the pair with the whole forward gain, so the follower is a 16/2 device drawn as one tall finger (doc/failures/output_noise.md).
 
 Replica and vcm
 ---------------

@@ -6,7 +6,7 @@ We made both gains ratios of resistors. The output stage got split tails with Rs
 
 The peak still moves by about 8% either way with the differentiator's RC corner, which the bench's 20 kOhm source does not follow. That part of the window is left as it is.
 
-Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 118.1 mV at tt and 82.2 to 147.2 mV over the corners and the CSA baseline range. The window of the peak_window row is 30% either side of the extracted tt peak, 82.7 to 153.5 mV, and ff_hot misses it by 0.5 mV (82.2 mV with the CSA at 1.2 V, 82.6 mV at 0.6 V). Against the schematic with its wire-load estimates (a signoff sim run with --schematic, same day), the layout costs 23% of the peak at tt (154.1 to 118.1 mV), 22% at ss_hot (168.9 to 132.2 mV) and 27% at ff_hot (112.7 to 82.6 mV), so the spread widens most at ff_hot, where the stages are fastest (extracted bandwidth failure note). The layout commit's longer Rf (46.7 kOhm) raised the gain at every corner and was not aimed at the ratio. Three schematic trials aimed at it, each run once with signoff sim typ --schematic at tt, ff_hot and ss_cold on a copy of the cells and none kept, all widened it: the tt peak over the ff_hot peak is 1.367 as drawn, 1.369 with the output stage's Rs cut from 3.35 to 2.5 kOhm, 1.376 with the first pair's Rs cut from 6.7 to 5.0 kOhm, and 1.369 with the output stage's Widlar resistors raised from 2.17 to 2.8 kOhm. The likely rest is the differentiator's RC corner found above: ff_hot has res and cap low, which shortens the 8 ns while the forward poles, set mostly by device capacitance, do not follow; this was not isolated in a run. The row stays open.
+Extracted, the signoff run of signoff/iso_baseline.toml on 2026-12-22 gives 118.1 mV at tt and 82.2 to 147.2 mV over the corners and the CSA baseline range. The window of the peak_window row is 30% either side of the extracted tt peak, 82.7 to 153.5 mV, and ff_hot misses it by 0.5 mV (82.2 mV with the CSA at 1.2 V, 82.6 mV at 0.6 V). Against the schematic with its wire-load estimates (a signoff sim run with --schematic, same day), the layout costs 23% of the peak at tt (154.1 to 118.1 mV), 22% at ss_hot (168.9 to 132.2 mV) and 27% at ff_hot (112.7 to 82.6 mV), so the spread widens most at ff_hot, where the stages are fastest (extracted bandwidth failure note). The layout commit's longer Rf (46.7 kOhm) raised the gain at every corner and was not aimed at the ratio. Three schematic trials aimed at it, each run once with signoff sim typ --schematic at tt, ff_hot and ss_cold on a copy of the cells and none kept, all widened it: the tt peak over the ff_hot peak is 1.367 as drawn, 1.369 with the output stage's Rs cut from 3.35 to 2.5 kOhm, 1.376 with the first pair's Rs cut from 6.7 to 5.0 kOhm, and 1.369 with the output stage's Widlar resistors raised from 2.17 to 2.8 kOhm. The likely rest is the differentiator's RC corner found above: ff_hot has res and cap low, which shortens the 8 ns while the forward poles, set mostly by device capacitance, do not follow; this was not isolated in a run. The row stayed open then.
 
 A fourth trial (signoff sim typ --schematic with the CSA at 1.2 V, 2026-12-23, on a copy) lengthened the output stage's pair from 0.22 to 0.30 um for more output resistance. The ratio fell to 1.350, which extracted would bring ff_hot to about the window's edge, but the schematic's FWHM at ss_hot rose from 19.2 to 19.8 ns, and extracted that corner already sits at 24.4 ns against 25 ns. At 0.26 um the ratio rose to 1.379. Nothing was kept.
 

@@ -9,7 +9,7 @@ Attempts before the current design:
 
 ## Where the noise lies
 
-The .noise run at ss_hot on the schematic, split by frequency and by device (2026-12-23), shows why filtering ref and vcm did little. A third of the noise power lies between 1 and 8 MHz. That band is above the restorer's crossover (1.7 MHz at code 4) and below the pulse's band (the AC gain peaks at 18 to 25 MHz), and there Rd, the first pair and the two followers reach out with the whole forward gain of about 20. A faster restorer does not help: code 2, with its crossover 25% higher, changed the figure by 0.1%. Capacitance on ref or vcm only filters above its corner near 15 MHz.
+The .noise run at ss_hot on the schematic, split by frequency and by device (2026-12-23), shows why filtering ref and vcm did little. A third of the noise power lies between 1 and 8 MHz. That band is above the restorer's crossover (1.7 MHz at code 4) and below the pulse's band (the AC gain peaks at 18 to 25 MHz), and there Rd, the first pair and the two followers reach out with the whole forward gain of about 20. A faster restorer does not help: code 2, with its crossover 25% higher, changed the figure by 0.1%. Capacitance on ref or vcm filters only above its corner, which lay at 10 to 15 MHz.
 
 ## Fourth attempt, kept
 
@@ -17,8 +17,8 @@ The followers were 4/2 devices in moderate inversion, and the first pair's Rs pu
 
 ## What the rest would take
 
-After the change the schematic's noise at ss_hot is 28.5% Rd, 18% the pair's devices, 14.5% the two followers with their sources, 10% Rs, 8.4% the CSA source and 7% RL (shares of the noise power). Trials on a copy, each run once with signoff sim at tt, ss_hot, ss_cold and ff_hot and none kept:
-- The followers at 1.7 times their current (shorter sink resistors, shorter replica source) gave 3.07 mV extracted at ss_hot, for 12 uW more at tt (273 uW, and 291 uW with init held high). The row would still be missed.
+After the change the schematic's noise at ss_hot is 28.5% Rd, 18% the pair's devices, 14.5% the two followers, 3.5% the replica's source and isolation resistor, 10% Rs, 8.4% the CSA source and 7% RL (shares of the noise power). Trials on a copy, each run once with signoff sim at tt, ss_hot, ss_cold and ff_hot and none kept:
+- The followers at 1.7 times their current (shorter sink resistors, shorter replica source) gave 3.07 mV extracted at ss_hot, for 9 uW more at tt (273 uW against 264 uW, and 291 uW against 276 uW with init held high). The row would still be missed.
 - A smaller Rs lowers the noise, but it widens the peak's spread over the corners by about as much, so the window of the peak_window row leaves no room to take the gain back.
 - The first pair at 1.5 times its current, with its devices, tails and resistors scaled to keep its gain, and the output stage's tails at three quarters of their current to pay for it (267 uW at tt), gave 3.48 mV on the schematic at ss_hot against 3.74 mV. Scaled by the layout's present ratio of extracted to schematic figures, that is 2.97 mV with the peak window met by less than 1% at each end. Its loads at two thirds of their resistance make the cell too short for the wider tails, which then need a cell about 20 um wider, and the leaf row has 0.2 um of width left under the MIM array.
 

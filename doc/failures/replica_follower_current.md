@@ -8,7 +8,7 @@ Fixes tried during the review, none adopted:
 - a PMOS diode mirror of the shifter's current: no headroom at 1.62 V;
 - the sink's gate taken from the follower's fvf node: phase margin 36 degrees and residual 11 to 13%.
 
-The crossing is kept as the corner ss_cold_rc_low of benches/crossings.toml and the miss is listed in signoff/pending.
+The crossing is kept as the corner ss_cold_rc_low of benches/crossings.toml, and the miss was listed in signoff/pending until the change below.
 
 ## Resolution
 

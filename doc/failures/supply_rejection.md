@@ -17,6 +17,6 @@ The fourth attempt lengthened the output stage's filter resistor instead. With t
 
 The stage's two left columns hold 114 kOhm in three segments (49.3, 30 and 33 um) without widening the cell, since the leaf row has no width to spare under the MIM array. Extracted, `signoff sim signoff/iso_baseline.toml psrr` on 2026-12-23 gives 22.3 dB at ss_cold and 22.7 to 24.4 dB at the other corners. The typ, ac, train, noise and powerup figures at tt, ss_hot, ss_cold and ff_hot were unchanged within 0.1 dB, 0.02 mV of noise and 0.1 us.
 
-At the crossings (`signoff sim benches/crossings.toml psrr`, 2026-12-23) the rejection is 21.0 to 24.3 dB, except 19.8 dB at ss, 1.62 V, 0 C with low passives, which stays listed in signoff/pending. There an ideal 1 pF more from the output stage's tail bias to vdd moves it by less than 0.1 dB, so that path no longer sets it.
+At the crossings (`signoff sim benches/crossings.toml psrr`, 2026-12-23) the rejection is 21.0 to 24.3 dB, except 19.8 dB at ss, 1.62 V, 0 C with low passives, which was then listed in signoff/pending. There an ideal 1 pF more from the output stage's tail bias to vdd moved it by less than 0.1 dB, so that path no longer set it.
 
 The noise work of the same day (16/2 followers, a lighter Rs in the first pair, a shorter Rf) raised the figures. The signoff run of signoff/iso_baseline.toml on 2026-12-23 gives 23.1 to 24.3 dB extracted, and `make crossings` gives 21.2 dB at that crossing and 21.7 to 24.3 dB at the others, so the crossing has left signoff/pending. That run did not separate the part of each change.
