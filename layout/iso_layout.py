@@ -1588,6 +1588,7 @@ def draw_iso_output_stage(folder):
 
 # LEAF CELLS: RESTORER
 FINGER_MAX = 5.0  # um, widest finger before a device is split
+TALL_FINGER = 16.0  # um, widest finger where a leaf must stay narrow
 TRACK = 0.3  # um, met2 track width
 TRACK_PITCH = 0.5  # um, met2 tracks of different nets
 METAL_SPACE = 0.14  # um, met1 and met2 spacing
@@ -1611,13 +1612,13 @@ ISLAND_GAP = 0.505  # um, ptap ring to a pfet footprint inside it, for the 0.38 
 
 
 # SIZES
-def fingers(width, most=FINGER_MAX, multiple=1):
-    """Fewest fingers, a multiple of multiple, of at most most um each and on the grid."""
+def fingers(width, widest=FINGER_MAX, multiple=1):
+    """Fewest fingers, a multiple of multiple, of at most widest um each and on the grid."""
     total = nm(width)
     count = multiple
     while True:
         finger = total // count
-        if total % count == 0 and finger % lay.GRID == 0 and finger <= nm(most):
+        if total % count == 0 and finger % lay.GRID == 0 and finger <= nm(widest):
             return count
         if finger < 420:
             raise ValueError(f"w = {width} cannot be split into fingers")
@@ -1727,12 +1728,12 @@ class Mos:
     """A library nfet or pfet of one instance, drawn in a scratch cell and copied into place.
     Terminals are met1 boxes in um; nets holds the instance's drain, gate, source and body nets."""
 
-    def __init__(self, cell, parts, name, count=None, width=None):
+    def __init__(self, cell, parts, name, widest=FINGER_MAX, multiple=1, width=None):
         model, nodes, sizes = parts[name]
         sizes = dict(sizes, w=width) if width else sizes
         self.cell, self.name, self.kind = cell, name, kind_of(model)
         self.nets = dict(zip("dgsb", nodes))
-        self.count = count or fingers(sizes["w"])
+        self.count = fingers(sizes["w"], widest, multiple)
         layout = cell.layout()
         self.scratch = layout.create_cell(f"scratch{next(_scratch)}")
         if self.kind == "nfet":
@@ -1999,8 +2000,8 @@ def draw_iso_level_shift(folder):
     parts = lay.subcircuit("iso_level_shift")
     layout, cell = lay.new_cell("iso_level_shift")
     wiring = Wiring(cell)
-    # one tall finger, as the row has no width to spare
-    follower = Mos(cell, parts, "xfollow", count=1)
+    # One tall finger keeps the cell narrow, as the leaf row under the MIM array has no width to spare.
+    follower = Mos(cell, parts, "xfollow", widest=TALL_FINGER)
     segments = chain(parts, follower.nets["s"], "vss")
 
     # sink segments
@@ -2046,7 +2047,8 @@ def draw_iso_bias(folder):
     layout, cell = lay.new_cell("iso_bias")
     wiring = Wiring(cell)
     wide, narrow, sink = (Mos(cell, parts, name) for name in ("xp_ref", "xl_ref", "xn_ref"))
-    bypass = Mos(cell, parts, "xc_ibl", count=1)  # one tall finger keeps the cell narrow
+    # One tall finger keeps the cell narrow, as the leaf row under the MIM array has no width to spare.
+    bypass = Mos(cell, parts, "xc_ibl", widest=TALL_FINGER)
 
     # pmos drains planned first, so that the nmos drain below can rise clear of them
     well_left = WELL_SIDE + PFET_GAP
@@ -2117,8 +2119,7 @@ class Follower:
         source, follower, run, inverter_p, inverter_n, init = names
         self.inverter_p, self.init, self.source = (Mos(cell, parts, name) for name in (inverter_p, init, source))
         self.inverter_n, self.run = Mos(cell, parts, inverter_n), Mos(cell, parts, run)
-        count = fingers(parts[follower][2]["w"], multiple=2)  # sources at both ends
-        self.follower = Mos(cell, parts, follower, count=count)
+        self.follower = Mos(cell, parts, follower, multiple=2)  # sources at both ends
 
         # columns
         left = WELL_SIDE + PFET_GAP
@@ -2234,7 +2235,8 @@ def draw_iso_replica(folder):
     wiring = Wiring(cell)
     core = Follower(cell, parts, ("xfol_source", "xfol", "xrun", "xinv_p", "xinv_n", "xinit"))
     load, shunt = (Mos(cell, parts, name) for name in ("xload", "xshunt"))
-    follow = Mos(cell, parts, "xfollow", count=1)  # one tall finger, as in the level shifter
+    # One tall finger keeps the cell narrow, as in the level shifter.
+    follow = Mos(cell, parts, "xfollow", widest=TALL_FINGER)
     fvf_source, bias = Mos(cell, parts, "xsource_fvf"), Mos(cell, parts, "xsource")
     segments = chain(parts, load.nets["s"], "vss")
     isolation = next(name for name, (model, _, _) in parts.items() if kind_of(model) == "res" and name not in segments)
@@ -2551,19 +2553,20 @@ def draw_iso_blr_ota(folder):
     # resistors unless that would make the leaf taller than the floorplan allows.
     tail_width, tail_length = size["xtail"]["w"], size["xtail"]["l"]
     count = fingers(tail_width)
+    finger = tail_width / count
     room = inner_right - TAP_SIDE - 2 * NFET_GAP
     above = (matched_height("nfet", pair["l"], pair["w"] / pair_units / 2, pair_gates, pair_regions, [out, tail],
                             [vref, mir, ota])
              + matched_height("pfet", mirror["l"], mirror["w"] / mirror_units / 2, mirror_gates, mirror_regions,
                               [mir, ota], ["vdd"])
              + NFET_GAP + TAP_END + RING_CLEAR + 2 * (WELL_END + PFET_GAP) + PIN_PITCH)
-    rows_fit = int((HEIGHT_LIMIT - res_top - above) // (tail_width / count + NFET_EXTRA))
+    rows_fit = int((HEIGHT_LIMIT - res_top - above) // (finger + NFET_EXTRA))
     divisors = [d for d in range(1, count + 1) if count % d == 0]
     per_row = max([d for d in divisors if row_width(d, tail_length) <= room] or [1])
     per_row = min([d for d in divisors if d >= per_row and count // d <= max(rows_fit, 1)] or [count])
     rows, y = [], res_top
     for _ in range(count // per_row):
-        row = Mos(cell, parts, "xtail", count=per_row, width=snap(tail_width * per_row / count))
+        row = Mos(cell, parts, "xtail", widest=finger, width=snap(finger * per_row))  # the tail's own finger
         row.place(max(inner_right - NFET_GAP - row.width, pair_left), y, mirror=True)
         inner_right = max(inner_right, row.box.right + NFET_GAP)
         rows.append(row)
