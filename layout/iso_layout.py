@@ -642,43 +642,25 @@ def matching(parts, *pairs):
 
 
 # WIRES
-def forward_snap(value):
-    return round(value * 1000 / lay.GRID) * lay.GRID / 1000
-
-
-def forward_box(left, bottom, right, top):
-    return db.DBox(forward_snap(left), forward_snap(bottom), forward_snap(right), forward_snap(top))
-
-
-def metal(cell, layer, left, bottom, right, top):
-    return um(lay.rect(cell, layer, nm(forward_snap(min(left, right))), nm(forward_snap(min(bottom, top))),
-                       nm(forward_snap(max(left, right))), nm(forward_snap(max(bottom, top)))))
-
-
-def forward_via(cell, x, y, bottom="met1", top="met2"):
-    """A forward_via stack centred at (x, y) um; returns the pads by layer."""
-    return lay.via_stack(cell, forward_box(x - 0.005, y - 0.005, x + 0.005, y + 0.005), bottom, top)
-
-
 def track(cell, x, low, high, layer="met2"):
-    """A vertical wire 0.3 um wide from low to high, with room for forward_via pads at both ends."""
-    return metal(cell, layer, x - 0.15, low - PAD / 2, x + 0.15, high + PAD / 2)
+    """A vertical wire 0.3 um wide from low to high, with room for via pads at both ends."""
+    return shape(cell, layer, x - 0.15, low - PAD / 2, x + 0.15, high + PAD / 2)
 
 
 def jog(cell, left, right, y, layer="met2"):
     """A horizontal wire of pad height from left to right."""
-    return metal(cell, layer, min(left, right) - PAD / 2, y - PAD / 2, max(left, right) + PAD / 2, y + PAD / 2)
+    return shape(cell, layer, min(left, right) - PAD / 2, y - PAD / 2, max(left, right) + PAD / 2, y + PAD / 2)
 
 
 def pin(cell, name, x, low, frame):
-    """A met2 pin from a forward_via pad at height low up to the frame's top edge, labelled 0.15 um inside it."""
+    """A met2 pin from a via pad at height low up to the frame's top edge, labelled 0.15 um inside it."""
     track(cell, x, low, frame.top - PAD / 2)
-    lay.label(cell, "met2", forward_snap(x), forward_snap(frame.top - 0.15), name)
+    lay.label(cell, "met2", snap(x), snap(frame.top - 0.15), name)
 
 
 def tie_right(cell, bar, ring):
     """Carry a met1 bar right to the ring's right side."""
-    metal(cell, "met1", bar.left, bar.bottom, ring["right"].center().x, bar.top)
+    shape(cell, "met1", bar.left, bar.bottom, ring["right"].center().x, bar.top)
 
 
 def forward_bridge(cell, ring, mosfets):
@@ -690,7 +672,7 @@ def forward_bridge(cell, ring, mosfets):
     for mos in mosfets:
         y = mos["body"].center().y
         bottom = ring["bottom"].center().y if y == lowest else y - reach
-        metal(cell, "nsdm", left, bottom, right, y + reach)
+        shape(cell, "nsdm", left, bottom, right, y + reach)
 
 
 # RESISTORS
@@ -711,27 +693,27 @@ def res_pitch(first, second):
 
 def res_centres(x, widths):
     """Centre lines of resistors side by side at the poly.9 pitch, the first one's rpm from x."""
-    centres = [forward_snap(x + res_width(widths[0]) / 2)]
+    centres = [snap(x + res_width(widths[0]) / 2)]
     for previous, width in zip(widths, widths[1:]):
-        centres.append(forward_snap(centres[-1] + res_pitch(previous, width)))
+        centres.append(snap(centres[-1] + res_pitch(previous, width)))
     return centres
 
 
 def res_column(cell, x, y, w, l):
     """A vertical res_high_po centred on x with its rpm box from y up."""
-    return lay.res_high_po(cell, forward_snap(x - res_width(w) / 2), y, w, l)
+    return lay.res_high_po(cell, snap(x - res_width(w) / 2), y, w, l)
 
 
 def stacked(l):
     """Pitch of two resistors stacked in one column, the lower of length l, poly ends END_SPACE apart."""
-    return forward_snap(res_height(l) + END_SPACE - 2 * lay.RES_RPM / 1000)
+    return snap(res_height(l) + END_SPACE - 2 * lay.RES_RPM / 1000)
 
 
 def rpm_gap(cell, lower, upper):
     """rpm across the gap between two resistors in one column when it is narrower than the rpm spacing."""
     below, above = lower["box"], upper["box"]
     if above.bottom - below.top < RPM_SPACE:
-        metal(cell, "rpm", max(below.left, above.left), below.top, min(below.right, above.right), above.bottom)
+        shape(cell, "rpm", max(below.left, above.left), below.top, min(below.right, above.right), above.bottom)
 
 
 def res_stack(cell, x, y, sizes):
@@ -751,13 +733,13 @@ def join_heads(cell, one, other):
     bottom, top = max(one.bottom, other.bottom), min(one.top, other.top)
     if top - bottom < PAD:
         raise ValueError("heads to be joined do not overlap")
-    metal(cell, "met1", min(one.left, other.left), bottom, max(one.right, other.right), top)
+    shape(cell, "met1", min(one.left, other.left), bottom, max(one.right, other.right), top)
 
 
 def join_column(cell, lower, upper):
     """Join the top head of a resistor to the bottom head of the one stacked on it."""
     head, foot = lower["b"], upper["a"]
-    metal(cell, "met1", max(head.left, foot.left), head.bottom, min(head.right, foot.right), foot.top)
+    shape(cell, "met1", max(head.left, foot.left), head.bottom, min(head.right, foot.right), foot.top)
 
 
 def implant(resistor):
@@ -775,7 +757,7 @@ def psdm_fill(cell, resistors, left=None, bottom=None, right=None, top=None):
         block = block + implant(resistor)
     edges = [block.left if left is None else left, block.bottom if bottom is None else bottom,
              block.right if right is None else right, block.top if top is None else top]
-    return metal(cell, "psdm", *edges)
+    return shape(cell, "psdm", *edges)
 
 
 # ROW PIECES
@@ -1025,7 +1007,7 @@ def spread(xs):
     """Pin positions in order, each moved left as far as needed to keep PIN_PITCH from the next one."""
     result = list(xs)
     for index in range(len(result) - 2, -1, -1):
-        result[index] = forward_snap(min(result[index], result[index + 1] - PIN_PITCH))
+        result[index] = snap(min(result[index], result[index + 1] - PIN_PITCH))
     return result
 
 
@@ -1069,7 +1051,7 @@ def cross_pair(cell, parts, first, second, x, y, finger=PAIR_FINGER):
         rows.append(split_row(cell, x, y, "pfet", size["l"], size["w"] / count, runs, below, above))
         y = rows[-1]["box"].top
     wells = rows[0]["wells"]
-    gap = forward_snap((wells[0].right + wells[1].left) / 2)
+    gap = snap((wells[0].right + wells[1].left) / 2)
     nets = {"gates": (gate_a, gate_b), "sources": (source_a, source_b), "drains": (drain_a, drain_b)}
     return rows, nets, gap
 
@@ -1079,7 +1061,7 @@ def pair_width(parts, first, finger=PAIR_FINGER):
     size = parts[first][2]
     gates = forward_fingers(size["w"], finger, multiple=4) // 2 + 2
     run = ((gates + 1) * lay.SD + gates * nm(size["l"]) + 2 * lay.WELL) / 1000
-    return forward_snap(2 * run + WELL_GAP)
+    return snap(2 * run + WELL_GAP)
 
 
 def tail_counts(parts, first):
@@ -1093,7 +1075,7 @@ def tail_counts(parts, first):
 def ring_width(parts, first, count):
     """Width of the ring of tail_stack with count forward_fingers a row."""
     row = (count + 1) * lay.SD + count * nm(parts[first][2]["l"]) + 2 * lay.WELL
-    return forward_snap(row / 1000 + 2 * (FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000))
+    return snap(row / 1000 + 2 * (FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000))
 
 
 def tail_stack(cell, parts, first, second, x, y, count):
@@ -1106,7 +1088,7 @@ def tail_stack(cell, parts, first, second, x, y, count):
     if not nodes[0] == nodes[2] == nodes[3] == "vdd":
         raise ValueError("xcbias must have drain, source and body on vdd")
     margin = FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000
-    left, y = forward_snap(x + margin), forward_snap(y + margin)
+    left, y = snap(x + margin), snap(y + margin)
     rows = []
     for instance in (first, second, second, first):
         if parts[instance][1][3] != "vdd":
@@ -1133,10 +1115,10 @@ def stack_height(parts, first, count):
 
 
 def collect(cell, x, bars, low=None, high=None):
-    """A met2 track at x with a forward_via on every bar, stretched to low and high. Returns its span."""
-    heights = [forward_snap(bar.center().y) for bar in bars]
+    """A met2 track at x with a via on every bar, stretched to low and high. Returns its span."""
+    heights = [snap(bar.center().y) for bar in bars]
     for y in heights:
-        forward_via(cell, x, y)
+        via(cell, x, y)
     low = min(heights + ([] if low is None else [low]))
     high = max(heights + ([] if high is None else [high]))
     track(cell, x, low, high)
@@ -1144,16 +1126,16 @@ def collect(cell, x, bars, low=None, high=None):
 
 
 def head_via(cell, head, y=None, x=None):
-    """A forward_via on a resistor head, at its middle unless told."""
+    """A via on a resistor head, at its middle unless told."""
     x = head.center().x if x is None else x
-    y = forward_snap(head.center().y if y is None else y)
-    forward_via(cell, x, y)
+    y = snap(head.center().y if y is None else y)
+    via(cell, x, y)
     return x, y
 
 
 def drop(cell, x, head, y=None):
     """A track at x ends on a resistor head below it, by a met2 jog when the head lies to one side."""
-    y = forward_snap(head.center().y if y is None else y)
+    y = snap(head.center().y if y is None else y)
     if abs(head.center().x - x) > 0.001:
         jog(cell, x, head.center().x, y)
     head_via(cell, head, y)
@@ -1163,8 +1145,8 @@ def drop(cell, x, head, y=None):
 def tail_tracks(tails, gap):
     """x of the met2 tracks over the tails, which draw no met2 of their own: pbias on the gate pads, the two
     ws nets beside it, then the second and the first drain net under the pair's gap slots."""
-    gate = forward_snap(tails[0][1]["gate"].center().x)
-    xs = [gate, forward_snap(gate + FORWARD_TRACK), forward_snap(gate + 2 * FORWARD_TRACK), forward_snap(gap - SLOT), gap]
+    gate = snap(tails[0][1]["gate"].center().x)
+    xs = [gate, snap(gate + FORWARD_TRACK), snap(gate + 2 * FORWARD_TRACK), snap(gap - SLOT), gap]
     drain = tails[0][1]["drain"]
     if xs[2] + FORWARD_TRACK > xs[3] or xs[4] + PAD / 2 > drain.right or xs[3] - PAD / 2 < drain.left:
         raise ValueError("the tail tracks do not fit over the drain bars")
@@ -1178,25 +1160,25 @@ def rw_pair(cell, parts, names, x, tails, xs, ring):
     matching(parts, names)
     w, l = parts[names[0]][2]["w"], parts[names[0]][2]["l"]
     drawn = []
-    for name, centre, track_x in zip(names, (x, forward_snap(x + res_pitch(w, w))), xs):
+    for name, centre, track_x in zip(names, (x, snap(x + res_pitch(w, w))), xs):
         ws = ends(parts, name, "vdd")[1]
         instance = next(instance for instance, _ in tails if parts[instance][1][2] == ws)
         resistor = res_column(cell, centre, 0, w, l)
         collect(cell, track_x, [mos["source"] for part, mos in tails if part == instance],
-                low=forward_snap(resistor["a"].center().y))
+                low=snap(resistor["a"].center().y))
         drop(cell, track_x, resistor["a"])
         drawn.append(resistor)
     if drawn[0]["a"].center().x > xs[0] or drawn[1]["a"].center().x < xs[1]:
         raise ValueError("the ws drops must run outwards")
     join_heads(cell, drawn[0]["b"], drawn[1]["b"])
     heads = drawn[0]["b"] + drawn[1]["b"]
-    metal(cell, "met1", heads.left, heads.bottom, heads.right, ring["bottom"].center().y)
+    shape(cell, "met1", heads.left, heads.bottom, heads.right, ring["bottom"].center().y)
     return drawn
 
 
 def pbias_exit(cell, tails, capacitor, gate_x, head):
     """The pbias track over the gate pads, and its exit to the left at the bias resistor's head."""
-    y = forward_snap(head.center().y)
+    y = snap(head.center().y)
     collect(cell, gate_x, [mos["gate"] for _, mos in tails] + [capacitor["gate"]], low=y, high=y)
     jog(cell, head.center().x, gate_x, y)
     head_via(cell, head, y)
@@ -1207,21 +1189,21 @@ def join_upper(cell, rows, net, x):
     """The upper pair row's bar of net joined to the lower one's by a track at x, left of the pair."""
     for row in rows:
         bar = row[net]
-        metal(cell, "met1", x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+        shape(cell, "met1", x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
     collect(cell, x, [row[net] for row in rows])
 
 
 def gate_pins(cell, rows, nets, gap, frame):
     """Pins for the pair's gate nets, up the well gap either side of its middle slot."""
-    for net, x in zip(nets, (forward_snap(gap - SLOT), forward_snap(gap + SLOT))):
+    for net, x in zip(nets, (snap(gap - SLOT), snap(gap + SLOT))):
         low, _ = collect(cell, x, [row[net] for row in rows])
         pin(cell, net, x, low, frame)
 
 
 def vdd_pin(cell, nring, frame, x):
     """vdd from the tails ring's top right corner to a pin at x."""
-    corner = (forward_snap(nring["right"].center().x), forward_snap(nring["top"].center().y))
-    forward_via(cell, *corner)
+    corner = (snap(nring["right"].center().x), snap(nring["top"].center().y))
+    via(cell, *corner)
     jog(cell, corner[0], x, corner[1])
     pin(cell, "vdd", x, corner[1], frame)
 
@@ -1251,7 +1233,7 @@ def draw_iso_differentiator(folder):
         rd = res_column(cell, centres[-1], 0, size[rd_name]["w"], size[rd_name]["l"])
         dif_head, vcm_head = rd["a"], rd["b"]
     else:
-        bottom = forward_snap(segments[-1]["box"].top - res_height(size[rd_name]["l"]))
+        bottom = snap(segments[-1]["box"].top - res_height(size[rd_name]["l"]))
         rd = res_column(cell, centres[-1], bottom, size[rd_name]["w"], size[rd_name]["l"])
         dif_head, vcm_head = rd["b"], rd["a"]
     join_heads(cell, last, dif_head)
@@ -1270,8 +1252,8 @@ def draw_iso_differentiator(folder):
     heads = [("in", segments[0]["a"]), ("dif", last), (vcm, vcm_head)]
     xs = spread([head.center().x for _, head in heads])
     for (net, head), x in zip(heads, xs):
-        y = forward_snap(head.center().y)
-        forward_via(cell, head.center().x, y)
+        y = snap(head.center().y)
+        via(cell, head.center().x, y)
         if abs(x - head.center().x) > 0.001:
             jog(cell, x, head.center().x, y)
         pin(cell, net, x, y, frame)
@@ -1307,7 +1289,7 @@ def draw_iso_input_pair(folder):
     drain_a, drain_b = nets["drains"]
     head = height - (lay.RES_RPM + lay.RES_HEAD) / 1000
     pair_y = lay.floor_grid(nm(head - 0.14 - max(row[drain_a].top for row in trial))) / 1000
-    ring_top = forward_snap(pair_y + trial[0]["wells"][0].bottom - WELL_GAP)
+    ring_top = snap(pair_y + trial[0]["wells"][0].bottom - WELL_GAP)
 
     # fewest tail forward_fingers whose ring clears the Rw and Rs pairs at the foot
     foot = max(res_height(size[part]["l"]) for part in ("xrw_dif", "xrs_dif")) + RES_CLEAR
@@ -1318,19 +1300,19 @@ def draw_iso_input_pair(folder):
         raise ValueError("the tails do not fit between the pair and the foot resistors")
 
     # column positions
-    ca = forward_snap(res_width(bias_w) / 2)
-    device = forward_snap(res_width(bias_w) + RES_CLEAR)
+    ca = snap(res_width(bias_w) / 2)
+    device = snap(res_width(bias_w) + RES_CLEAR)
     pair = pair_width(parts, "xm_dif")
     column = max(pair, ring_width(parts, "xtail_dif", count))
-    gate_x = forward_snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
+    gate_x = snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
     widths = [size[part]["w"] for part in ("xrw_dif", "xrw_ref", "xrs_ref", "xrs_dif")]
     offsets = [centre - res_centres(0, widths)[0] for centre in res_centres(0, widths)]
-    rw_x = forward_snap(gate_x + FORWARD_TRACK - (offsets[1] - FORWARD_TRACK) / 2)
-    gap = forward_snap((rw_x + offsets[2] + SLOT + rw_x + offsets[3]) / 2)
-    pair_left = min(max(forward_snap(gap - pair / 2), device), forward_snap(device + column - pair))
-    gap = forward_snap(pair_left + pair / 2)
-    near = forward_snap(device + column + RES_CLEAR + res_width(load_w) / 2)
-    far = forward_snap(near + res_pitch(load_w, load_w))
+    rw_x = snap(gate_x + FORWARD_TRACK - (offsets[1] - FORWARD_TRACK) / 2)
+    gap = snap((rw_x + offsets[2] + SLOT + rw_x + offsets[3]) / 2)
+    pair_left = min(max(snap(gap - pair / 2), device), snap(device + column - pair))
+    gap = snap(pair_left + pair / 2)
+    near = snap(device + column + RES_CLEAR + res_width(load_w) / 2)
+    far = snap(near + res_pitch(load_w, load_w))
 
     # loads with vss at the bottom
     drawn = {}
@@ -1338,23 +1320,23 @@ def draw_iso_input_pair(folder):
         drawn[net] = res_stack(cell, x, 0, stacks[net])
         for lower, upper in zip(drawn[net], drawn[net][1:]):
             join_column(cell, lower, upper)
-    ring = lay.guard_ring(cell, db.DBox(0, 0, forward_snap(far + res_width(load_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
+    ring = lay.guard_ring(cell, db.DBox(0, 0, snap(far + res_width(load_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
     lay.label_box(cell, "met1", ring["top"], "vss")
     for stack in drawn.values():
         foot_head = stack[0]["a"]
-        metal(cell, "met1", foot_head.left, ring["bottom"].center().y, foot_head.right, foot_head.top)
+        shape(cell, "met1", foot_head.left, ring["bottom"].center().y, foot_head.right, foot_head.top)
     edges = {"bottom": ring["bottom"].center().y, "top": ring["top"].center().y}
     psdm_fill(cell, [part for stack in drawn.values() for part in stack], right=ring["right"].center().x, **edges)
 
     # bias resistor up the left edge
-    bias = res_column(cell, ca, forward_snap(height - res_height(bias_l)), bias_w, bias_l)
+    bias = res_column(cell, ca, snap(height - res_height(bias_l)), bias_w, bias_l)
     psdm_fill(cell, [bias], left=ring["left"].center().x, **edges)
 
     # pair and tails
     rows, _, pair_gap = cross_pair(cell, parts, "xm_dif", "xm_ref", pair_left, pair_y)
     tails, capacitor, nring = tail_stack(cell, parts, "xtail_dif", "xtail_ref", device,
-                                         forward_snap(ring_top - stack_height(parts, "xtail_dif", count)), count)
+                                         snap(ring_top - stack_height(parts, "xtail_dif", count)), count)
     lay.label_box(cell, "met1", nring["top"], "vdd")
     xs = tail_tracks(tails, gap)
     if abs(pair_gap - gap) > 0.001 or abs(xs[0] - gate_x) > 0.001:
@@ -1364,7 +1346,7 @@ def draw_iso_input_pair(folder):
     rw = rw_pair(cell, parts, ("xrw_dif", "xrw_ref"), rw_x, tails, xs[1:3], nring)
     rs = {}
     for part, offset in (("xrs_ref", offsets[2]), ("xrs_dif", offsets[3])):
-        rs[part] = res_column(cell, forward_snap(rw_x + offset), 0, size[part]["w"], size[part]["l"])
+        rs[part] = res_column(cell, snap(rw_x + offset), 0, size[part]["w"], size[part]["l"])
     if rs["xrs_ref"]["b"].center().x > xs[3] or rs["xrs_dif"]["b"].center().x < xs[4]:
         raise ValueError("the source drops must run outwards")
     join_heads(cell, rs["xrs_ref"]["a"], rs["xrs_dif"]["a"])
@@ -1378,16 +1360,16 @@ def draw_iso_input_pair(folder):
         instance = next(instance for instance, _ in tails if parts[instance][1][0] == net)
         bars = [mos["drain"] for part_, mos in tails if part_ == instance]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
-        collect(cell, x, bars, low=forward_snap(rs[part]["b"].center().y))
+        collect(cell, x, bars, low=snap(rs[part]["b"].center().y))
         drop(cell, x, rs[part]["b"])
-    join_upper(cell, rows, source_b, forward_snap(pair_left - RES_CLEAR))
+    join_upper(cell, rows, source_b, snap(pair_left - RES_CLEAR))
     pbias_exit(cell, tails, capacitor, xs[0], bias["a"])
 
     # drains out to the loads, which take their pins
     for net, x in ((drain_b, near), (drain_a, far)):
         bars = [row[net] for row in rows]
         for bar in bars:
-            metal(cell, "met1", bar.right - 0.05, bar.bottom, x + PAD / 2, bar.top)
+            shape(cell, "met1", bar.right - 0.05, bar.bottom, x + PAD / 2, bar.top)
         low, _ = collect(cell, x, bars)
         head_via(cell, drawn[net][-1]["b"])
         pin(cell, net, x, low, frame)
@@ -1395,7 +1377,7 @@ def draw_iso_input_pair(folder):
     gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
     x, y = head_via(cell, bias["b"])
     pin(cell, ibp, x, y, frame)
-    vdd_pin(cell, nring, frame, forward_snap(ring["right"].center().x))
+    vdd_pin(cell, nring, frame, snap(ring["right"].center().x))
     return forward_finish(layout, cell, folder, frame)
 
 
@@ -1424,15 +1406,15 @@ def mirror_place(device, column, pair, width, stripe, accept):
     The pair moves left from the right edge, and the column widens, only as far as that needs."""
     step = lay.GRID / 1000
     for widen in range(int(round(stripe / step)) + 1):
-        right = forward_snap(device + column + widen * step)
+        right = snap(device + column + widen * step)
         for shift in range(int(round(stripe / step)) + 1):
-            pair_left = forward_snap(right - PSDM_CLEAR - pair - shift * step)
+            pair_left = snap(right - PSDM_CLEAR - pair - shift * step)
             if pair_left < device:
                 break
             slot = pair_left + pair / 2 - SLOT / 2
-            start = forward_snap(slot - stripe / 2 - (lay.SIDE + lay.SD / 2) / 1000)
-            left = forward_snap(start - int((start - device) // stripe) * stripe)
-            if left + width <= right + 0.001 and accept(right, forward_snap(pair_left + pair / 2)):
+            start = snap(slot - stripe / 2 - (lay.SIDE + lay.SD / 2) / 1000)
+            left = snap(start - int((start - device) // stripe) * stripe)
+            if left + width <= right + 0.001 and accept(right, snap(pair_left + pair / 2)):
                 return right, pair_left, left
     raise ValueError("no place for the mirror under the pair")
 
@@ -1467,38 +1449,38 @@ def draw_iso_output_stage(folder):
 
     # column positions
     ca, cb = res_centres(0, [bias_w, rf_w])
-    device = forward_snap(cb + res_width(rf_w) / 2 + RES_CLEAR)
+    device = snap(cb + res_width(rf_w) / 2 + RES_CLEAR)
     pair = pair_width(parts, "xm_ref")
-    column = max(forward_snap(pair + PSDM_CLEAR), ring_width(parts, "xtail_ref", count), mirror_width)
+    column = max(snap(pair + PSDM_CLEAR), ring_width(parts, "xtail_ref", count), mirror_width)
     stripe = lay.SD / 1000 + size["xn_mir"]["l"]
     if stripe / 2 - 0.13 - 0.14 < SLOT / 2 + PAD / 2:
         raise ValueError("the source tracks do not fit between the mirror's stripes")
-    gate_x = forward_snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
+    gate_x = snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
     pitch = res_pitch(rw_w, rw_w)
-    rw_x = forward_snap(gate_x + FORWARD_TRACK - (pitch - FORWARD_TRACK) / 2)
+    rw_x = snap(gate_x + FORWARD_TRACK - (pitch - FORWARD_TRACK) / 2)
     head = (lay.RES_RPM + lay.RES_HEAD / 2) / 1000
-    least = forward_snap(rw_x + pitch + res_width(rw_w) / 2 + RPM_SPACE)
+    least = snap(rw_x + pitch + res_width(rw_w) / 2 + RPM_SPACE)
 
     def rs_left(gap):
-        return max(forward_snap(gap - SLOT / 2 - length / 2), least)
+        return max(snap(gap - SLOT / 2 - length / 2), least)
 
     def rs_fits(right, gap):
         left = rs_left(gap)
         return left + head <= gap - SLOT and left + length - head >= gap and left + length <= right
 
     right, pair_left, mirror_left = mirror_place(device, column, pair, mirror_width, stripe, rs_fits)
-    gap = forward_snap(pair_left + pair / 2)
+    gap = snap(pair_left + pair / 2)
 
     # tails, mirror and pair stacked up the device column
-    tails, capacitor, nring = tail_stack(cell, parts, "xtail_ref", "xtail_dif", device, forward_snap(foot), count)
+    tails, capacitor, nring = tail_stack(cell, parts, "xtail_ref", "xtail_dif", device, snap(foot), count)
     lay.label_box(cell, "met1", nring["top"], "vdd")
     xs = tail_tracks(tails, gap)
     if abs(xs[0] - gate_x) > 0.001:
         raise ValueError("tails misplaced")
     mirror, (source, gate, drain) = mirror_rows(cell, parts, "xn_mir", "xn_out", mirror_left,
-                                                forward_snap(nring["box"].top + WELL_CLEAR))
+                                                snap(nring["box"].top + WELL_CLEAR))
     rows, nets, pair_gap = cross_pair(cell, parts, "xm_ref", "xm_dif", pair_left,
-                                      forward_snap(mirror[-1]["box"].top + WELL_CLEAR))
+                                      snap(mirror[-1]["box"].top + WELL_CLEAR))
     if abs(pair_gap - gap) > 0.001:
         raise ValueError("pair misplaced")
     gate_a, gate_b = nets["gates"]
@@ -1510,8 +1492,8 @@ def draw_iso_output_stage(folder):
 
     # bias filter down the first column and up under Rf, whose foot the last segment must clear
     upper, lower, last = (size[part]["l"] for part in chain)
-    base = forward_snap(height - res_height(upper) - stacked(lower))
-    rf = res_column(cell, cb, forward_snap(height - res_height(size["xrf"]["l"])), rf_w, size["xrf"]["l"])
+    base = snap(height - res_height(upper) - stacked(lower))
+    rf = res_column(cell, cb, snap(height - res_height(size["xrf"]["l"])), rf_w, size["xrf"]["l"])
     if base < 0 or base + stacked(last) > rf["box"].bottom:
         raise ValueError("the bias filter's segments are too long for the columns")
     first = res_stack(cell, ca, base, [(bias_w, lower), (bias_w, upper)])
@@ -1545,44 +1527,44 @@ def draw_iso_output_stage(folder):
         instance = next(instance for instance, _ in tails if parts[instance][1][0] == net)
         bars = [mos["drain"] for part, mos in tails if part == instance]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
-        collect(cell, x, bars, low=forward_snap(rs[end].center().y))
+        collect(cell, x, bars, low=snap(rs[end].center().y))
         drop(cell, x, rs[end])
-    join_upper(cell, rows, source_b, forward_snap(pair_left - RES_CLEAR))
+    join_upper(cell, rows, source_b, snap(pair_left - RES_CLEAR))
     pbias = pbias_exit(cell, tails, capacitor, xs[0], bias["b"])
 
     # diode net on a track right of Rf
-    mir_x = forward_snap(device - 0.25)
+    mir_x = snap(device - 0.25)
     head = rf["a"]
-    y = forward_snap(head.center().y)
-    metal(cell, "met1", head.right - 0.1, y - PAD / 2, mir_x, y + PAD / 2)
-    forward_via(cell, mir_x, y)
+    y = snap(head.center().y)
+    shape(cell, "met1", head.right - 0.1, y - PAD / 2, mir_x, y + PAD / 2)
+    via(cell, mir_x, y)
     bars = [row[gate] for row in mirror] + [row[drain_a] for row in rows]
     for bar in bars:
-        metal(cell, "met1", mir_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+        shape(cell, "met1", mir_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
     low, _ = collect(cell, mir_x, bars, low=y)
     if low - PAD / 2 < pbias + PAD / 2 + 0.14:
         raise ValueError("the diode track runs into the pbias exit")
 
     # out pin over Rf, joined at its top head
-    out_x = forward_snap(cb)
+    out_x = snap(cb)
     if mir_x - out_x < FORWARD_TRACK:
         raise ValueError("no room for the diode track beside the out track")
     bars = [row[drain] for row in mirror] + [row[drain_b] for row in rows]
     for bar in bars:
         if bar.bottom < rf["a"].top + 0.14 and bar.top > rf["a"].bottom - 0.14:
             raise ValueError("an out join runs into the foot of Rf")
-        metal(cell, "met1", out_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+        shape(cell, "met1", out_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
     low, _ = collect(cell, out_x, bars)
     head_via(cell, rf["b"], x=out_x)
     pin(cell, out, out_x, low, frame)
 
     gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
     x, y = head_via(cell, first[1]["b"])
-    ibp_x = min(x, forward_snap(out_x - PIN_PITCH))
+    ibp_x = min(x, snap(out_x - PIN_PITCH))
     if ibp_x < x:
         jog(cell, ibp_x, x, y)
     pin(cell, ibp, ibp_x, y, frame)
-    vdd_pin(cell, nring, frame, forward_snap(ring["right"].center().x))
+    vdd_pin(cell, nring, frame, snap(ring["right"].center().x))
     return forward_finish(layout, cell, folder, frame)
 
 
@@ -1648,10 +1630,10 @@ def shape(cell, layer, left, bottom, right, top):
                    nm(snap(max(left, right))), nm(snap(max(bottom, top)))))
 
 
-def via(cell, x, y):
-    """A via1 centred at (x, y) um with its met1 and met2 pads."""
+def via(cell, x, y, bottom="met1", top="met2"):
+    """A via stack centred at (x, y) um, by default a via1 with its met1 and met2 pads; returns the pads."""
     point = db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005)
-    return lay.via_stack(cell, point, "met1", "met2")
+    return lay.via_stack(cell, point, bottom, top)
 
 
 def reach(cell, bar, x):
@@ -2699,10 +2681,6 @@ NTAP_INSET = (RING_GAP + TAP + WELL) / 1000
 
 
 # PLACEMENT HELPERS
-def array_snap(value):
-    return round(round(value * 1000 / GRID) * GRID / 1000, 3)
-
-
 def fingers_for(w, most=ARRAY_FINGER_MAX, even=False):
     """Fewest fingers of at most `most` um that split w on the grid; even puts the source at both ends."""
     width = nm(w)
@@ -2744,20 +2722,8 @@ class Part:
         return result
 
 
-def array_via(cell, x, y, bottom="met1", top="met2"):
-    return via_stack(cell, db.DBox(x, y, x, y), bottom, top)
-
-
-def array_box(cell, layer, left, bottom, right, top):
-    return rect(cell, layer, nm(array_snap(left)), nm(array_snap(bottom)), nm(array_snap(right)), nm(array_snap(top)))
-
-
-def array_draw(cell, layer, box):
-    return rect(cell, layer, box.left, box.bottom, box.right, box.top)
-
-
 def far_strip(strips, gate):
-    """The stripe farthest from the gate pad, where a array_via keeps clear of it."""
+    """The stripe farthest from the gate pad, where a via keeps clear of it."""
     return max(strips, key=lambda strip: abs(strip.center().x - gate.center().x))
 
 
@@ -2937,8 +2903,8 @@ def dummy_tie(cell, capm, direction, gap=None):
     else:
         via3 = db.Box(capm.right + near, centre_y - 100, capm.right + far, centre_y + 100)
         tab = db.Box(capm.right - CAPM_TOP - 10, centre_y - TIE // 2, via3.right + 65, centre_y + TIE // 2)
-    array_draw(cell, "via3", via3)
-    array_draw(cell, "met4", tab)
+    draw(cell, "via3", via3)
+    draw(cell, "met4", tab)
 
 
 def draw_mim_array(folder, name, devices):
@@ -2964,11 +2930,11 @@ def draw_mim_array(folder, name, devices):
     for (column, row), bottom in plates.items():
         here = capm((column, row))
         right, up = (column + 1, row), (column, row + 1)
-        array_draw(cell, "met3", here.enlarged(PLATE, PLATE))
+        draw(cell, "met3", here.enlarged(PLATE, PLATE))
         if plates.get(right) == bottom:
-            array_draw(cell, "met3", db.Box(here.right, here.bottom - PLATE, capm(right).left, here.top + PLATE))
+            draw(cell, "met3", db.Box(here.right, here.bottom - PLATE, capm(right).left, here.top + PLATE))
         if plates.get(up) == bottom:
-            array_draw(cell, "met3", db.Box(here.left - PLATE, here.top, here.right + PLATE, capm(up).bottom))
+            draw(cell, "met3", db.Box(here.left - PLATE, here.top, here.right + PLATE, capm(up).bottom))
 
     # An inner corner is filled when three or four sites around it share one plate, as KLayout's capm.2b
     # reads the open notch of an L-shaped plate as two plates 1 um apart.
@@ -2977,7 +2943,7 @@ def draw_mim_array(folder, name, devices):
             square = [(column, row), (column + 1, row), (column, row + 1), (column + 1, row + 1)]
             present = {plates[site] for site in square if site in plates}
             if sum(site in plates for site in square) >= 3 and len(present) == 1:
-                array_draw(cell, "met3", db.Box(x[column] + width, y[row] + length, x[column + 1], y[row + 1]))
+                draw(cell, "met3", db.Box(x[column] + width, y[row] + length, x[column + 1], y[row + 1]))
 
     # top bridges
     for (column, row), (top, _, dummy) in sites.items():
@@ -2986,11 +2952,11 @@ def draw_mim_array(folder, name, devices):
         here = capm((column, row)).enlarged(-CAPM_TOP, -CAPM_TOP)
         right, up, corner = (column + 1, row), (column, row + 1), (column + 1, row + 1)
         if sites.get(right, (None, None, True))[::2] == (top, False):
-            array_draw(cell, "met4", db.Box(here.right, here.bottom, capm(right).left + CAPM_TOP, here.top))
+            draw(cell, "met4", db.Box(here.right, here.bottom, capm(right).left + CAPM_TOP, here.top))
         if sites.get(up, (None, None, True))[::2] == (top, False):
-            array_draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + CAPM_TOP))
+            draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + CAPM_TOP))
         if all(sites.get(site, (None, None, True))[::2] == (top, False) for site in (right, up, corner)):
-            array_draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + CAPM_TOP,
+            draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + CAPM_TOP,
                                           capm(corner).bottom + CAPM_TOP))
 
     # dummy ties
@@ -3032,12 +2998,12 @@ def draw_mim_array(folder, name, devices):
         if run:
             yield run
     for run in runs([(-1, row) for row in range(-1, rows + 1)]):
-        array_draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - PLATE, x[-1], capm(run[-1]).top + PLATE))
+        draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - PLATE, x[-1], capm(run[-1]).top + PLATE))
     for run in runs([(columns, row) for row in range(-1, rows + 1)]):
-        array_draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - PLATE, ring_right,
+        draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - PLATE, ring_right,
                                       capm(run[-1]).top + PLATE))
     for run in runs([(column, rows) for column in range(-1, columns + 1)]):
-        array_draw(cell, "met3", db.Box(capm(run[0]).left - PLATE, y[rows] + length, capm(run[-1]).right + PLATE,
+        draw(cell, "met3", db.Box(capm(run[0]).left - PLATE, y[rows] + length, capm(run[-1]).right + PLATE,
                                       ring_top))
 
     # top-plate exits
@@ -3087,18 +3053,18 @@ def draw_mim_array(folder, name, devices):
             centre = y[line] + length + gap // 2
             inner = capm((start, unit)).enlarged(-CAPM_TOP, -CAPM_TOP)
             low, high = (inner.top - 10, centre + half) if unit == line else (centre - half, inner.bottom + 10)
-            array_draw(cell, "met4", db.Box(inner.right - TIE, low, inner.right, high))
-            array_draw(cell, "met4", db.Box(inner.right - TIE, centre - half, pin_x + 190, centre + half))
-            array_via(cell, pin_x / 1000, centre / 1000, "met3", "met4")
-            pins[net] = array_draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right, centre + ARRAY_STUB // 2))
+            draw(cell, "met4", db.Box(inner.right - TIE, low, inner.right, high))
+            draw(cell, "met4", db.Box(inner.right - TIE, centre - half, pin_x + 190, centre + half))
+            via(cell, pin_x / 1000, centre / 1000, "met3", "met4")
+            pins[net] = draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right, centre + ARRAY_STUB // 2))
         else:
             centre = x[line] + width + gap // 2
             inner = capm((unit, start)).enlarged(-CAPM_TOP, -CAPM_TOP)
             low, high = (inner.right - 10, centre + half) if unit == line else (centre - half, inner.left + 10)
-            array_draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
-            array_draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + 190))
-            array_via(cell, centre / 1000, pin_y / 1000, "met3", "met4")
-            pins[net] = array_draw(cell, "met3", db.Box(centre - ARRAY_STUB // 2, pin_y - ARRAY_STUB // 2, centre + ARRAY_STUB // 2,
+            draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
+            draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + 190))
+            via(cell, centre / 1000, pin_y / 1000, "met3", "met4")
+            pins[net] = draw(cell, "met3", db.Box(centre - ARRAY_STUB // 2, pin_y - ARRAY_STUB // 2, centre + ARRAY_STUB // 2,
                                                       outer_top))
 
     # signal units out through the left doors
@@ -3111,13 +3077,13 @@ def draw_mim_array(folder, name, devices):
         above = capm((-1, row + 1)).bottom if (-1, row + 1) in sites else None
         if (below is not None and lead.bottom < below + CLEAR) or (above is not None and stub.top > above - CLEAR):
             raise ValueError(f"the {bottom} and {top} pins are too close to the ring")
-        pins[bottom] = array_draw(cell, "met3", lead)
-        array_draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + CAPM_TOP + 10,
+        pins[bottom] = draw(cell, "met3", lead)
+        draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + CAPM_TOP + 10,
                                       centre + LEAD // 2))
-        array_via(cell, (outer_left + 200) / 1000, centre / 1000, "met3", "met4")
-        pins[top] = array_draw(cell, "met3", stub)
+        via(cell, (outer_left + 200) / 1000, centre / 1000, "met3", "met4")
+        pins[top] = draw(cell, "met3", stub)
 
-    rail = array_draw(cell, "met3", db.Box(outer_left, 0, outer_right, y[-1]))
+    rail = draw(cell, "met3", db.Box(outer_left, 0, outer_right, y[-1]))
 
     # bottom-plate switches in the doors of the bottom ring
     for (column, row), bottom in doors.items():
@@ -3127,7 +3093,7 @@ def draw_mim_array(folder, name, devices):
         _, nodes, sizes = devices[instance]
         part = Part(layout, nfet, sizes["w"], sizes["l"], fingers=fingers_for(sizes["w"]))
         door = capm((column, row))
-        device = part.place(cell, array_snap(door.center().x / 1000 - part.width / 2), PTAP_INSET)
+        device = part.place(cell, snap(door.center().x / 1000 - part.width / 2), PTAP_INSET)
         ring = guard_ring(cell, device["box"], "ptap")
         box = to_nm(ring["box"])
         if box.left < door.left - plan["column_gap"][column - 1] // 2 or \
@@ -3135,33 +3101,33 @@ def draw_mim_array(folder, name, devices):
             raise ValueError(f"switch {instance} does not fit its door")
 
         source = device["source"]
-        array_box(cell, "met1", source.left, ring["bottom"].top - 0.01, source.right, source.bottom + 0.01)
-        array_via(cell, array_snap(ring["bottom"].right - 0.3), array_snap(ring["bottom"].center().y), "met1", "met3")
+        shape(cell, "met1", source.left, ring["bottom"].top - 0.01, source.right, source.bottom + 0.01)
+        via(cell, snap(ring["bottom"].right - 0.3), snap(ring["bottom"].center().y), "met1", "met3")
 
         # The drain via1 lands on the bar, and via2 0.6 um higher, where its wider pad clears the gate pad.
         drain = far_strip(device["drains"], device["gate"])
-        drain_x, drain_y = array_snap(drain.center().x), array_snap(device["drain"].center().y)
-        array_via(cell, drain_x, drain_y)
+        drain_x, drain_y = snap(drain.center().x), snap(device["drain"].center().y)
+        via(cell, drain_x, drain_y)
         wire(cell, "met2", [(drain_x, drain_y), (drain_x, drain_y + 0.6)], RISER)
-        array_via(cell, drain_x, array_snap(drain_y + 0.6), "met2", "met3")
+        via(cell, drain_x, snap(drain_y + 0.6), "met2", "met3")
         lead = db.Box(nm(drain_x) - LEAD // 2, nm(drain_y + 0.6) - 200, nm(drain_x) + LEAD // 2,
                       capm((column, 0)).bottom - PLATE + 10)
         if lead.left < capm((column - 1, -1)).right + CLEAR or lead.right > capm((column + 1, -1)).left - CLEAR:
             raise ValueError(f"the lead of {bottom} is too close to the ring")
         if lead.bottom < rail.top + MET4_WIDE:
             raise ValueError(f"the lead of {bottom} is too close to the rail")
-        array_draw(cell, "met3", lead)
+        draw(cell, "met3", lead)
 
         gate = device["gate"].center()
-        gate_x = array_snap(gate.x)
-        array_via(cell, gate_x, array_snap(gate.y))
-        wire(cell, "met2", [(gate_x, array_snap(gate.y)), (gate_x, 0.15)], 0.3)
+        gate_x = snap(gate.x)
+        via(cell, gate_x, snap(gate.y))
+        wire(cell, "met2", [(gate_x, snap(gate.y)), (gate_x, 0.15)], 0.3)
         label_box(cell, "met2", db.DBox(gate_x - 0.15, 0, gate_x + 0.15, 0.3), nodes[1])
 
     for net, pin in pins.items():
         label_box(cell, "met3", pin.to_dtype(0.001), net)
     label_box(cell, "met3", db.DBox(outer_left / 1000, 0, outer_left / 1000 + 1, rail.top / 1000), GROUND)
-    array_draw(cell, "boundary", db.Box(outer_left, 0, outer_right, outer_top))
+    draw(cell, "boundary", db.Box(outer_left, 0, outer_right, outer_top))
     save(layout, cell, folder)
 
 
@@ -3192,16 +3158,6 @@ POWER_WIDTH = 0.8
 DROP_WIDTH = 0.3
 DROP_PITCH = 0.6
 TOP_LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-
-
-def top_metal(cell, layer, left, bottom, right, top):
-    return um(rect(cell, layer, nm(snap(min(left, right))), nm(snap(min(bottom, top))),
-                           nm(snap(max(left, right))), nm(snap(max(bottom, top)))))
-
-
-def top_via(cell, x, y, bottom, top):
-    return via_stack(cell, db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005),
-                         bottom, top)
 
 
 def top_texts(layout, cell):
@@ -3367,13 +3323,13 @@ class TopChannel:
         for net, level in levels.items():
             low, high = spans[net]
             half = (POWER_WIDTH if net in power else TOP_TRACK_WIDTH) / 2
-            top_metal(self.cell, "met1", low - 0.2, level - half, high + 0.2, level + half)
+            shape(self.cell, "met1", low - 0.2, level - half, high + 0.2, level + half)
             for x, y in self.ends[net]:
                 lower, upper = sorted((y, level))
                 self.claim(x, lower, upper)
-                top_metal(self.cell, "met2", x - DROP_WIDTH / 2, lower - (0.16 if y > level else 0),
+                shape(self.cell, "met2", x - DROP_WIDTH / 2, lower - (0.16 if y > level else 0),
                       x + DROP_WIDTH / 2, upper + (0.16 if y < level else 0))
-                top_via(self.cell, x, level, "met1", "met2")
+                via(self.cell, x, level, "met1", "met2")
         self.top = max(levels.values()) + POWER_WIDTH / 2
         return levels
 
@@ -3403,7 +3359,7 @@ def assemble(folder, leaves, array):
             gap, fills = joint(layout, previous[0], cell)
             x = snap(previous[1] + gap)
             for layer, bottom, top_y in fills:
-                top_metal(top, layer, previous[1] - 0.1, ROW_BOTTOM + bottom - previous[2], x + 0.1,
+                shape(top, layer, previous[1] - 0.1, ROW_BOTTOM + bottom - previous[2], x + 0.1,
                       ROW_BOTTOM + top_y - previous[2])
         origin = db.DPoint(snap(x - frame.left), snap(ROW_BOTTOM - frame.bottom))
         top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(origin.x, origin.y)))
@@ -3420,7 +3376,7 @@ def assemble(folder, leaves, array):
         raise ValueError(f"the row ends at {row_right:.3f} um, into the gutter past {array_right:.3f} um")
 
     # vss rail under the row, tied to the array's vss rail between the switch doors
-    top_metal(top, "met1", array_left, ROW_BOTTOM - TOP_RAIL, row_right, ROW_BOTTOM + 0.3)
+    shape(top, "met1", array_left, ROW_BOTTOM - TOP_RAIL, row_right, ROW_BOTTOM + 0.3)
     doors = [(point.x - 2.5, point.x + 2.5) for net, layer, point in top_texts(layout, array_cell)
              if layer == "met2" and net.startswith("code")]
     array_rail = next(point for net, layer, point in top_texts(layout, array_cell) if net == "vss" and layer == "met3")
@@ -3428,9 +3384,9 @@ def assemble(folder, leaves, array):
         if any(low - 1.0 < tie < high + 1.0 for low, high in doors):
             raise ValueError(f"vss tie at {tie} um falls in a switch door")
         tie_x = array_left + tie
-        top_via(top, tie_x, array_rail.y, "met2", "met3")
-        top_metal(top, "met2", tie_x - 0.15, array_rail.y, tie_x + 0.15, ROW_BOTTOM - TOP_RAIL / 2)
-        top_via(top, tie_x, ROW_BOTTOM - TOP_RAIL / 2, "met1", "met2")
+        via(top, tie_x, array_rail.y, "met2", "met3")
+        shape(top, "met2", tie_x - 0.15, array_rail.y, tie_x + 0.15, ROW_BOTTOM - TOP_RAIL / 2)
+        via(top, tie_x, ROW_BOTTOM - TOP_RAIL / 2, "met1", "met2")
 
     # array pins: top ones drop into the channel, side ones climb the gutters
     # A higher pin takes the gutter track nearer the array, so that no lead crosses another's climb.
@@ -3441,7 +3397,7 @@ def assemble(folder, leaves, array):
             continue
         px, py = array_left + point.x, point.y
         if array_frame.top - point.y < 1.0:
-            top_via(top, px, py, "met2", "met3")
+            via(top, px, py, "met2", "met3")
             channel.join(net, px, py)
         else:
             climbs["left" if point.x < array_frame.width() / 2 else "right"].append((py, net))
@@ -3450,16 +3406,16 @@ def assemble(folder, leaves, array):
         climbs["left"].remove((py, net))
         track_x = placed["iso_differentiator"] + min(pins_of["iso_differentiator"]["in"])
         inner = array_left + 0.2
-        top_via(top, inner, py, "met2", "met3")
-        top_metal(top, "met2", inner - 0.15, py - 0.15, track_x + 0.15, py + 0.15)
+        via(top, inner, py, "met2", "met3")
+        shape(top, "met2", inner - 0.15, py - 0.15, track_x + 0.15, py + 0.15)
     for side, pins in climbs.items():
         if len(pins) > len(gutters[side]):
             raise ValueError(f"{len(pins)} array pins on the {side} edge, but {len(gutters[side])} gutter tracks")
         for (py, net), gx in zip(sorted(pins, reverse=True), gutters[side]):
             gx = snap(gx)
             inner = array_left + 0.2 if side == "left" else array_right - 0.2
-            top_via(top, inner, py, "met2", "met3")
-            top_metal(top, "met2", min(inner, gx) - 0.15, py - 0.15, max(inner, gx) + 0.15, py + 0.15)
+            via(top, inner, py, "met2", "met3")
+            shape(top, "met2", min(inner, gx) - 0.15, py - 0.15, max(inner, gx) + 0.15, py + 0.15)
             channel.join(net, gx, py)
 
     # ports on the top edge, each in a column near its net's other ends and clear of every other drop
@@ -3490,7 +3446,7 @@ def assemble(folder, leaves, array):
     if channel.top + 0.5 > block_top:
         raise ValueError(f"the channel reaches {channel.top:.3f} um, too close to the top edge at {block_top:.3f}")
     for jumper_x, jumper_y in jumpers:
-        top_metal(top, "met1", jumper_x - 0.15, jumper_y, jumper_x + 0.15, levels["vdd"])
+        shape(top, "met1", jumper_x - 0.15, jumper_y, jumper_x + 0.15, levels["vdd"])
     label(top, "met1", snap(array_left + 1.0), snap(ROW_BOTTOM - TOP_RAIL / 2), "vss")
     label(top, "met1", min(end_x for end_x, _ in channel.ends["vdd"]), levels["vdd"], "vdd")
     for net, layer, point in top_texts(layout, array_cell):
