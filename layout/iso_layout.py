@@ -622,19 +622,6 @@ MIRROR_FINGER = 4.0  # um, widest finger of a mirror device
 
 
 # SIZES
-def forward_fingers(width, most, multiple=1):
-    """Fewest forward_fingers, a multiple of multiple, of at most most um each and on the grid."""
-    total = nm(width)
-    count = multiple
-    while True:
-        finger = total // count
-        if total % count == 0 and finger % lay.GRID == 0 and finger <= nm(most):
-            return count
-        if finger < 420:
-            raise ValueError(f"w = {width} cannot be split into forward_fingers")
-        count += multiple
-
-
 def matching(parts, *pairs):
     for one, other in pairs:
         if parts[one][2] != parts[other][2]:
@@ -827,7 +814,7 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
     bottom, tied to its outer stripes. A pfet run gets its own nwell, gap um from the next run's.
 
     runs lists (gate net, regions), regions naming the net of every source or drain stripe, one more than
-    the run's forward_fingers, with the outer stripe on the net of the one inside it (the run's body). below and
+    the run's fingers, with the outer stripe on the net of the one inside it (the run's body). below and
     above list the met1 bars that run the full row under and over the diffusions, innermost first, as in
     matched_row, and a gate net is innermost on its side. A dummy is tied on the side away from its run's
     strap, so that its tie keeps clear of the strap at any l. Returns {"box", "taps", "wells", net: bar} in um.
@@ -966,10 +953,10 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
     return result
 
 
-def run_regions(source, drain, forward_fingers):
-    """Stripe nets of a run of forward_fingers (an even count) with its sources outside and a dummy at each end."""
+def run_regions(source, drain, count):
+    """Stripe nets of a run of count fingers (an even count) with its sources outside and a dummy at each end."""
     regions = [source, source]
-    for index in range(forward_fingers):
+    for index in range(count):
         regions.append(drain if index % 2 == 0 else source)
     return regions + [source]
 
@@ -1039,7 +1026,7 @@ def cross_pair(cell, parts, first, second, x, y, finger=PAIR_FINGER):
     between the runs."""
     matching(parts, (first, second))
     size = parts[first][2]
-    count = forward_fingers(size["w"], finger, multiple=4)
+    count = fingers(size["w"], finger, multiple=4)
     (drain_a, gate_a, source_a, body_a), (drain_b, gate_b, source_b, body_b) = parts[first][1], parts[second][1]
     if body_a != source_a or body_b != source_b:
         raise ValueError("each pair device has its body on its source")
@@ -1059,27 +1046,19 @@ def cross_pair(cell, parts, first, second, x, y, finger=PAIR_FINGER):
 def pair_width(parts, first, finger=PAIR_FINGER):
     """Width of the rows of cross_pair: two runs, each with a dummy at both ends, WELL_GAP apart."""
     size = parts[first][2]
-    gates = forward_fingers(size["w"], finger, multiple=4) // 2 + 2
+    gates = fingers(size["w"], finger, multiple=4) // 2 + 2
     run = ((gates + 1) * lay.SD + gates * nm(size["l"]) + 2 * lay.WELL) / 1000
     return snap(2 * run + WELL_GAP)
 
 
-def tail_counts(parts, first):
-    """Finger counts of a tail row (half a tail) in rising order, forward_fingers at most TAIL_FINGER and on the grid."""
-    total = nm(parts[first][2]["w"] / 2)
-    for count in range(1, total // 420 + 1):
-        if total % count == 0 and (total // count) % lay.GRID == 0 and total // count <= nm(TAIL_FINGER):
-            yield count
-
-
 def ring_width(parts, first, count):
-    """Width of the ring of tail_stack with count forward_fingers a row."""
+    """Width of the ring of tail_stack with count fingers a row."""
     row = (count + 1) * lay.SD + count * nm(parts[first][2]["l"]) + 2 * lay.WELL
     return snap(row / 1000 + 2 * (FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000))
 
 
 def tail_stack(cell, parts, first, second, x, y, count):
-    """The two tails in rows A B B A of count forward_fingers, with the filter capacitor on top, left aligned in one
+    """The two tails in rows A B B A of count fingers, with the filter capacitor on top, left aligned in one
     ntap ring whose footprint starts at (x, y). Bodies, and the capacitor's source and drain, are tied to the
     ring. Returns the rows as (instance, pfet), the capacitor and the ring."""
     matching(parts, (first, second))
@@ -1095,7 +1074,7 @@ def tail_stack(cell, parts, first, second, x, y, count):
             raise ValueError(f"{instance}: the tails sit in the vdd well")
         rows.append((instance, lay.pfet(cell, left, y, size["w"] / 2, size["l"], fingers=count)))
         y = rows[-1][1]["box"].top
-    capacitor = lay.pfet(cell, left, y, cap["w"], cap["l"], fingers=forward_fingers(cap["w"], CAP_FINGER), body="source")
+    capacitor = lay.pfet(cell, left, y, cap["w"], cap["l"], fingers=fingers(cap["w"], CAP_FINGER), body="source")
     inner = capacitor["box"]
     for _, mos in rows:
         inner = inner + mos["box"]
@@ -1291,9 +1270,9 @@ def draw_iso_input_pair(folder):
     pair_y = lay.floor_grid(nm(head - 0.14 - max(row[drain_a].top for row in trial))) / 1000
     ring_top = snap(pair_y + trial[0]["wells"][0].bottom - WELL_GAP)
 
-    # fewest tail forward_fingers whose ring clears the Rw and Rs pairs at the foot
+    # fewest tail fingers whose ring clears the Rw and Rs pairs at the foot
     foot = max(res_height(size[part]["l"]) for part in ("xrw_dif", "xrs_dif")) + RES_CLEAR
-    for count in tail_counts(parts, "xtail_dif"):
+    for count in finger_counts(size["xtail_dif"]["w"] / 2, TAIL_FINGER):
         if ring_top - stack_height(parts, "xtail_dif", count) >= foot:
             break
     else:
@@ -1390,7 +1369,7 @@ def mirror_rows(cell, parts, diode, other, x, y):
     (drain_a, gate, source, body_a), (drain_b, gate_b, source_b, body_b) = parts[diode][1], parts[other][1]
     if drain_a != gate or gate_b != gate or source_b != source or not body_a == body_b == source == "vss":
         raise ValueError("the mirror shares its gate, on the diode's drain, and has its sources on vss")
-    count = forward_fingers(size["w"], MIRROR_FINGER, multiple=4)
+    count = fingers(size["w"], MIRROR_FINGER, multiple=4)
     rows = []
     for first, second in ((drain_a, drain_b), (drain_b, drain_a)):
         regions = [source, source] + [first, source] * (count // 4) + [second, source] * (count // 4) + [source]
@@ -1441,7 +1420,7 @@ def draw_iso_output_stage(folder):
     length = res_height(size["xrs"]["l"])
     foot = max(res_height(size["xrw_ref"]["l"]), res_width(size["xrs"]["w"])) + RES_CLEAR
     upper = 2 * WELL_CLEAR + mirror_height + pair_height
-    for count in tail_counts(parts, "xtail_ref"):
+    for count in finger_counts(size["xtail_ref"]["w"] / 2, TAIL_FINGER):
         if foot + stack_height(parts, "xtail_ref", count) + upper + 2 * OUTER <= MAX_HEIGHT:
             break
     else:
@@ -1594,17 +1573,19 @@ ISLAND_GAP = 0.505  # um, ptap ring to a pfet footprint inside it, for the 0.38 
 
 
 # SIZES
-def fingers(width, widest=FINGER_MAX, multiple=1):
-    """Fewest fingers, a multiple of multiple, of at most widest um each and on the grid."""
+def finger_counts(width, widest=FINGER_MAX, multiple=1):
+    """Finger counts, multiples of multiple, that split width on the grid into fingers of at most widest um,
+    fewest first."""
     total = nm(width)
-    count = multiple
-    while True:
-        finger = total // count
-        if total % count == 0 and finger % lay.GRID == 0 and finger <= nm(widest):
-            return count
-        if finger < 420:
-            raise ValueError(f"w = {width} cannot be split into fingers")
-        count += multiple
+    for count in range(multiple, total // 420 + 1, multiple):
+        if total % count == 0 and (total // count) % lay.GRID == 0 and total // count <= nm(widest):
+            yield count
+
+
+def fingers(width, widest=FINGER_MAX, multiple=1):
+    for count in finger_counts(width, widest, multiple):
+        return count
+    raise ValueError(f"w = {width} cannot be split into fingers of at most {widest} um")
 
 
 def kind_of(model):
@@ -2673,7 +2654,7 @@ def draw_iso_slew_stage(folder):
 
 
 # LEAF CELLS: MIM ARRAY
-ARRAY_FINGER_MAX = 2.0  # um, widest finger in these leaves
+SWITCH_FINGER = 2.0  # um, widest finger of a bottom-plate switch
 ARRAY_TRACK = 0.26  # met1 channel track
 RISER = 0.2  # met2 from a terminal to its track
 PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # ptap ring footprint to the box it surrounds
@@ -2681,16 +2662,6 @@ NTAP_INSET = (RING_GAP + TAP + WELL) / 1000
 
 
 # PLACEMENT HELPERS
-def fingers_for(w, most=ARRAY_FINGER_MAX, even=False):
-    """Fewest fingers of at most `most` um that split w on the grid; even puts the source at both ends."""
-    width = nm(w)
-    count = max(1, -(-width // nm(most)))
-    while True:
-        if (not even or count % 2 == 0) and width % count == 0 and (width // count) % GRID == 0:
-            return count
-        count += 1
-
-
 _scratch = itertools.count()
 
 
@@ -3091,7 +3062,7 @@ def draw_mim_array(folder, name, devices):
             continue
         instance = plan["switches"][bottom]
         _, nodes, sizes = devices[instance]
-        part = Part(layout, nfet, sizes["w"], sizes["l"], fingers=fingers_for(sizes["w"]))
+        part = Part(layout, nfet, sizes["w"], sizes["l"], fingers=fingers(sizes["w"], SWITCH_FINGER))
         door = capm((column, row))
         device = part.place(cell, snap(door.center().x / 1000 - part.width / 2), PTAP_INSET)
         ring = guard_ring(cell, device["box"], "ptap")
