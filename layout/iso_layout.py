@@ -249,14 +249,17 @@ def tap(cell, box, kind, well=True):
     return um(met1)
 
 
-def guard_ring(cell, box, kind, gap=RING_GAP / 1000, fill_well=True):
+def guard_ring(cell, box, kind, gap=RING_GAP / 1000, side=TAP / 1000):
     """A closed tap ring (kind "ptap" or "ntap") around box (um), gap um outside it.
-    An ntap ring sits in an nwell that covers the inside too unless fill_well is False.
-    Returns the four met1 sides and the outer box, implants and well included (um)."""
+    The bottom and top sides are the 0.41 um tap. The left and right sides are side um wide, down to one licon
+    column with 40 nm of tap beside it (SLIM_TAP), as the 0.12 um enclosure along the column is enough (licon.7).
+    An ntap ring's nwell covers the inside too. Returns the four met1 sides and the outer box, implants and
+    well included (um)."""
     if kind not in ("ptap", "ntap"):
         raise ValueError(f"unknown ring kind {kind}")
     inner = grown(to_nm(box), nm(gap))
-    outer = grown(inner, TAP)
+    width = nm(side)
+    outer = db.Box(inner.left - width, inner.bottom - TAP, inner.right + width, inner.top + TAP)
     sides = {
         "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
         "top": db.Box(outer.left, inner.top, outer.right, outer.top),
@@ -264,40 +267,35 @@ def guard_ring(cell, box, kind, gap=RING_GAP / 1000, fill_well=True):
         "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
     }
     implant = "psdm" if kind == "ptap" else "nsdm"
-    for side in sides.values():
-        draw(cell, "tap", side)
-    for side in ("bottom", "top"):
-        draw(cell, implant, grown(sides[side], IMPLANT))
-    for side in ("left", "right"):
-        draw(cell, implant, grown(sides[side], IMPLANT, 0))
+    for name, stripe in sides.items():
+        draw(cell, "tap", stripe)
+        draw(cell, implant, grown(stripe, IMPLANT, IMPLANT if name in ("bottom", "top") else 0))
 
     # contacts along each side
     # The left and right columns stop 120 nm short of the top and bottom stripes so their cuts keep clear of the corners.
     met1 = {}
-    for name, side in sides.items():
+    for name, stripe in sides.items():
         if name in ("bottom", "top"):
-            li = db.Box(side.left + 120, side.bottom + 120, side.right - 120, side.top - 120)
+            li = db.Box(stripe.left + 120, stripe.bottom + 120, stripe.right - 120, stripe.top - 120)
             draw(cell, "li", li)
             cuts(cell, "licon", grown(li, -80, 0), LICON, LICON_SPACE)
             cuts(cell, "mcon", grown(li, -60, 0), MCON, MCON_SPACE)
-            met1[name] = draw(cell, "met1", db.Box(side.left + 45, side.bottom + 45, side.right - 45, side.top - 45))
+            met1[name] = draw(cell, "met1", db.Box(stripe.left + 45, stripe.bottom + 45, stripe.right - 45,
+                                                   stripe.top - 45))
         else:
-            li = db.Box(side.left + 120, side.bottom - 290, side.right - 120, side.top + 290)
-            draw(cell, "li", li)
-            cuts(cell, "licon", grown(side, -120), LICON, LICON_SPACE)
-            cuts(cell, "mcon", db.Box(li.left, side.bottom + 120, li.right, side.top - 120), MCON, MCON_SPACE)
-            met1[name] = draw(cell, "met1", db.Box(side.left + 45, side.bottom - 45, side.right - 45, side.top + 45))
+            centre = stripe.center().x
+            li = draw(cell, "li", db.Box(centre - LICON // 2, stripe.bottom - 290, centre + LICON // 2,
+                                         stripe.top + 290))
+            column = db.Box(li.left, stripe.bottom + 120, li.right, stripe.top - 120)
+            cuts(cell, "licon", column, LICON, LICON_SPACE)
+            cuts(cell, "mcon", column, MCON, MCON_SPACE)
+            half = max(stripe.width() - 90, STRIP) // 2
+            met1[name] = draw(cell, "met1", db.Box(centre - half, stripe.bottom - 45, centre + half, stripe.top + 45))
 
     footprint = grown(outer, IMPLANT)
     if kind == "ntap":
-        # A ring-shaped well is widened to the 0.84 um minimum on both edges.
-        margin = WELL if fill_well else max(WELL, (WELL_MIN - TAP) // 2)
-        footprint = grown(outer, margin)
-        if fill_well:
-            draw(cell, "nwell", footprint)
-        else:
-            for side in sides.values():
-                draw(cell, "nwell", grown(side, margin))
+        footprint = grown(outer, WELL)
+        draw(cell, "nwell", footprint)
     result = {name: um(box) for name, box in met1.items()}
     result["box"] = um(footprint)
     return result
@@ -1559,7 +1557,6 @@ RES_END_GAP = 0.28  # um, rpm end to a tap, which keeps RES_SPACE from the poly
 NFET_GAP = 0.135  # um, ptap ring to an nfet footprint, 0.27 um from diffusion to tap
 PFET_GAP = 0.125  # um, ntap ring to a pfet footprint, so that nsdm and psdm never overlap
 SLIM_TAP = 0.25  # um, tap of a ring's left and right sides, one licon column with 40 nm beside it
-RING_METAL = 0.23  # um, met1 along a slim side, an mcon with 30 nm each side
 ROW_GAP = 0.135  # um, slim ring side to a matched row, whose met1 bars reach its footprint's sides
 TAP_SIDE = 0.375  # um, left or right side of a ptap ring with its implant
 TAP_END = 0.535  # um, bottom or top side of a ptap ring with its implant
@@ -1632,55 +1629,6 @@ def free_x(taken, low, high, prefer, pitches=(PIN_PITCH, TRACK_PITCH)):
         if good:
             return min(good, key=lambda x: abs(x - prefer))
     raise ValueError(f"no free track between {low:.3f} and {high:.3f}")
-
-
-def ring(cell, inner, kind):
-    """A closed guard ring (kind "ptap" or "ntap") whose tap starts exactly at the inner box (um).
-
-    The bottom and top sides are the library's 0.41 um tap. The left and right sides are SLIM_TAP wide, a single
-    licon column with 40 nm of tap beside it and the 0.12 um enclosure along the column (licon.7). An ntap
-    ring's well covers the inside. Returns the four met1 sides and the footprint "box", as guard_ring does."""
-    inner = lay.to_nm(inner)
-    slim, tap = nm(SLIM_TAP), lay.TAP
-    outer = db.Box(inner.left - slim, inner.bottom - tap, inner.right + slim, inner.top + tap)
-    sides = {
-        "bottom": db.Box(outer.left, outer.bottom, outer.right, inner.bottom),
-        "top": db.Box(outer.left, inner.top, outer.right, outer.top),
-        "left": db.Box(outer.left, inner.bottom, inner.left, inner.top),
-        "right": db.Box(inner.right, inner.bottom, outer.right, inner.top),
-    }
-    implant = "psdm" if kind == "ptap" else "nsdm"
-    for name, side in sides.items():
-        draw(cell, "tap", side)
-        draw(cell, implant, lay.grown(side, lay.IMPLANT, lay.IMPLANT if name in ("bottom", "top") else 0))
-
-    # contacts along each side
-    metals = {}
-    for name, side in sides.items():
-        if name in ("bottom", "top"):
-            li = db.Box(side.left + 120, side.bottom + 120, side.right - 120, side.top - 120)
-            draw(cell, "li", li)
-            lay.cuts(cell, "licon", lay.grown(li, -80, 0), lay.LICON, lay.LICON_SPACE)
-            lay.cuts(cell, "mcon", lay.grown(li, -60, 0), lay.MCON, lay.MCON_SPACE)
-            metals[name] = draw(cell, "met1", db.Box(side.left + 45, side.bottom + 45, side.right - 45, side.top - 45))
-        else:
-            centre = side.center().x
-            li = db.Box(centre - lay.LICON // 2, side.bottom - 290, centre + lay.LICON // 2, side.top + 290)
-            draw(cell, "li", li)
-            lay.cuts(cell, "licon", db.Box(li.left, side.bottom + 120, li.right, side.top - 120), lay.LICON,
-                     lay.LICON_SPACE)
-            lay.cuts(cell, "mcon", db.Box(li.left, side.bottom + 120, li.right, side.top - 120), lay.MCON,
-                     lay.MCON_SPACE)
-            half = nm(RING_METAL) // 2
-            metals[name] = draw(cell, "met1", db.Box(centre - half, side.bottom - 45, centre + half, side.top + 45))
-
-    footprint = lay.grown(outer, lay.IMPLANT)
-    if kind == "ntap":
-        footprint = lay.grown(outer, lay.WELL)
-        draw(cell, "nwell", footprint)
-    result = {name: um(box) for name, box in metals.items()}
-    result["box"] = um(footprint)
-    return result
 
 
 # DEVICES
@@ -1995,7 +1943,8 @@ def draw_iso_level_shift(folder):
     floor = snap(drain_y + PAD + METAL_SPACE)
     right = inner_left + inner_width + TAP_SIDE
     inner_top = max(follower.box.top + NFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - TAP_END)
-    pring = ring(cell, db.DBox(inner_left, TAP_END, inner_left + inner_width, inner_top), "ptap")
+    pring = guard_ring(cell, db.DBox(inner_left, TAP_END, inner_left + inner_width, inner_top),
+                       "ptap", gap=0, side=SLIM_TAP)
     implant_fill(cell, pring, res_top)
     tie_head(cell, vss_head, placed[-1]["box"], pring)
     lay.label_box(cell, "met1", pring["bottom"], "vss")
@@ -2027,7 +1976,8 @@ def draw_iso_bias(folder):
     drain_x = free_x(taken, low, max(low, max(taken) + PIN_PITCH), low)
     sink.place(drain_x - offset, TAP_END + NFET_GAP)
     sink.tie_gate()
-    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, sink.box.right + NFET_GAP, sink.box.top + NFET_GAP), "ptap")
+    pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, sink.box.right + NFET_GAP, sink.box.top + NFET_GAP),
+                       "ptap", gap=0, side=SLIM_TAP)
     strap(cell, sink.source, pring["left"])
     lay.label_box(cell, "met1", pring["bottom"], "vss")
 
@@ -2055,7 +2005,7 @@ def draw_iso_bias(folder):
     floor = snap(max(y for _, y in ends.values()) + PAD + METAL_SPACE)
     right = max(column.right + PFET_GAP, sink.box.right + NFET_GAP, riser + PAD)
     inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
-    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, inner_top), "ntap")
+    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, inner_top), "ntap", gap=0, side=SLIM_TAP)
     bridge(cell, nring["box"], (wide, narrow, bypass))
     for device in (wide, narrow):
         device.tie_gate()
@@ -2165,7 +2115,7 @@ def draw_iso_lowpass(folder):
 
     # nmos row
     top = core.place_row(TAP_END + NFET_GAP)
-    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, core.inner_right, top + NFET_GAP), "ptap")
+    pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, core.inner_right, top + NFET_GAP), "ptap", gap=0, side=SLIM_TAP)
     core.tie_sources(pring["bottom"])
     lay.label_box(cell, "met1", pring["bottom"], "vss")
     follower = core.follower
@@ -2182,7 +2132,8 @@ def draw_iso_lowpass(folder):
     floor = snap(output_y + PAD + METAL_SPACE)
     right = core.right + PFET_GAP + WELL_SIDE
     inner_top = max(row_top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
-    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top), "ntap")
+    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top),
+                       "ntap", gap=0, side=SLIM_TAP)
     bridge(cell, nring["box"], (core.inverter_p, core.init, core.source))
     core.tie_body(nring)
     lay.label_box(cell, "met1", nring["top"], "vdd")
@@ -2244,7 +2195,7 @@ def draw_iso_replica(folder):
     row_top = core.place_row(follow.box.top)
     inner_right = max(core.inner_right, *(device.box.right + NFET_GAP for device in (load, shunt, follow)),
                       vcm_x + TRACK_PITCH)
-    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, row_top + NFET_GAP), "ptap")
+    pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, row_top + NFET_GAP), "ptap", gap=0, side=SLIM_TAP)
     implant_fill(cell, pring, res_top)
     tie_head(cell, vss_head, chained[-1]["box"], pring)
     strap(cell, shunt.source, pring["left"])
@@ -2282,7 +2233,8 @@ def draw_iso_replica(folder):
     floor = snap(bias.drain.center().y + PAD + METAL_SPACE)
     right = core.right + PFET_GAP + WELL_SIDE
     inner_top = max(upper_top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
-    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top), "ntap")
+    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top),
+                       "ntap", gap=0, side=SLIM_TAP)
     bridge(cell, nring["box"], (core.inverter_p, core.init, core.source, fvf_source, bias))
     core.tie_body(nring)
     strap(cell, fvf_source.body, nring["left"])
@@ -2544,7 +2496,8 @@ def draw_iso_blr_ota(folder):
                            pair_regions, below=[out, tail], above=[vref, mir, ota])
     lower, upper = rows[-1].drain, pair_row[tail]
     shape(cell, "met1", max(lower.left, upper.left), lower.bottom, min(lower.right, upper.right), upper.top)
-    pring = ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, pair_row["box"].top + NFET_GAP), "ptap")
+    pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, pair_row["box"].top + NFET_GAP),
+                       "ptap", gap=0, side=SLIM_TAP)
     implant_fill(cell, pring, res_top)
     tie_head(cell, other["a"], other["box"], pring)
     lay.label_box(cell, "met1", pring["bottom"], "vss")
@@ -2559,8 +2512,8 @@ def draw_iso_blr_ota(folder):
     headroom = Wiring.headroom(columns, TRACK, pring["box"].right - TRACK, floor)
     inner_top = max(mirror_row["box"].top + PFET_GAP, headroom - WELL_END)
     inner_right = max(mirror_row["box"].right + PFET_GAP,
-                      mir_x + PAD / 2 + METAL_SPACE - (SLIM_TAP - RING_METAL) / 2)
-    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, inner_right, inner_top), "ntap")
+                      mir_x + PAD / 2 + METAL_SPACE - (SLIM_TAP - lay.STRIP / 1000) / 2)
+    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, inner_right, inner_top), "ntap", gap=0, side=SLIM_TAP)
     strap(cell, mirror_row["vdd"], nring["left"])
     lay.label_box(cell, "met1", nring["top"], "vdd")
 
@@ -2617,7 +2570,8 @@ def draw_iso_slew_stage(folder):
     shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
     shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
     inner_right = max(load.box.right + NFET_GAP, placed[-1]["poly"].right + RES_SPACE)
-    pring = ring(cell, db.DBox(inner_left, TAP_END, inner_right, load.box.top + NFET_GAP), "ptap")
+    pring = guard_ring(cell, db.DBox(inner_left, TAP_END, inner_right, load.box.top + NFET_GAP),
+                       "ptap", gap=0, side=SLIM_TAP)
     implant_fill(cell, pring, res_top)
     tie_head(cell, vss_head, placed[-1]["box"], pring)
     lay.label_box(cell, "met1", pring["bottom"], "vss")
@@ -2635,7 +2589,8 @@ def draw_iso_slew_stage(folder):
     floor = snap(drain_y + PAD + METAL_SPACE)
     right = max(pring["box"].right, column.right + PFET_GAP + WELL_SIDE)
     inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
-    nring = ring(cell, db.DBox(WELL_SIDE, base + WELL_END, column.right + PFET_GAP, inner_top), "ntap")
+    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, column.right + PFET_GAP, inner_top),
+                       "ntap", gap=0, side=SLIM_TAP)
     bridge(cell, nring["box"], (limit, stage))
     for device in (limit, stage):
         strap(cell, device.body, nring["left" if device.nets["s"] == "vdd" else "right"])
