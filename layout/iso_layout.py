@@ -2608,55 +2608,13 @@ def draw_iso_slew_stage(folder):
     return finish(layout, cell, folder, frame)
 
 
-# LEAF CELLS: MIM ARRAY
-SWITCH_FINGER = 2.0  # um, widest finger of a bottom-plate switch
-ARRAY_TRACK = 0.26  # met1 channel track
-RISER = 0.2  # met2 from a terminal to its track
-PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # ptap ring footprint to the box it surrounds
-NTAP_INSET = (RING_GAP + TAP + WELL) / 1000
-
-
-# PLACEMENT HELPERS
-_scratch = itertools.count()
-
-
-class Part:
-    """A device drawn into a scratch cell at the origin, then copied into the leaf by place()."""
-
-    def __init__(self, layout, draw, *args, **kwargs):
-        self.layout = layout
-        self.scratch = layout.create_cell(f"scratch{next(_scratch)}")
-        self.terminals = draw(self.scratch, 0, 0, *args, **kwargs)
-        self.width = self.terminals["box"].width()
-        self.height = self.terminals["box"].height()
-
-    def place(self, cell, x, y, mirror=None):
-        """Footprint's lower-left corner to (x, y); mirror "x" swaps left and right, "y" top and bottom."""
-        flip = {None: db.Trans.R0, "x": db.Trans.M90, "y": db.Trans.M0}[mirror]
-        box = db.Box(0, 0, nm(self.width), nm(self.height)).transformed(db.Trans(flip))
-        trans = db.Trans(nm(x) - box.left, nm(y) - box.bottom) * db.Trans(flip)
-        self.scratch.transform(trans)
-        cell.copy_shapes(self.scratch)
-        self.layout.delete_cell(self.scratch.cell_index())
-        moved = trans.to_dtype(0.001)
-        result = {}
-        for name, value in self.terminals.items():
-            if isinstance(value, list):
-                result[name] = [shape.transformed(moved) for shape in value]
-            else:
-                result[name] = value.transformed(moved)
-        return result
-
-
-def far_strip(strips, gate):
-    """The stripe farthest from the gate pad, where a via keeps clear of it."""
-    return max(strips, key=lambda strip: abs(strip.center().x - gate.center().x))
-
-
-# ISO_MIM_ARRAY
+# MIM ARRAY
 # Lengths in nm. The array is planned on a grid of unit sites, core columns 0 to C-1 and rows 0 to R-1,
 # with the dummy ring on columns -1 and C and rows -1 and R.
 GROUND = "vss"
+SWITCH_FINGER = 2.0  # um, widest finger of a bottom-plate switch
+RISER = 0.2  # um, met2 from a switch's drain to its via2
+PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # um, ptap ring footprint to the box it surrounds
 SAME_PLATE = 1000  # capm to capm on one bottom plate
 CROSS_PLATE = 1480  # capm to capm on two plates, for 1.2 um between plates (capm.2b)
 PLATE = 140  # met3 past capm
@@ -3015,24 +2973,21 @@ def draw_mim_array(folder, name, devices):
     for (column, row), bottom in doors.items():
         if row != -1:
             continue
-        instance = plan["switches"][bottom]
-        _, nodes, sizes = devices[instance]
-        part = Part(layout, nfet, sizes["w"], sizes["l"], fingers=fingers(sizes["w"], SWITCH_FINGER))
+        switch = Mos(cell, devices, plan["switches"][bottom], widest=SWITCH_FINGER)
         door = capm((column, row))
-        device = part.place(cell, snap(door.center().x / 1000 - part.width / 2), PTAP_INSET)
-        ring = guard_ring(cell, device["box"], "ptap")
+        switch.place(snap(door.center().x / 1000 - switch.width / 2), PTAP_INSET)
+        ring = guard_ring(cell, switch.box, "ptap")
         box = to_nm(ring["box"])
         if box.left < door.left - plan["column_gap"][column - 1] // 2 or \
                 box.right > door.right + plan["column_gap"][column] // 2:
-            raise ValueError(f"switch {instance} does not fit its door")
+            raise ValueError(f"switch {switch.name} does not fit its door")
 
-        source = device["source"]
+        source = switch.source
         shape(cell, "met1", source.left, ring["bottom"].top - 0.01, source.right, source.bottom + 0.01)
         via(cell, snap(ring["bottom"].right - 0.3), snap(ring["bottom"].center().y), "met1", "met3")
 
         # The drain via1 lands on the bar, and via2 0.6 um higher, where its wider pad clears the gate pad.
-        drain = far_strip(device["drains"], device["gate"])
-        drain_x, drain_y = snap(drain.center().x), snap(device["drain"].center().y)
+        drain_x, drain_y = switch.edge_drain(), snap(switch.drain.center().y)
         via(cell, drain_x, drain_y)
         wire(cell, "met2", [(drain_x, drain_y), (drain_x, drain_y + 0.6)], RISER)
         via(cell, drain_x, snap(drain_y + 0.6), "met2", "met3")
@@ -3044,11 +2999,10 @@ def draw_mim_array(folder, name, devices):
             raise ValueError(f"the lead of {bottom} is too close to the rail")
         draw(cell, "met3", lead)
 
-        gate = device["gate"].center()
-        gate_x = snap(gate.x)
-        via(cell, gate_x, snap(gate.y))
-        wire(cell, "met2", [(gate_x, snap(gate.y)), (gate_x, 0.15)], 0.3)
-        label_box(cell, "met2", db.DBox(gate_x - 0.15, 0, gate_x + 0.15, 0.3), nodes[1])
+        gate_x, gate_y = switch.pad()
+        via(cell, gate_x, gate_y)
+        wire(cell, "met2", [(gate_x, gate_y), (gate_x, 0.15)], 0.3)
+        label_box(cell, "met2", db.DBox(gate_x - 0.15, 0, gate_x + 0.15, 0.3), switch.nets["g"])
 
     for net, pin in pins.items():
         label_box(cell, "met3", pin.to_dtype(0.001), net)
