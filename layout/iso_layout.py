@@ -1002,7 +1002,7 @@ def texts(cell, layer):
     return [shape.text for shape in shapes.each() if shape.is_text()]
 
 
-def forward_finish(layout, cell, folder, frame):
+def finish(layout, cell, folder, frame):
     """Move the frame's corner to the origin and write folder/CELL.gds."""
     if frame.height() > MAX_HEIGHT + 0.001:
         raise ValueError(f"{cell.name} is {frame.height():.2f} um tall, above the {MAX_HEIGHT} um of the floorplan")
@@ -1234,7 +1234,7 @@ def draw_iso_differentiator(folder):
         if abs(x - head.center().x) > 0.001:
             jog(cell, x, head.center().x, y)
         pin(cell, net, x, y, frame)
-    return forward_finish(layout, cell, folder, frame)
+    return finish(layout, cell, folder, frame)
 
 
 # INPUT PAIR
@@ -1355,7 +1355,7 @@ def draw_iso_input_pair(folder):
     x, y = head_via(cell, bias["b"])
     pin(cell, ibp, x, y, frame)
     vdd_pin(cell, nring, frame, snap(ring["right"].center().x))
-    return forward_finish(layout, cell, folder, frame)
+    return finish(layout, cell, folder, frame)
 
 
 # OUTPUT STAGE
@@ -1542,7 +1542,7 @@ def draw_iso_output_stage(folder):
         jog(cell, ibp_x, x, y)
     pin(cell, ibp, ibp_x, y, frame)
     vdd_pin(cell, nring, frame, snap(ring["right"].center().x))
-    return forward_finish(layout, cell, folder, frame)
+    return finish(layout, cell, folder, frame)
 
 
 # LEAF CELLS: RESTORER
@@ -1563,7 +1563,6 @@ TAP_END = 0.535  # um, bottom or top side of a ptap ring with its implant
 WELL_SIDE = 0.43  # um, left or right side of an ntap ring with its well
 WELL_END = 0.59  # um, bottom or top side of an ntap ring with its well
 RING_CLEAR = 0.1  # um, ptap ring footprint to an ntap ring footprint
-HEIGHT_LIMIT = 91.0  # um, tallest leaf in the floorplan
 NFET_EXTRA = 1.65  # um, a library nfet's height beyond its finger
 FET_GAP = 0.4  # um, nfet to pfet footprints, for the nsdm spacing to the pfet's body tap
 ISLAND_GAP = 0.505  # um, ptap ring to a pfet footprint inside it, for the 0.38 um psdm spacing
@@ -1895,15 +1894,6 @@ class Wiring:
             self.add(net, db.DBox(place - TRACK / 2, y - TRACK / 2, place + TRACK / 2, top))
             lay.label(self.cell, "met2", place, snap(top - LABEL_INSET), net)
         return places
-
-
-def finish(layout, cell, folder, frame):
-    """Move the frame's lower-left corner to the origin and write folder/CELL.gds."""
-    shift = db.DTrans(db.DVector(-frame.left, -frame.bottom))
-    cell.transform(shift)
-    folder.mkdir(parents=True, exist_ok=True)
-    lay.save(layout, cell, folder)
-    return frame.transformed(shift)
 
 
 # LEVEL SHIFTER
@@ -2475,7 +2465,7 @@ def draw_iso_blr_ota(folder):
              + matched_height("pfet", mirror["l"], mirror["w"] / mirror_units / 2, mirror_gates, mirror_regions,
                               [mir, ota], ["vdd"])
              + NFET_GAP + TAP_END + RING_CLEAR + 2 * (WELL_END + PFET_GAP) + PIN_PITCH)
-    rows_fit = int((HEIGHT_LIMIT - res_top - above) // (finger + NFET_EXTRA))
+    rows_fit = int((MAX_HEIGHT - res_top - above) // (finger + NFET_EXTRA))
     divisors = [d for d in range(1, count + 1) if count % d == 0]
     per_row = max([d for d in divisors if row_width(d, tail_length) <= room] or [1])
     per_row = min([d for d in divisors if d >= per_row and count // d <= max(rows_fit, 1)] or [count])
