@@ -734,15 +734,20 @@ def implant(resistor):
     return db.DBox(poly.left - reach, poly.bottom - reach, poly.right + reach, poly.top + reach)
 
 
-def psdm_fill(cell, resistors, left=None, bottom=None, right=None, top=None):
+def psdm_fill(cell, placed, left=None, bottom=None, right=None, top=None):
     """psdm over a block of resistors, out to any edge given, where it must merge with a ring's.
     Side by side resistors at the poly.9 pitch keep only 0.26 um between their own implants."""
-    block = implant(resistors[0])
-    for resistor in resistors:
+    block = implant(placed[0])
+    for resistor in placed:
         block = block + implant(resistor)
     edges = [block.left if left is None else left, block.bottom if bottom is None else bottom,
              block.right if right is None else right, block.top if top is None else top]
     return shape(cell, "psdm", *edges)
+
+
+def ring_lines(ring, *sides):
+    """Centre lines of a ring's tap sides by name, as psdm_fill takes its edges."""
+    return {side: ring[side].center().x if side in ("left", "right") else ring[side].center().y for side in sides}
 
 
 # ROW PIECES
@@ -968,24 +973,29 @@ def ports(name):
     raise ValueError(f"{name} has no .subckt line")
 
 
-def gain_chain(parts, start, end):
-    """The res_high_po segments in series from net start to net end, in order, and the other resistors."""
-    resistors = {name: nodes for name, (model, nodes, _) in parts.items() if model.endswith("res_high_po")}
-    chain, node = [], start
+def chain(parts, start, end):
+    """The res_high_po instances in series from net start to net end, in order."""
+    pool = {name: nodes[:2] for name, (model, nodes, _) in parts.items() if model.endswith("res_high_po")}
+    order, node = [], start
     while node != end:
-        name = next(name for name, nodes in resistors.items() if name not in chain and node in nodes[:2])
-        chain.append(name)
-        first, second = resistors[name][:2]
+        name = next(name for name, nodes in pool.items() if name not in order and node in nodes)
+        order.append(name)
+        first, second = pool[name]
         node = second if first == node else first
-    return chain, [name for name in resistors if name not in chain]
+    return order
 
 
-def ends(parts, instance, low):
-    """The nets of a two-terminal instance as (bottom, top), with net low at the bottom."""
+def other_resistors(parts, used):
+    """The res_high_po instances that are not in used."""
+    return [name for name, (model, _, _) in parts.items() if model.endswith("res_high_po") and name not in used]
+
+
+def other_end(parts, instance, net):
+    """The net at the other end of a two-terminal instance from net."""
     first, second = parts[instance][1][:2]
-    if low not in (first, second):
-        raise ValueError(f"{instance} does not reach {low}")
-    return (first, second) if first == low else (second, first)
+    if net not in (first, second):
+        raise ValueError(f"{instance} does not reach {net}")
+    return second if first == net else first
 
 
 def spread(xs):
@@ -1138,7 +1148,7 @@ def rw_pair(cell, parts, names, x, tails, xs, ring):
     w, l = parts[names[0]][2]["w"], parts[names[0]][2]["l"]
     drawn = []
     for name, centre, track_x in zip(names, (x, snap(x + res_pitch(w, w))), xs):
-        ws = ends(parts, name, "vdd")[1]
+        ws = other_end(parts, name, "vdd")
         instance = next(instance for instance, _ in tails if parts[instance][1][2] == ws)
         resistor = res_column(cell, centre, 0, w, l)
         collect(cell, track_x, [mos["source"] for part, mos in tails if part == instance],
@@ -1190,43 +1200,32 @@ def draw_iso_differentiator(folder):
     name = "iso_differentiator"
     parts = lay.subcircuit(name)
     layout, cell = lay.new_cell(name)
-    chain, others = gain_chain(parts, "in", "dif")
+    order = chain(parts, "in", "dif")
+    others = other_resistors(parts, order)
     if len(others) != 1:
         raise ValueError(f"{name}: expected one resistor besides the chain, found {others}")
-    (rd_name,) = others
-    vcm = [net for net in parts[rd_name][1][:2] if net != "dif"][0]
-    size = {instance: parts[instance][2] for instance in parts}
+    vcm = other_end(parts, others[0], "dif")
 
     # serpentine from in at the bottom left, Rd last beside the dif head
-    centres = res_centres(0, [size[instance]["w"] for instance in chain + [rd_name]])
-    segments = [res_column(cell, centre, 0, size[instance]["w"], size[instance]["l"])
-                for centre, instance in zip(centres, chain)]
-    for index in range(len(segments) - 1):
-        end = "b" if index % 2 == 0 else "a"
-        join_heads(cell, segments[index][end], segments[index + 1][end])
-    dif_end = "b" if len(segments) % 2 else "a"
-    last = segments[-1][dif_end]
-    if dif_end == "a":
-        rd = res_column(cell, centres[-1], 0, size[rd_name]["w"], size[rd_name]["l"])
-        dif_head, vcm_head = rd["a"], rd["b"]
-    else:
-        bottom = snap(segments[-1]["box"].top - res_height(size[rd_name]["l"]))
-        rd = res_column(cell, centres[-1], bottom, size[rd_name]["w"], size[rd_name]["l"])
-        dif_head, vcm_head = rd["b"], rd["a"]
-    join_heads(cell, last, dif_head)
+    segments = resistors(cell, parts, order, 0, 0)
+    in_head, dif_head = serpentine(cell, segments, start="b")
+    low = dif_head.center().y < segments[-1]["box"].center().y
+    rd = resistors(cell, parts, others, snap(segments[-1]["poly"].right + RES_SPACE), 0,
+                   tops=None if low else segments[-1]["box"].top)[0]
+    join_heads(cell, dif_head, rd["a" if low else "b"])
+    vcm_head = rd["b" if low else "a"]
 
-    resistors = segments + [rd]
-    inner = resistors[0]["box"]
-    for resistor in resistors:
+    drawn = segments + [rd]
+    inner = drawn[0]["box"]
+    for resistor in drawn:
         inner = inner + resistor["box"]
     ring = lay.guard_ring(cell, inner, "ptap", gap=FORWARD_RING_GAP)
-    psdm_fill(cell, resistors, ring["left"].center().x, ring["bottom"].center().y, ring["right"].center().x,
-              ring["top"].center().y)
+    psdm_fill(cell, drawn, **ring_lines(ring, "left", "bottom", "right", "top"))
     lay.label_box(cell, "met1", ring["top"], "vss")
     frame = ring["box"]
 
     # pins on the top edge
-    heads = [("in", segments[0]["a"]), ("dif", last), (vcm, vcm_head)]
+    heads = [("in", in_head), ("dif", dif_head), (vcm, vcm_head)]
     xs = spread([head.center().x for _, head in heads])
     for (net, head), x in zip(heads, xs):
         y = snap(head.center().y)
@@ -1244,12 +1243,12 @@ def draw_iso_input_pair(folder):
     layout, cell = lay.new_cell(name)
     size = {instance: parts[instance][2] for instance in parts}
     matching(parts, ("xrs_dif", "xrs_ref"))
-    loads = {net: gain_chain(parts, net, "vss")[0] for net in ("pdif", "pref")}
+    loads = {net: chain(parts, net, "vss") for net in ("pdif", "pref")}
     if len(loads["pdif"]) != len(loads["pref"]):
         raise ValueError("the two loads must have the same segments")
     matching(parts, *zip(loads["pdif"], loads["pref"]))
     ibp = [net for net in parts["xrbias"][1][:2] if net in ports(name)][0]
-    if ends(parts, "xrbias", ibp)[1] != parts["xtail_dif"][1][1]:
+    if other_end(parts, "xrbias", ibp) != parts["xtail_dif"][1][1]:
         raise ValueError("the bias resistor feeds the tails' gates")
     bias_w, bias_l = size["xrbias"]["w"], size["xrbias"]["l"]
     load_w = size[loads["pdif"][0]]["w"]
@@ -1303,12 +1302,11 @@ def draw_iso_input_pair(folder):
     for stack in drawn.values():
         foot_head = stack[0]["a"]
         shape(cell, "met1", foot_head.left, ring["bottom"].center().y, foot_head.right, foot_head.top)
-    edges = {"bottom": ring["bottom"].center().y, "top": ring["top"].center().y}
-    psdm_fill(cell, [part for stack in drawn.values() for part in stack], right=ring["right"].center().x, **edges)
+    psdm_fill(cell, [part for stack in drawn.values() for part in stack], **ring_lines(ring, "bottom", "top", "right"))
 
     # bias resistor up the left edge
     bias = res_column(cell, ca, snap(height - res_height(bias_l)), bias_w, bias_l)
-    psdm_fill(cell, [bias], left=ring["left"].center().x, **edges)
+    psdm_fill(cell, [bias], **ring_lines(ring, "left", "bottom", "top"))
 
     # pair and tails
     rows, _, pair_gap = cross_pair(cell, parts, "xm_dif", "xm_ref", pair_left, pair_y)
@@ -1327,9 +1325,9 @@ def draw_iso_input_pair(folder):
     if rs["xrs_ref"]["b"].center().x > xs[3] or rs["xrs_dif"]["b"].center().x < xs[4]:
         raise ValueError("the source drops must run outwards")
     join_heads(cell, rs["xrs_ref"]["a"], rs["xrs_dif"]["a"])
-    psdm_fill(cell, rw + list(rs.values()), bottom=edges["bottom"])
-    mid = ends(parts, "xrs_ref", source_b)[1]
-    if ends(parts, "xrs_dif", mid)[1] != source_a:
+    psdm_fill(cell, rw + list(rs.values()), **ring_lines(ring, "bottom"))
+    mid = other_end(parts, "xrs_ref", source_b)
+    if other_end(parts, "xrs_dif", mid) != source_a:
         raise ValueError("the Rs pair joins the two sources at mid")
 
     # source nets from the Rs heads up through the tails to the pair
@@ -1404,10 +1402,10 @@ def draw_iso_output_stage(folder):
     pins = ports(name)
     ibp = next(net for part in parts if part.startswith("xrbias") for net in parts[part][1][:2] if net in pins)
     out = [net for net in parts["xrf"][1][:2] if net in pins][0]
-    chain, _ = gain_chain(parts, ibp, parts["xtail_ref"][1][1])
-    if len(chain) != 3 or len({size[part]["w"] for part in chain} | {size["xrf"]["w"]}) != 1:
+    filter_chain = chain(parts, ibp, parts["xtail_ref"][1][1])
+    if len(filter_chain) != 3 or len({size[part]["w"] for part in filter_chain} | {size["xrf"]["w"]}) != 1:
         raise ValueError("the bias filter must be three segments as wide as Rf")
-    bias_w, rf_w, rw_w = size[chain[0]]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
+    bias_w, rf_w, rw_w = size[filter_chain[0]]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
 
     # heights up the device column
     scratch_layout, scratch = lay.new_cell("scratch")
@@ -1463,12 +1461,12 @@ def draw_iso_output_stage(folder):
     gate_a, gate_b = nets["gates"]
     source_a, source_b = nets["sources"]
     drain_a, drain_b = nets["drains"]
-    if drain_b != out or drain_a != gate or ends(parts, "xrf", out)[1] != gate:
+    if drain_b != out or drain_a != gate or other_end(parts, "xrf", out) != gate:
         raise ValueError("the pair drives the mirror's diode and out, which Rf joins")
     height = rows[-1]["box"].top
 
     # bias filter down the first column and up under Rf, whose foot the last segment must clear
-    upper, lower, last = (size[part]["l"] for part in chain)
+    upper, lower, last = (size[part]["l"] for part in filter_chain)
     base = snap(height - res_height(upper) - stacked(lower))
     rf = res_column(cell, cb, snap(height - res_height(size["xrf"]["l"])), rf_w, size["xrf"]["l"])
     if base < 0 or base + stacked(last) > rf["box"].bottom:
@@ -1484,18 +1482,17 @@ def draw_iso_output_stage(folder):
     ring = lay.guard_ring(cell, db.DBox(0, 0, right, height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
     lay.label_box(cell, "met1", ring["top"], "vss")
-    edges = {"bottom": ring["bottom"].center().y, "top": ring["top"].center().y}
-    psdm_fill(cell, filters + [rf], left=ring["left"].center().x, **edges)
+    psdm_fill(cell, filters + [rf], **ring_lines(ring, "left", "bottom", "top"))
     for row in mirror:
         tie_right(cell, row[source], ring)
 
     # Rw pair at the foot under its tracks, Rs across the source tracks beside it
     rw = rw_pair(cell, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
-    psdm_fill(cell, rw, bottom=edges["bottom"])
+    psdm_fill(cell, rw, **ring_lines(ring, "bottom"))
     rs = lay.res_high_po(cell, rs_left(gap), 0, size["xrs"]["w"], size["xrs"]["l"], vertical=False)
     if rs["box"].right > right or rs["a"].center().x > xs[3] or rs["b"].center().x < xs[4]:
         raise ValueError("Rs must fit the device column with a head either side of the source tracks")
-    psdm_fill(cell, [rs], bottom=edges["bottom"], right=ring["right"].center().x)
+    psdm_fill(cell, [rs], **ring_lines(ring, "bottom", "right"))
 
     # source nets from the Rs heads up through the tails and the mirror to the pair
     for x, net, end in ((xs[3], source_b, "a"), (xs[4], source_a, "b")):
@@ -1730,51 +1727,29 @@ def bridge(cell, ring_box, devices):
 
 
 # RESISTORS
-def rpm_side(width):
-    """rpm past the poly on either long side of a lone resistor."""
-    return (max(width + 2 * lay.RES_RPM / 1000, lay.RES_RPM_MIN / 1000) - width) / 2
-
-
 def resistors(cell, parts, names, left, bottom, tops=None):
-    """Resistors side by side, first poly's left edge at x = left and every rpm's bottom at y = bottom
-    (or every rpm's top at y = tops). Neighbours keep RES_SPACE between their polys and share their rpm.
-    Returns a list of {"a", "b", "box", "poly"} in um."""
-    placed, x = [], left
-    for index, name in enumerate(names):
-        sizes = parts[name][2]
-        width, length = sizes["w"], sizes["l"]
-        height = length + 2 * (lay.RES_HEAD - 80) / 1000 + 2 * lay.RES_RPM / 1000
-        y = bottom if tops is None else snap(tops - height)
-        if index:
-            x = snap(x + RES_SPACE)
-        drawn = lay.res_high_po(cell, snap(x - rpm_side(width)), y, width, length)
-        drawn["poly"] = db.DBox(x, drawn["box"].bottom, snap(x + width), drawn["box"].top)
+    """The instances names side by side at the poly.9 pitch, the first poly's left edge at x = left and every
+    rpm's bottom at y = bottom (or every rpm's top at y = tops). Returns {"a", "b", "box", "poly"} of each."""
+    widths = [parts[name][2]["w"] for name in names]
+    placed = []
+    for name, centre in zip(names, res_centres(left - (res_width(widths[0]) - widths[0]) / 2, widths)):
+        width, length = parts[name][2]["w"], parts[name][2]["l"]
+        drawn = res_column(cell, centre, bottom if tops is None else snap(tops - res_height(length)), width, length)
+        drawn["poly"] = db.DBox(snap(centre - width / 2), drawn["box"].bottom, snap(centre + width / 2),
+                                drawn["box"].top)
         placed.append(drawn)
-        x = snap(x + width)
     return placed
 
 
-def chain(parts, start, end):
-    """The res_high_po instances in series from net start to net end, in order."""
-    pool = {name: nodes[:2] for name, (model, nodes, _) in parts.items() if kind_of(model) == "res"}
-    order, node = [], start
-    while node != end:
-        name = next(name for name, nodes in pool.items() if name not in order and node in nodes)
-        order.append(name)
-        first, second = pool[name]
-        node = second if first == node else first
-    return order
-
-
-def serpentine(cell, segments):
-    """Join side-by-side segments head to head, the first at the bottom. Returns the free heads (first, last)."""
-    for index in range(len(segments) - 1):
-        end = "a" if index % 2 == 0 else "b"
-        one, other = segments[index][end], segments[index + 1][end]
-        shape(cell, "met1", one.left, max(one.bottom, other.bottom), other.right, min(one.top, other.top))
-    first = segments[0]["b"]
-    last = segments[-1]["b" if len(segments) % 2 == 0 else "a"]
-    return first, last
+def serpentine(cell, segments, start="a"):
+    """Join side-by-side segments head to head, the first two at their start heads ("a" at the bottom, "b" at
+    the top). Returns the free heads of the first and the last segment."""
+    flip = {"a": "b", "b": "a"}
+    end = start
+    for one, other in zip(segments, segments[1:]):
+        join_heads(cell, one[end], other[end])
+        end = flip[end]
+    return segments[0][flip[start]], segments[-1][end]
 
 
 def tie_head(cell, head, box, sides):
@@ -1783,13 +1758,6 @@ def tie_head(cell, head, box, sides):
         shape(cell, "met1", head.left, sides["bottom"].top - 0.1, head.right, head.top)
     else:
         strap(cell, head, sides["right"])
-
-
-def implant_fill(cell, ring_sides, top):
-    """psdm over a resistor block from the ring's tap centres up to y = top, so that the segments' own
-    implants and the ring's merge instead of keeping the 0.38 um psdm spacing."""
-    left, right, bottom = ring_sides["left"], ring_sides["right"], ring_sides["bottom"]
-    shape(cell, "psdm", left.center().x, bottom.center().y, right.center().x, top)
 
 
 # TRACKS AND PINS
@@ -1906,10 +1874,10 @@ def draw_iso_level_shift(folder):
     segments = chain(parts, follower.nets["s"], "vss")
 
     # sink segments
-    res_width = sum(parts[name][2]["w"] for name in segments) + RES_SPACE * (len(segments) - 1)
-    inner_width = max(follower.width + 2 * NFET_GAP, res_width + 2 * RES_SPACE)
+    span = sum(parts[name][2]["w"] for name in segments) + RES_SPACE * (len(segments) - 1)
+    inner_width = max(follower.width + 2 * NFET_GAP, span + 2 * RES_SPACE)
     inner_left = TAP_SIDE
-    placed = resistors(cell, parts, segments, snap(inner_left + (inner_width - res_width) / 2),
+    placed = resistors(cell, parts, segments, snap(inner_left + (inner_width - span) / 2),
                        snap(TAP_END + RES_END_GAP))
     head, vss_head = serpentine(cell, placed)
     res_top = max(resistor["box"].top for resistor in placed)
@@ -1935,7 +1903,7 @@ def draw_iso_level_shift(folder):
     inner_top = max(follower.box.top + NFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - TAP_END)
     pring = guard_ring(cell, db.DBox(inner_left, TAP_END, inner_left + inner_width, inner_top),
                        "ptap", gap=0, side=SLIM_TAP)
-    implant_fill(cell, pring, res_top)
+    psdm_fill(cell, placed, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, vss_head, placed[-1]["box"], pring)
     lay.label_box(cell, "met1", pring["bottom"], "vss")
     frame = pring["box"]
@@ -2143,7 +2111,7 @@ def draw_iso_replica(folder):
     follow = Mos(cell, parts, "xfollow", widest=TALL_FINGER)
     fvf_source, bias = Mos(cell, parts, "xsource_fvf"), Mos(cell, parts, "xsource")
     segments = chain(parts, load.nets["s"], "vss")
-    isolation = next(name for name, (model, _, _) in parts.items() if kind_of(model) == "res" and name not in segments)
+    isolation = other_resistors(parts, segments)[0]
 
     # columns and tracks
     # The fvf source is mirrored so that its pad meets the bias source's pad.
@@ -2186,7 +2154,7 @@ def draw_iso_replica(folder):
     inner_right = max(core.inner_right, *(device.box.right + NFET_GAP for device in (load, shunt, follow)),
                       vcm_x + TRACK_PITCH)
     pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, row_top + NFET_GAP), "ptap", gap=0, side=SLIM_TAP)
-    implant_fill(cell, pring, res_top)
+    psdm_fill(cell, chained, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, vss_head, chained[-1]["box"], pring)
     strap(cell, shunt.source, pring["left"])
     core.tie_sources(pring["left"], down=False)
@@ -2211,8 +2179,7 @@ def draw_iso_replica(folder):
     wiring.track(shunt.nets["g"], fvf_x, [shunt.pad()[1], reach(cell, follow.drain, fvf_x)[1],
                                           reach(cell, fvf_source.drain, fvf_x)[1]])
     wiring.track(follow.nets["s"], held_x, [resistor["b"].center().y, shunt.drain.center().y])
-    ends_of_isolation = parts[isolation][1][:2]
-    vcm = ends_of_isolation[1] if ends_of_isolation[0] == follow.nets["s"] else ends_of_isolation[0]
+    vcm = other_end(parts, isolation, follow.nets["s"])
     low = snap(resistor["a"].center().y)
     wiring.drop(vcm, held_x, low)
     wiring.jog(vcm, low, held_x, vcm_x)
@@ -2407,16 +2374,14 @@ def draw_iso_blr_ota(folder):
     layout, cell = lay.new_cell("iso_blr_ota")
     wiring = Wiring(cell)
     size = {name: parts[name][2] for name in parts}
-    for one, other in (("xm_ref", "xm_out"), ("xp_ref", "xp_out")):
-        if size[one] != size[other]:
-            raise ValueError(f"{one} and {other} must match")
+    matching(parts, ("xm_ref", "xm_out"), ("xp_ref", "xp_out"))
     mir, vref, tail = parts["xm_ref"][1][:3]
     ota, out = parts["xm_out"][1][:2]
     bias, degeneration = parts["xtail"][1][1:3]
     segments = chain(parts, ota, mir)
     if len(segments) % 2:
         raise ValueError("Rg needs an even number of segments, so that both of its ends are at the top")
-    extras = [name for name, (model, _, _) in parts.items() if kind_of(model) == "res" and name not in segments]
+    extras = other_resistors(parts, segments)
     if len(extras) != 1 or set(parts[extras[0]][1][:2]) != {degeneration, "vss"}:
         raise ValueError("expected one tail resistor from the tail source to vss")
     degenerate = extras[0]
@@ -2488,7 +2453,7 @@ def draw_iso_blr_ota(folder):
     shape(cell, "met1", max(lower.left, upper.left), lower.bottom, min(lower.right, upper.right), upper.top)
     pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, inner_right, pair_row["box"].top + NFET_GAP),
                        "ptap", gap=0, side=SLIM_TAP)
-    implant_fill(cell, pring, res_top)
+    psdm_fill(cell, placed, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, other["a"], other["box"], pring)
     lay.label_box(cell, "met1", pring["bottom"], "vss")
 
@@ -2562,7 +2527,7 @@ def draw_iso_slew_stage(folder):
     inner_right = max(load.box.right + NFET_GAP, placed[-1]["poly"].right + RES_SPACE)
     pring = guard_ring(cell, db.DBox(inner_left, TAP_END, inner_right, load.box.top + NFET_GAP),
                        "ptap", gap=0, side=SLIM_TAP)
-    implant_fill(cell, pring, res_top)
+    psdm_fill(cell, placed, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, vss_head, placed[-1]["box"], pring)
     lay.label_box(cell, "met1", pring["bottom"], "vss")
 
