@@ -643,23 +643,6 @@ def pin(cell, name, x, low, frame):
     lay.label(cell, "met2", snap(x), snap(frame.top - 0.15), name)
 
 
-def tie_right(cell, bar, ring):
-    """Carry a met1 bar right to the ring's right side."""
-    shape(cell, "met1", bar.left, bar.bottom, ring["right"].center().x, bar.top)
-
-
-def forward_bridge(cell, ring, mosfets):
-    """nsdm across an ntap ring at the body stripe of each pfet inside it, the lowest ones down to the ring.
-    The implants would otherwise sit closer than the 0.38 um nsdm spacing."""
-    reach = (lay.TAP / 2 + lay.IMPLANT) / 1000
-    left, right = ring["left"].center().x, ring["right"].center().x
-    lowest = min(mos["body"].center().y for mos in mosfets)
-    for mos in mosfets:
-        y = mos["body"].center().y
-        bottom = ring["bottom"].center().y if y == lowest else y - reach
-        shape(cell, "nsdm", left, bottom, right, y + reach)
-
-
 # RESISTORS
 def res_width(w):
     """Width of the rpm box of a res_high_po of width w."""
@@ -1068,11 +1051,10 @@ def ring_width(parts, first, count):
 def tail_stack(cell, parts, first, second, x, y, count):
     """The two tails in rows A B B A of count fingers, with the filter capacitor on top, left aligned in one
     ntap ring whose footprint starts at (x, y). Bodies, and the capacitor's source and drain, are tied to the
-    ring. Returns the rows as (instance, pfet), the capacitor and the ring."""
+    ring. Returns the rows, the capacitor and the ring."""
     matching(parts, (first, second))
-    size = parts[first][2]
-    _, nodes, cap = parts["xcbias"]
-    if not nodes[0] == nodes[2] == nodes[3] == "vdd":
+    half = parts[first][2]["w"] / 2
+    if not parts["xcbias"][1][0] == parts["xcbias"][1][2] == parts["xcbias"][1][3] == "vdd":
         raise ValueError("xcbias must have drain, source and body on vdd")
     margin = FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000
     left, y = snap(x + margin), snap(y + margin)
@@ -1080,18 +1062,16 @@ def tail_stack(cell, parts, first, second, x, y, count):
     for instance in (first, second, second, first):
         if parts[instance][1][3] != "vdd":
             raise ValueError(f"{instance}: the tails sit in the vdd well")
-        rows.append((instance, lay.pfet(cell, left, y, size["w"] / 2, size["l"], fingers=count)))
-        y = rows[-1][1]["box"].top
-    capacitor = lay.pfet(cell, left, y, cap["w"], cap["l"], fingers=fingers(cap["w"], CAP_FINGER), body="source")
-    inner = capacitor["box"]
-    for _, mos in rows:
-        inner = inner + mos["box"]
+        rows.append(Mos(cell, parts, instance, widest=half / count, width=half).place(left, y))
+        y = rows[-1].box.top
+    capacitor = Mos(cell, parts, "xcbias", widest=CAP_FINGER).place(left, y)
+    inner = capacitor.box
+    for row in rows:
+        inner = inner + row.box
     ring = lay.guard_ring(cell, inner, "ntap", gap=FORWARD_RING_GAP)
-    forward_bridge(cell, ring, [mos for _, mos in rows] + [capacitor])
-    for _, mos in rows:
-        tie_right(cell, mos["body"], ring)
-    tie_right(cell, capacitor["body"], ring)
-    tie_right(cell, capacitor["drain"], ring)
+    bridge(cell, ring, rows + [capacitor])
+    for bar in [row.body for row in rows] + [capacitor.body, capacitor.drain]:
+        strap(cell, bar, ring["right"])
     return rows, capacitor, ring
 
 
@@ -1132,9 +1112,9 @@ def drop(cell, x, head, y=None):
 def tail_tracks(tails, gap):
     """x of the met2 tracks over the tails, which draw no met2 of their own: pbias on the gate pads, the two
     ws nets beside it, then the second and the first drain net under the pair's gap slots."""
-    gate = snap(tails[0][1]["gate"].center().x)
+    gate = snap(tails[0].gate.center().x)
     xs = [gate, snap(gate + FORWARD_TRACK), snap(gate + 2 * FORWARD_TRACK), snap(gap - SLOT), gap]
-    drain = tails[0][1]["drain"]
+    drain = tails[0].drain
     if xs[2] + FORWARD_TRACK > xs[3] or xs[4] + PAD / 2 > drain.right or xs[3] - PAD / 2 < drain.left:
         raise ValueError("the tail tracks do not fit over the drain bars")
     return xs
@@ -1149,10 +1129,8 @@ def rw_pair(cell, parts, names, x, tails, xs, ring):
     drawn = []
     for name, centre, track_x in zip(names, (x, snap(x + res_pitch(w, w))), xs):
         ws = other_end(parts, name, "vdd")
-        instance = next(instance for instance, _ in tails if parts[instance][1][2] == ws)
         resistor = res_column(cell, centre, 0, w, l)
-        collect(cell, track_x, [mos["source"] for part, mos in tails if part == instance],
-                low=snap(resistor["a"].center().y))
+        collect(cell, track_x, [mos.source for mos in tails if mos.nets["s"] == ws], low=snap(resistor["a"].center().y))
         drop(cell, track_x, resistor["a"])
         drawn.append(resistor)
     if drawn[0]["a"].center().x > xs[0] or drawn[1]["a"].center().x < xs[1]:
@@ -1166,7 +1144,7 @@ def rw_pair(cell, parts, names, x, tails, xs, ring):
 def pbias_exit(cell, tails, capacitor, gate_x, head):
     """The pbias track over the gate pads, and its exit to the left at the bias resistor's head."""
     y = snap(head.center().y)
-    collect(cell, gate_x, [mos["gate"] for _, mos in tails] + [capacitor["gate"]], low=y, high=y)
+    collect(cell, gate_x, [mos.gate for mos in tails] + [capacitor.gate], low=y, high=y)
     jog(cell, head.center().x, gate_x, y)
     head_via(cell, head, y)
     return y
@@ -1332,8 +1310,7 @@ def draw_iso_input_pair(folder):
 
     # source nets from the Rs heads up through the tails to the pair
     for x, net, part in ((xs[3], source_b, "xrs_ref"), (xs[4], source_a, "xrs_dif")):
-        instance = next(instance for instance, _ in tails if parts[instance][1][0] == net)
-        bars = [mos["drain"] for part_, mos in tails if part_ == instance]
+        bars = [mos.drain for mos in tails if mos.nets["d"] == net]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
         collect(cell, x, bars, low=snap(rs[part]["b"].center().y))
         drop(cell, x, rs[part]["b"])
@@ -1484,7 +1461,7 @@ def draw_iso_output_stage(folder):
     lay.label_box(cell, "met1", ring["top"], "vss")
     psdm_fill(cell, filters + [rf], **ring_lines(ring, "left", "bottom", "top"))
     for row in mirror:
-        tie_right(cell, row[source], ring)
+        strap(cell, row[source], ring["right"])
 
     # Rw pair at the foot under its tracks, Rs across the source tracks beside it
     rw = rw_pair(cell, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
@@ -1498,8 +1475,7 @@ def draw_iso_output_stage(folder):
     for x, net, end in ((xs[3], source_b, "a"), (xs[4], source_a, "b")):
         if net not in parts["xrs"][1][:2]:
             raise ValueError(f"Rs must join {net}")
-        instance = next(instance for instance, _ in tails if parts[instance][1][0] == net)
-        bars = [mos["drain"] for part, mos in tails if part == instance]
+        bars = [mos.drain for mos in tails if mos.nets["d"] == net]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
         collect(cell, x, bars, low=snap(rs[end].center().y))
         drop(cell, x, rs[end])
@@ -1708,21 +1684,21 @@ def strap(cell, bar, side):
     shape(cell, "met1", min(bar.left, side.left), bar.bottom, max(bar.right, side.right), bar.top)
 
 
-def bridge(cell, ring_box, devices):
-    """nsdm from the body stripe of each pfet to the ring sides, and from the lowest ones down to the ring,
-    wherever no other device stands in between. The implants would otherwise sit closer than the 0.38 um
-    nsdm spacing."""
+def bridge(cell, ring, devices):
+    """nsdm from the body stripe of each pfet to the ntap ring's sides, and from the lowest ones down to the
+    ring, wherever no other device stands in between. The implants would otherwise sit closer than the
+    0.38 um nsdm spacing."""
     half = (lay.TAP / 2 + lay.IMPLANT) / 1000
-    inset, floor = WELL_SIDE - SLIM_TAP / 2, WELL_END - lay.TAP / 2000
+    lines = ring_lines(ring, "left", "bottom", "right")
     for device in devices:
         box, y = device.box, device.body.center().y
         others = [other.box for other in devices if other is not device]
         beside = [other for other in others if other.top > y - half and other.bottom < y + half]
-        left = max([ring_box.left + inset] + [other.right for other in beside if other.right <= box.left + 0.001])
-        right = min([ring_box.right - inset] + [other.left for other in beside if other.left >= box.right - 0.001])
+        left = max([lines["left"]] + [other.right for other in beside if other.right <= box.left + 0.001])
+        right = min([lines["right"]] + [other.left for other in beside if other.left >= box.right - 0.001])
         below = [other for other in others if other.top <= box.bottom + 0.001 and other.right > box.left
                  and other.left < box.right]
-        bottom = y - half if below else ring_box.bottom + floor
+        bottom = y - half if below else lines["bottom"]
         shape(cell, "nsdm", left, bottom, right, y + half)
 
 
@@ -1964,7 +1940,7 @@ def draw_iso_bias(folder):
     right = max(column.right + PFET_GAP, sink.box.right + NFET_GAP, riser + PAD)
     inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
     nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, inner_top), "ntap", gap=0, side=SLIM_TAP)
-    bridge(cell, nring["box"], (wide, narrow, bypass))
+    bridge(cell, nring, (wide, narrow, bypass))
     for device in (wide, narrow):
         device.tie_gate()
         strap(cell, device.body, nring["left"])
@@ -2092,7 +2068,7 @@ def draw_iso_lowpass(folder):
     inner_top = max(row_top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
     nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top),
                        "ntap", gap=0, side=SLIM_TAP)
-    bridge(cell, nring["box"], (core.inverter_p, core.init, core.source))
+    bridge(cell, nring, (core.inverter_p, core.init, core.source))
     core.tie_body(nring)
     lay.label_box(cell, "met1", nring["top"], "vdd")
     frame = pring["box"] + nring["box"]
@@ -2192,7 +2168,7 @@ def draw_iso_replica(folder):
     inner_top = max(upper_top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
     nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, core.right + PFET_GAP, inner_top),
                        "ntap", gap=0, side=SLIM_TAP)
-    bridge(cell, nring["box"], (core.inverter_p, core.init, core.source, fvf_source, bias))
+    bridge(cell, nring, (core.inverter_p, core.init, core.source, fvf_source, bias))
     core.tie_body(nring)
     strap(cell, fvf_source.body, nring["left"])
     strap(cell, bias.body, nring["right"])
@@ -2546,7 +2522,7 @@ def draw_iso_slew_stage(folder):
     inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
     nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, column.right + PFET_GAP, inner_top),
                        "ntap", gap=0, side=SLIM_TAP)
-    bridge(cell, nring["box"], (limit, stage))
+    bridge(cell, nring, (limit, stage))
     for device in (limit, stage):
         strap(cell, device.body, nring["left" if device.nets["s"] == "vdd" else "right"])
     lay.label_box(cell, "met1", nring["top"], "vdd")
