@@ -1,7 +1,6 @@
 import argparse
 import itertools
 import math
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -88,7 +87,7 @@ MIM_MIN = 1000  # capm width (capm.1)
 MIM_PLATE = 140  # met3 past capm (capm.3)
 MIM_VIA = 200  # capm past via3, above the 140 nm of capm.4
 MIM_TOP = 75  # capm past met4
-MIM_SPACE = 1000  # capm to capm in an array, above the 840 nm of capm.2a
+MIM_SPACE = 1000  # capm to capm on one bottom plate, above the 840 nm of capm.2a
 
 
 # GEOMETRY HELPERS
@@ -512,7 +511,9 @@ def res_high_po(cell, x, y, w, l, vertical=True):
 
 
 # CAPACITORS
-def _mim_unit(cell, left, bottom, width, length):
+def mim(cell, left, bottom, width, length):
+    """One sky130_fd_pr__cap_mim_m3_1 capm with its lower-left corner at (left, bottom) (nm), its via3 and the
+    met4 of its top plate, which is returned (nm). The met3 bottom plate is left to the caller."""
     if min(width, length) < MIM_MIN:
         raise ValueError(f"a MIM side is below {MIM_MIN / 1000} um")
     capm = rect(cell, "capm", left, bottom, left + width, bottom + length)
@@ -521,34 +522,27 @@ def _mim_unit(cell, left, bottom, width, length):
     return draw(cell, "met4", grown(capm, -MIM_TOP))
 
 
-def mim(cell, x, y, w, l):
-    """sky130_fd_pr__cap_mim_m3_1 with capm w by l (um), met3 plate's lower-left corner at (x, y).
-    Returns "bottom" (the met3 plate, which is also the footprint) and "top" (met4 over the capm)."""
-    left, bottom = nm(x), nm(y)
-    width, length = nm(w), nm(l)
-    top = _mim_unit(cell, left + MIM_PLATE, bottom + MIM_PLATE, width, length)
-    plate = rect(cell, "met3", left, bottom, left + width + 2 * MIM_PLATE, bottom + length + 2 * MIM_PLATE)
-    return {"bottom": um(plate), "top": um(top)}
-
-
-def mim_array(cell, x, y, w, l, columns, rows, space=MIM_SPACE / 1000):
-    """columns by rows cap_mim_m3_1 units of w by l (um) on one met3 plate, top plates joined by one met4 sheet.
-    Returns "bottom" and "top" as mim does."""
-    left, bottom = nm(x), nm(y)
-    width, length, gap = nm(w), nm(l), nm(space)
-    for column in range(columns):
-        for row in range(rows):
-            _mim_unit(cell, left + MIM_PLATE + column * (width + gap), bottom + MIM_PLATE + row * (length + gap),
-                      width, length)
-    plate = rect(cell, "met3", left, bottom, left + columns * width + (columns - 1) * gap + 2 * MIM_PLATE,
-                 bottom + rows * length + (rows - 1) * gap + 2 * MIM_PLATE)
-    sheet = draw(cell, "met4", grown(plate, -(MIM_PLATE + MIM_TOP)))
-    return {"bottom": um(plate), "top": um(sheet)}
-
-
 # CELLS AND FILES
 def save(layout, cell, folder):
     layout.write(str(folder / f"{cell.name}.gds"))
+
+
+def labels(cell):
+    """Every label of a cell and its children: [(net, layer name, DPoint)]."""
+    layout = cell.layout()
+    found = []
+    for name, (number, datatype) in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                text = shape.text.transformed(shapes.trans())
+                found.append((text.string, name, db.DPoint(text.x * layout.dbu, text.y * layout.dbu)))
+            shapes.next()
+    return found
 
 
 def new_cell(name):
@@ -590,12 +584,6 @@ def subcircuit(name):
                     sizes[key] = values[value] if value in values else float(value)
             devices[words[0]] = (nodes[-1], nodes[:-1], sizes)
     return devices
-
-
-# LEAF CELLS
-# The leaves reach the device layer above through lay, the way a module of their own would, so
-# that their local names never shadow it.
-lay = sys.modules[__name__]
 
 
 # LEAF CELLS: FORWARD PATH
@@ -640,23 +628,23 @@ def jog(cell, left, right, y, layer="met2"):
 def pin(cell, name, x, low, frame):
     """A met2 pin from a via pad at height low up to the frame's top edge, labelled 0.15 um inside it."""
     track(cell, x, low, frame.top - PAD / 2)
-    lay.label(cell, "met2", snap(x), snap(frame.top - 0.15), name)
+    label(cell, "met2", snap(x), snap(frame.top - 0.15), name)
 
 
 # RESISTORS
 def res_width(w):
     """Width of the rpm box of a res_high_po of width w."""
-    return max(nm(w) + 2 * lay.RES_RPM, lay.RES_RPM_MIN) / 1000
+    return max(nm(w) + 2 * RES_RPM, RES_RPM_MIN) / 1000
 
 
 def res_height(l):
     """Height of the rpm box of a vertical res_high_po of length l."""
-    return (nm(l) + 2 * (lay.RES_RPM + lay.RES_HEAD - 80)) / 1000
+    return (nm(l) + 2 * (RES_RPM + RES_HEAD - 80)) / 1000
 
 
 def res_pitch(first, second):
     """Centre to centre distance of two res_high_po of widths first and second that share one rpm."""
-    return lay.ceil_grid(nm((first + second) / 2 + RES_SPACE)) / 1000
+    return ceil_grid(nm((first + second) / 2 + RES_SPACE)) / 1000
 
 
 def res_centres(x, widths):
@@ -669,12 +657,12 @@ def res_centres(x, widths):
 
 def res_column(cell, x, y, w, l):
     """A vertical res_high_po centred on x with its rpm box from y up."""
-    return lay.res_high_po(cell, snap(x - res_width(w) / 2), y, w, l)
+    return res_high_po(cell, snap(x - res_width(w) / 2), y, w, l)
 
 
 def stacked(l):
     """Pitch of two resistors stacked in one column, the lower of length l, poly ends END_SPACE apart."""
-    return snap(res_height(l) + END_SPACE - 2 * lay.RES_RPM / 1000)
+    return snap(res_height(l) + END_SPACE - 2 * RES_RPM / 1000)
 
 
 def rpm_gap(cell, lower, upper):
@@ -712,7 +700,7 @@ def join_column(cell, lower, upper):
 
 def implant(resistor):
     """The psdm box of a res_high_po, 0.11 um past its poly, which its two heads span."""
-    reach = lay.RES_PSDM / 1000
+    reach = RES_PSDM / 1000
     poly = resistor["a"] + resistor["b"]
     return db.DBox(poly.left - reach, poly.bottom - reach, poly.right + reach, poly.top + reach)
 
@@ -738,25 +726,25 @@ def ring_lines(ring, *sides):
 def strap_rows(side, finger, gap):
     """Poly strap, licon row and met1 bar (bottom, top) of a side, in the row's local frame (nm)."""
     if side == "below":
-        poly = (-gap - lay.GATE_BAR, -gap)
+        poly = (-gap - GATE_BAR, -gap)
     else:
-        poly = (finger + gap, finger + gap + lay.GATE_BAR)
-    licon = (poly[0] + 80, poly[0] + 80 + lay.LICON)
+        poly = (finger + gap, finger + gap + GATE_BAR)
+    licon = (poly[0] + 80, poly[0] + 80 + LICON)
     middle = (licon[0] + licon[1]) // 2
     return poly, licon, (middle - 160, middle + 160)
 
 
 def stripe_geometry(finger):
     """Contact rows, li extent, the via1 level (middle) and the met1 strip of a source or drain stripe (nm)."""
-    licon_rows = lay.count(finger - 120, lay.LICON, lay.LICON_SPACE)
-    licon_height = licon_rows * lay.LICON + (licon_rows - 1) * lay.LICON_SPACE
-    licon_bottom = 60 + lay.floor_grid((finger - 120 - licon_height) // 2)
-    mcon_rows = lay.count(finger - 120, lay.MCON, lay.MCON_SPACE)
-    mcon_height = mcon_rows * lay.MCON + (mcon_rows - 1) * lay.MCON_SPACE
-    mcon_bottom = 60 + lay.floor_grid((finger - 120 - mcon_height) // 2)
+    licon_rows = count(finger - 120, LICON, LICON_SPACE)
+    licon_height = licon_rows * LICON + (licon_rows - 1) * LICON_SPACE
+    licon_bottom = 60 + floor_grid((finger - 120 - licon_height) // 2)
+    mcon_rows = count(finger - 120, MCON, MCON_SPACE)
+    mcon_height = mcon_rows * MCON + (mcon_rows - 1) * MCON_SPACE
+    mcon_bottom = 60 + floor_grid((finger - 120 - mcon_height) // 2)
     li_bottom = min(licon_bottom - 80, mcon_bottom)
     li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
-    middle = lay.floor_grid(finger // 2)
+    middle = floor_grid(finger // 2)
     strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
     return {"licon_rows": licon_rows, "licon_bottom": licon_bottom, "mcon_rows": mcon_rows,
             "mcon_bottom": mcon_bottom, "li": (li_bottom, li_top), "middle": middle, "strip": strip}
@@ -765,11 +753,11 @@ def stripe_geometry(finger):
 def draw_stripe(box, centre, stripe):
     """licon and mcon columns, the met1 strip and its via1 at one stripe centre."""
     for row in range(stripe["licon_rows"]):
-        bottom = stripe["licon_bottom"] + row * (lay.LICON + lay.LICON_SPACE)
-        box("licon", centre - 85, bottom, centre + 85, bottom + lay.LICON)
+        bottom = stripe["licon_bottom"] + row * (LICON + LICON_SPACE)
+        box("licon", centre - 85, bottom, centre + 85, bottom + LICON)
     for row in range(stripe["mcon_rows"]):
-        bottom = stripe["mcon_bottom"] + row * (lay.MCON + lay.MCON_SPACE)
-        box("mcon", centre - 85, bottom, centre + 85, bottom + lay.MCON)
+        bottom = stripe["mcon_bottom"] + row * (MCON + MCON_SPACE)
+        box("mcon", centre - 85, bottom, centre + 85, bottom + MCON)
     box("met1", centre - 130, stripe["strip"][0], centre + 130, stripe["strip"][1])
     middle = stripe["middle"]
     box("via1", centre - 75, middle - 75, centre + 75, middle + 75)
@@ -787,11 +775,11 @@ def stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, left, r
             if net in bars:
                 continue
             if side == "below":
-                bars[net] = box("met1", left, cursor - 160 - lay.BAR, right, cursor - 160)
-                cursor -= 160 + lay.BAR
+                bars[net] = box("met1", left, cursor - 160 - BAR, right, cursor - 160)
+                cursor -= 160 + BAR
             else:
-                bars[net] = box("met1", left, cursor + 160, right, cursor + 160 + lay.BAR)
-                cursor += 160 + lay.BAR
+                bars[net] = box("met1", left, cursor + 160, right, cursor + 160 + BAR)
+                cursor += 160 + BAR
 
 
 # ROWS
@@ -819,9 +807,9 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         if regions[0] != regions[1] or regions[-1] != regions[-2]:
             raise ValueError("an outer stripe must carry the net of the stripe inside it")
 
-    pitch = lay.SD + length
-    side_margin = lay.SIDE if kind == "nfet" else lay.WELL
-    strap_gap = 340 if len(gate_sides) == 2 else lay.GATE_GAP
+    pitch = SD + length
+    side_margin = SIDE if kind == "nfet" else WELL
+    strap_gap = 340 if len(gate_sides) == 2 else GATE_GAP
     shapes = []
 
     def box(layer, left, bottom, right, top):
@@ -841,11 +829,11 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         count = len(regions) - 1
         if count < 3:
             raise ValueError("a run needs a real gate between its dummies")
-        diff_length = (count + 1) * lay.SD + count * length
+        diff_length = (count + 1) * SD + count * length
         box("diff", left, 0, left + diff_length, finger)
-        box("nsdm" if kind == "nfet" else "psdm", left - side_margin, -lay.IMPLANT,
-            left + diff_length + side_margin, finger + lay.IMPLANT)
-        centres = [left + index * pitch + lay.SD // 2 for index in range(count + 1)]
+        box("nsdm" if kind == "nfet" else "psdm", left - side_margin, -IMPLANT,
+            left + diff_length + side_margin, finger + IMPLANT)
+        centres = [left + index * pitch + SD // 2 for index in range(count + 1)]
         columns = {index: [li_bottom, li_top] for index in range(count + 1)}
         for centre in centres:
             draw_stripe(box, centre, stripe)
@@ -855,14 +843,14 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         away = "above" if side == "below" else "below"
         positions = []
         for index in range(count):
-            gate_left = left + index * pitch + lay.SD
+            gate_left = left + index * pitch + SD
             centre = gate_left + length // 2
             dummy = index in (0, count - 1)
             poly, licon, _ = straps(away if dummy else side)
             if (away if dummy else side) == "below":
-                box("poly", gate_left, poly[0], gate_left + length, finger + lay.ENDCAP)
+                box("poly", gate_left, poly[0], gate_left + length, finger + ENDCAP)
             else:
-                box("poly", gate_left, -lay.ENDCAP, gate_left + length, poly[1])
+                box("poly", gate_left, -ENDCAP, gate_left + length, poly[1])
             if not dummy:
                 box("licon", centre - 85, licon[0], centre + 85, licon[1])
                 box("mcon", centre - 85, licon[0], centre + 85, licon[1])
@@ -871,7 +859,7 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
             half = max(length // 2, 135)
             box("poly", centre - half, poly[0], centre + half, poly[1])
             box("licon", centre - 85, licon[0], centre + 85, licon[1])
-            box("npc", centre - 85 - lay.NPC, licon[0] - lay.NPC, centre + 85 + lay.NPC, licon[1] + lay.NPC)
+            box("npc", centre - 85 - NPC, licon[0] - NPC, centre + 85 + NPC, licon[1] + NPC)
             outer = 0 if index == 0 else count
             edges = sorted((centres[outer], centre))
             box("li", edges[0] - 85, poly[0], edges[1] + 85, poly[1])
@@ -883,8 +871,8 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         extend = max(0, 135 - length // 2)
         box("poly", positions[0] - length // 2 - extend, poly[0], positions[-1] + length // 2 + extend, poly[1])
         box("li", positions[0] - 85, poly[0], positions[-1] + 85, poly[1])
-        box("npc", positions[0] - 85 - lay.NPC, licon[0] - lay.NPC, positions[-1] + 85 + lay.NPC,
-            licon[1] + lay.NPC)
+        box("npc", positions[0] - 85 - NPC, licon[0] - NPC, positions[-1] + 85 + NPC,
+            licon[1] + NPC)
 
         stripes += list(zip(centres, regions, [index in (0, count) for index in range(count + 1)]))
         extents.append((left - side_margin, left + diff_length + side_margin))
@@ -901,11 +889,11 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
     # taps under everything, each tied to its run's outer stripes
     metal_bottom = min(shape.bottom for layer, shape in shapes if layer == "met1")
     other_bottom = min(shape.bottom for layer, shape in shapes if layer in ("li", "poly"))
-    tap_centre = lay.floor_grid(min(metal_bottom - 140 - lay.BAR // 2, other_bottom - 260))
+    tap_centre = floor_grid(min(metal_bottom - 140 - BAR // 2, other_bottom - 260))
     tap_areas = []
     for left_edge, right_edge in extents:
-        area = db.Box(left_edge + side_margin, tap_centre - lay.TAP // 2, right_edge - side_margin,
-                      tap_centre + lay.TAP // 2)
+        area = db.Box(left_edge + side_margin, tap_centre - TAP // 2, right_edge - side_margin,
+                      tap_centre + TAP // 2)
         tap_areas.append(area)
 
     # stubs from the stripes to their bars, the outer ones on to the tap
@@ -920,18 +908,18 @@ def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP
         box("via1", centre - 75, level - 75, centre + 75, level + 75)
 
     # footprint, moved into place
-    tap_bottom = tap_centre - lay.TAP // 2 - (lay.WELL if kind == "pfet" else lay.IMPLANT)
-    lowest = min([shape.bottom for _, shape in shapes] + [tap_bottom]) - lay.HALF_SPACE
-    highest = max(shape.top for _, shape in shapes) + lay.HALF_SPACE
+    tap_bottom = tap_centre - TAP // 2 - (WELL if kind == "pfet" else IMPLANT)
+    lowest = min([shape.bottom for _, shape in shapes] + [tap_bottom]) - HALF_SPACE
+    highest = max(shape.top for _, shape in shapes) + HALF_SPACE
     shift = db.Trans(nm(x) - row_left, nm(y) - lowest)
     for layer, shape in shapes:
         draw(cell, layer, shape.transformed(shift))
-    taps = [um(lay._tap_stripe(cell, area.transformed(shift), "ntap" if kind == "pfet" else "ptap"))
+    taps = [um(_tap_stripe(cell, area.transformed(shift), "ntap" if kind == "pfet" else "ptap"))
             for area in tap_areas]
     wells = []
     if kind == "pfet":
         for left_edge, right_edge in extents:
-            well = db.Box(left_edge, tap_bottom, right_edge, finger + lay.WELL).transformed(shift)
+            well = db.Box(left_edge, tap_bottom, right_edge, finger + WELL).transformed(shift)
             wells.append(um(draw(cell, "nwell", well)))
     footprint = db.Box(row_left, lowest, row_right, highest).transformed(shift)
     result = {net: um(bar.transformed(shift)) for net, bar in bars.items()}
@@ -949,7 +937,7 @@ def run_regions(source, drain, count):
 
 # CELL
 def ports(name):
-    for line in (lay.CELLS / f"{name}.spice").read_text().splitlines():
+    for line in (CELLS / f"{name}.spice").read_text().splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             return words[2:]
@@ -989,24 +977,18 @@ def spread(xs):
     return result
 
 
-def texts(cell, layer):
-    """The labels of a cell on the text type of layer."""
-    shapes = cell.shapes(cell.layout().layer(*lay.LABELS[layer]))
-    return [shape.text for shape in shapes.each() if shape.is_text()]
-
-
 def finish(layout, cell, folder, frame):
     """Move the frame's corner to the origin and write folder/CELL.gds."""
     if frame.height() > MAX_HEIGHT + 0.001:
         raise ValueError(f"{cell.name} is {frame.height():.2f} um tall, above the {MAX_HEIGHT} um of the floorplan")
-    xs = sorted(text.x for text in texts(cell, "met2"))
-    if any(right - left < nm(PIN_PITCH) for left, right in zip(xs, xs[1:])):
+    xs = sorted(point.x for _, layer, point in labels(cell) if layer == "met2")
+    if any(right - left < PIN_PITCH - 0.001 for left, right in zip(xs, xs[1:])):
         raise ValueError(f"{cell.name} has pins closer than {PIN_PITCH} um")
     shift = db.DTrans(-frame.left, -frame.bottom)
     cell.transform(shift)
     frame = frame.transformed(shift)
     folder.mkdir(parents=True, exist_ok=True)
-    lay.save(layout, cell, folder)
+    save(layout, cell, folder)
     return frame
 
 
@@ -1038,14 +1020,14 @@ def pair_width(parts, first, finger=PAIR_FINGER):
     """Width of the rows of cross_pair: two runs, each with a dummy at both ends, WELL_GAP apart."""
     size = parts[first][2]
     gates = fingers(size["w"], finger, multiple=4) // 2 + 2
-    run = ((gates + 1) * lay.SD + gates * nm(size["l"]) + 2 * lay.WELL) / 1000
+    run = ((gates + 1) * SD + gates * nm(size["l"]) + 2 * WELL) / 1000
     return snap(2 * run + WELL_GAP)
 
 
 def ring_width(parts, first, count):
     """Width of the ring of tail_stack with count fingers a row."""
-    row = (count + 1) * lay.SD + count * nm(parts[first][2]["l"]) + 2 * lay.WELL
-    return snap(row / 1000 + 2 * (FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000))
+    row = (count + 1) * SD + count * nm(parts[first][2]["l"]) + 2 * WELL
+    return snap(row / 1000 + 2 * (FORWARD_RING_GAP + (TAP + WELL) / 1000))
 
 
 def tail_stack(cell, parts, first, second, x, y, count):
@@ -1056,7 +1038,7 @@ def tail_stack(cell, parts, first, second, x, y, count):
     half = parts[first][2]["w"] / 2
     if not parts["xcbias"][1][0] == parts["xcbias"][1][2] == parts["xcbias"][1][3] == "vdd":
         raise ValueError("xcbias must have drain, source and body on vdd")
-    margin = FORWARD_RING_GAP + (lay.TAP + lay.WELL) / 1000
+    margin = FORWARD_RING_GAP + (TAP + WELL) / 1000
     left, y = snap(x + margin), snap(y + margin)
     rows = []
     for instance in (first, second, second, first):
@@ -1068,7 +1050,7 @@ def tail_stack(cell, parts, first, second, x, y, count):
     inner = capacitor.box
     for row in rows:
         inner = inner + row.box
-    ring = lay.guard_ring(cell, inner, "ntap", gap=FORWARD_RING_GAP)
+    ring = guard_ring(cell, inner, "ntap", gap=FORWARD_RING_GAP)
     bridge(cell, ring, rows + [capacitor])
     for bar in [row.body for row in rows] + [capacitor.body, capacitor.drain]:
         strap(cell, bar, ring["right"])
@@ -1077,7 +1059,7 @@ def tail_stack(cell, parts, first, second, x, y, count):
 
 def stack_height(parts, first, count):
     """Height of the ring of tail_stack."""
-    scratch_layout, scratch = lay.new_cell("scratch")
+    scratch_layout, scratch = new_cell("scratch")
     return tail_stack(scratch, parts, first, first, 0, 0, count)[2]["box"].height()
 
 
@@ -1176,8 +1158,8 @@ def vdd_pin(cell, nring, frame, x):
 # DIFFERENTIATOR
 def draw_iso_differentiator(folder):
     name = "iso_differentiator"
-    parts = lay.subcircuit(name)
-    layout, cell = lay.new_cell(name)
+    parts = subcircuit(name)
+    layout, cell = new_cell(name)
     order = chain(parts, "in", "dif")
     others = other_resistors(parts, order)
     if len(others) != 1:
@@ -1197,9 +1179,9 @@ def draw_iso_differentiator(folder):
     inner = drawn[0]["box"]
     for resistor in drawn:
         inner = inner + resistor["box"]
-    ring = lay.guard_ring(cell, inner, "ptap", gap=FORWARD_RING_GAP)
+    ring = guard_ring(cell, inner, "ptap", gap=FORWARD_RING_GAP)
     psdm_fill(cell, drawn, **ring_lines(ring, "left", "bottom", "right", "top"))
-    lay.label_box(cell, "met1", ring["top"], "vss")
+    label_box(cell, "met1", ring["top"], "vss")
     frame = ring["box"]
 
     # pins on the top edge
@@ -1217,8 +1199,8 @@ def draw_iso_differentiator(folder):
 # INPUT PAIR
 def draw_iso_input_pair(folder):
     name = "iso_input_pair"
-    parts = lay.subcircuit(name)
-    layout, cell = lay.new_cell(name)
+    parts = subcircuit(name)
+    layout, cell = new_cell(name)
     size = {instance: parts[instance][2] for instance in parts}
     matching(parts, ("xrs_dif", "xrs_ref"))
     loads = {net: chain(parts, net, "vss") for net in ("pdif", "pref")}
@@ -1236,13 +1218,13 @@ def draw_iso_input_pair(folder):
         raise ValueError("the loads are too tall for the floorplan")
 
     # pair as high as the pdif joins can pass under the near load's top head, tails under it
-    scratch_layout, scratch = lay.new_cell("scratch")
+    scratch_layout, scratch = new_cell("scratch")
     trial, nets, _ = cross_pair(scratch, parts, "xm_dif", "xm_ref", 0, 0)
     gate_a, gate_b = nets["gates"]
     source_a, source_b = nets["sources"]
     drain_a, drain_b = nets["drains"]
-    head = height - (lay.RES_RPM + lay.RES_HEAD) / 1000
-    pair_y = lay.floor_grid(nm(head - 0.14 - max(row[drain_a].top for row in trial))) / 1000
+    head = height - (RES_RPM + RES_HEAD) / 1000
+    pair_y = floor_grid(nm(head - 0.14 - max(row[drain_a].top for row in trial))) / 1000
     ring_top = snap(pair_y + trial[0]["wells"][0].bottom - WELL_GAP)
 
     # fewest tail fingers whose ring clears the Rw and Rs pairs at the foot
@@ -1258,7 +1240,7 @@ def draw_iso_input_pair(folder):
     device = snap(res_width(bias_w) + RES_CLEAR)
     pair = pair_width(parts, "xm_dif")
     column = max(pair, ring_width(parts, "xtail_dif", count))
-    gate_x = snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
+    gate_x = snap(device + FORWARD_RING_GAP + (TAP + 2 * WELL + SD // 2) / 1000)
     widths = [size[part]["w"] for part in ("xrw_dif", "xrw_ref", "xrs_ref", "xrs_dif")]
     offsets = [centre - res_centres(0, widths)[0] for centre in res_centres(0, widths)]
     rw_x = snap(gate_x + FORWARD_TRACK - (offsets[1] - FORWARD_TRACK) / 2)
@@ -1274,9 +1256,9 @@ def draw_iso_input_pair(folder):
         drawn[net] = res_stack(cell, x, 0, stacks[net])
         for lower, upper in zip(drawn[net], drawn[net][1:]):
             join_column(cell, lower, upper)
-    ring = lay.guard_ring(cell, db.DBox(0, 0, snap(far + res_width(load_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
+    ring = guard_ring(cell, db.DBox(0, 0, snap(far + res_width(load_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
-    lay.label_box(cell, "met1", ring["top"], "vss")
+    label_box(cell, "met1", ring["top"], "vss")
     for stack in drawn.values():
         foot_head = stack[0]["a"]
         shape(cell, "met1", foot_head.left, ring["bottom"].center().y, foot_head.right, foot_head.top)
@@ -1290,7 +1272,7 @@ def draw_iso_input_pair(folder):
     rows, _, pair_gap = cross_pair(cell, parts, "xm_dif", "xm_ref", pair_left, pair_y)
     tails, capacitor, nring = tail_stack(cell, parts, "xtail_dif", "xtail_ref", device,
                                          snap(ring_top - stack_height(parts, "xtail_dif", count)), count)
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
     xs = tail_tracks(tails, gap)
     if abs(pair_gap - gap) > 0.001 or abs(xs[0] - gate_x) > 0.001:
         raise ValueError("pair or tails misplaced")
@@ -1356,7 +1338,7 @@ def mirror_place(device, column, pair, width, stripe, accept):
     """Right edge of the device column, left edge of the pair and left edge of the mirror, such that the two
     source tracks at the pair's gap pass between two of the mirror's stripes and accept(right, gap) holds.
     The pair moves left from the right edge, and the column widens, only as far as that needs."""
-    step = lay.GRID / 1000
+    step = GRID / 1000
     for widen in range(int(round(stripe / step)) + 1):
         right = snap(device + column + widen * step)
         for shift in range(int(round(stripe / step)) + 1):
@@ -1364,7 +1346,7 @@ def mirror_place(device, column, pair, width, stripe, accept):
             if pair_left < device:
                 break
             slot = pair_left + pair / 2 - SLOT / 2
-            start = snap(slot - stripe / 2 - (lay.SIDE + lay.SD / 2) / 1000)
+            start = snap(slot - stripe / 2 - (SIDE + SD / 2) / 1000)
             left = snap(start - int((start - device) // stripe) * stripe)
             if left + width <= right + 0.001 and accept(right, snap(pair_left + pair / 2)):
                 return right, pair_left, left
@@ -1373,8 +1355,8 @@ def mirror_place(device, column, pair, width, stripe, accept):
 
 def draw_iso_output_stage(folder):
     name = "iso_output_stage"
-    parts = lay.subcircuit(name)
-    layout, cell = lay.new_cell(name)
+    parts = subcircuit(name)
+    layout, cell = new_cell(name)
     size = {instance: parts[instance][2] for instance in parts}
     pins = ports(name)
     ibp = next(net for part in parts if part.startswith("xrbias") for net in parts[part][1][:2] if net in pins)
@@ -1385,7 +1367,7 @@ def draw_iso_output_stage(folder):
     bias_w, rf_w, rw_w = size[filter_chain[0]]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
 
     # heights up the device column
-    scratch_layout, scratch = lay.new_cell("scratch")
+    scratch_layout, scratch = new_cell("scratch")
     trial, _ = mirror_rows(scratch, parts, "xn_mir", "xn_out", 0, 0)
     mirror_width, mirror_height = trial[0]["box"].width(), trial[1]["box"].top
     trial, _, _ = cross_pair(scratch, parts, "xm_ref", "xm_dif", 0, 0)
@@ -1404,13 +1386,13 @@ def draw_iso_output_stage(folder):
     device = snap(cb + res_width(rf_w) / 2 + RES_CLEAR)
     pair = pair_width(parts, "xm_ref")
     column = max(snap(pair + PSDM_CLEAR), ring_width(parts, "xtail_ref", count), mirror_width)
-    stripe = lay.SD / 1000 + size["xn_mir"]["l"]
+    stripe = SD / 1000 + size["xn_mir"]["l"]
     if stripe / 2 - 0.13 - 0.14 < SLOT / 2 + PAD / 2:
         raise ValueError("the source tracks do not fit between the mirror's stripes")
-    gate_x = snap(device + FORWARD_RING_GAP + (lay.TAP + 2 * lay.WELL + lay.SD // 2) / 1000)
+    gate_x = snap(device + FORWARD_RING_GAP + (TAP + 2 * WELL + SD // 2) / 1000)
     pitch = res_pitch(rw_w, rw_w)
     rw_x = snap(gate_x + FORWARD_TRACK - (pitch - FORWARD_TRACK) / 2)
-    head = (lay.RES_RPM + lay.RES_HEAD / 2) / 1000
+    head = (RES_RPM + RES_HEAD / 2) / 1000
     least = snap(rw_x + pitch + res_width(rw_w) / 2 + RPM_SPACE)
 
     def rs_left(gap):
@@ -1425,7 +1407,7 @@ def draw_iso_output_stage(folder):
 
     # tails, mirror and pair stacked up the device column
     tails, capacitor, nring = tail_stack(cell, parts, "xtail_ref", "xtail_dif", device, snap(foot), count)
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
     xs = tail_tracks(tails, gap)
     if abs(xs[0] - gate_x) > 0.001:
         raise ValueError("tails misplaced")
@@ -1456,9 +1438,9 @@ def draw_iso_output_stage(folder):
     filters = first + [bias]
 
     # outer ring and implants
-    ring = lay.guard_ring(cell, db.DBox(0, 0, right, height), "ptap", gap=FORWARD_RING_GAP)
+    ring = guard_ring(cell, db.DBox(0, 0, right, height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
-    lay.label_box(cell, "met1", ring["top"], "vss")
+    label_box(cell, "met1", ring["top"], "vss")
     psdm_fill(cell, filters + [rf], **ring_lines(ring, "left", "bottom", "top"))
     for row in mirror:
         strap(cell, row[source], ring["right"])
@@ -1466,7 +1448,7 @@ def draw_iso_output_stage(folder):
     # Rw pair at the foot under its tracks, Rs across the source tracks beside it
     rw = rw_pair(cell, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
     psdm_fill(cell, rw, **ring_lines(ring, "bottom"))
-    rs = lay.res_high_po(cell, rs_left(gap), 0, size["xrs"]["w"], size["xrs"]["l"], vertical=False)
+    rs = res_high_po(cell, rs_left(gap), 0, size["xrs"]["w"], size["xrs"]["l"], vertical=False)
     if rs["box"].right > right or rs["a"].center().x > xs[3] or rs["b"].center().x < xs[4]:
         raise ValueError("Rs must fit the device column with a head either side of the source tracks")
     psdm_fill(cell, [rs], **ring_lines(ring, "bottom", "right"))
@@ -1547,7 +1529,7 @@ def finger_counts(width, widest=FINGER_MAX, multiple=1):
     fewest first."""
     total = nm(width)
     for count in range(multiple, total // 420 + 1, multiple):
-        if total % count == 0 and (total // count) % lay.GRID == 0 and total // count <= nm(widest):
+        if total % count == 0 and (total // count) % GRID == 0 and total // count <= nm(widest):
             yield count
 
 
@@ -1568,11 +1550,11 @@ def kind_of(model):
 
 # SHAPES
 def snap(value):
-    return round(round(value * 1000 / lay.GRID) * lay.GRID / 1000, 3)
+    return round(round(value * 1000 / GRID) * GRID / 1000, 3)
 
 
 def snap_up(value):
-    return round(-(-round(value * 1000, 3) // lay.GRID) * lay.GRID / 1000, 3)
+    return round(-(-round(value * 1000, 3) // GRID) * GRID / 1000, 3)
 
 
 def shape(cell, layer, left, bottom, right, top):
@@ -1583,7 +1565,7 @@ def shape(cell, layer, left, bottom, right, top):
 def via(cell, x, y, bottom="met1", top="met2"):
     """A via stack centred at (x, y) um, by default a via1 with its met1 and met2 pads; returns the pads."""
     point = db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005)
-    return lay.via_stack(cell, point, bottom, top)
+    return via_stack(cell, point, bottom, top)
 
 
 def reach(cell, bar, x):
@@ -1622,10 +1604,10 @@ class Mos:
         if self.kind == "nfet":
             if self.nets["b"] != "vss":
                 raise ValueError(f"{name}: every nfet body is vss")
-            self.terminals = lay.nfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count)
+            self.terminals = nfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count)
         else:
             body = "source" if self.nets["b"] == self.nets["s"] else None
-            self.terminals = lay.pfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count, body=body)
+            self.terminals = pfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count, body=body)
         self.width = self.terminals["box"].width()
         self.height = self.terminals["box"].height()
 
@@ -1688,7 +1670,7 @@ def bridge(cell, ring, devices):
     """nsdm from the body stripe of each pfet to the ntap ring's sides, and from the lowest ones down to the
     ring, wherever no other device stands in between. The implants would otherwise sit closer than the
     0.38 um nsdm spacing."""
-    half = (lay.TAP / 2 + lay.IMPLANT) / 1000
+    half = (TAP / 2 + IMPLANT) / 1000
     lines = ring_lines(ring, "left", "bottom", "right")
     for device in devices:
         box, y = device.box, device.body.center().y
@@ -1836,14 +1818,14 @@ class Wiring:
                 self.jog(net, turn, x, place)
                 y = turn
             self.add(net, db.DBox(place - TRACK / 2, y - TRACK / 2, place + TRACK / 2, top))
-            lay.label(self.cell, "met2", place, snap(top - LABEL_INSET), net)
+            label(self.cell, "met2", place, snap(top - LABEL_INSET), net)
         return places
 
 
 # LEVEL SHIFTER
 def draw_iso_level_shift(folder):
-    parts = lay.subcircuit("iso_level_shift")
-    layout, cell = lay.new_cell("iso_level_shift")
+    parts = subcircuit("iso_level_shift")
+    layout, cell = new_cell("iso_level_shift")
     wiring = Wiring(cell)
     # One tall finger keeps the cell narrow, as the leaf row under the MIM array has no width to spare.
     follower = Mos(cell, parts, "xfollow", widest=TALL_FINGER)
@@ -1881,7 +1863,7 @@ def draw_iso_level_shift(folder):
                        "ptap", gap=0, side=SLIM_TAP)
     psdm_fill(cell, placed, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, vss_head, placed[-1]["box"], pring)
-    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    label_box(cell, "met1", pring["bottom"], "vss")
     frame = pring["box"]
     wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
     return finish(layout, cell, folder, frame)
@@ -1889,8 +1871,8 @@ def draw_iso_level_shift(folder):
 
 # BIAS REFERENCES
 def draw_iso_bias(folder):
-    parts = lay.subcircuit("iso_bias")
-    layout, cell = lay.new_cell("iso_bias")
+    parts = subcircuit("iso_bias")
+    layout, cell = new_cell("iso_bias")
     wiring = Wiring(cell)
     wide, narrow, sink = (Mos(cell, parts, name) for name in ("xp_ref", "xl_ref", "xn_ref"))
     # One tall finger keeps the cell narrow, as the leaf row under the MIM array has no width to spare.
@@ -1913,7 +1895,7 @@ def draw_iso_bias(folder):
     pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, sink.box.right + NFET_GAP, sink.box.top + NFET_GAP),
                        "ptap", gap=0, side=SLIM_TAP)
     strap(cell, sink.source, pring["left"])
-    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    label_box(cell, "met1", pring["bottom"], "vss")
 
     # pmos diodes above
     base = snap(pring["box"].top + RING_CLEAR)
@@ -1947,7 +1929,7 @@ def draw_iso_bias(folder):
     strap(cell, bypass.body, nring["left"])
     for bar in (bypass.source, bypass.drain):
         strap(cell, bar, nring["left"])
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
     frame = nring["box"] + pring["box"]
     wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
     return finish(layout, cell, folder, frame)
@@ -2042,8 +2024,8 @@ class Follower:
 
 
 def draw_iso_lowpass(folder):
-    parts = lay.subcircuit("iso_lowpass")
-    layout, cell = lay.new_cell("iso_lowpass")
+    parts = subcircuit("iso_lowpass")
+    layout, cell = new_cell("iso_lowpass")
     wiring = Wiring(cell)
     core = Follower(cell, parts, ("xsource", "xm_fol", "xrun", "xinv_p", "xinv_n", "xinit"))
 
@@ -2051,7 +2033,7 @@ def draw_iso_lowpass(folder):
     top = core.place_row(TAP_END + NFET_GAP)
     pring = guard_ring(cell, db.DBox(TAP_SIDE, TAP_END, core.inner_right, top + NFET_GAP), "ptap", gap=0, side=SLIM_TAP)
     core.tie_sources(pring["bottom"])
-    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    label_box(cell, "met1", pring["bottom"], "vss")
     follower = core.follower
     low = wiring.drop(follower.nets["s"], *reach(cell, follower.source, core.output_x))[1]
 
@@ -2070,7 +2052,7 @@ def draw_iso_lowpass(folder):
                        "ntap", gap=0, side=SLIM_TAP)
     bridge(cell, nring, (core.inverter_p, core.init, core.source))
     core.tie_body(nring)
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
     frame = pring["box"] + nring["box"]
     wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
     return finish(layout, cell, folder, frame)
@@ -2078,8 +2060,8 @@ def draw_iso_lowpass(folder):
 
 # REPLICA
 def draw_iso_replica(folder):
-    parts = lay.subcircuit("iso_replica")
-    layout, cell = lay.new_cell("iso_replica")
+    parts = subcircuit("iso_replica")
+    layout, cell = new_cell("iso_replica")
     wiring = Wiring(cell)
     core = Follower(cell, parts, ("xfol_source", "xfol", "xrun", "xinv_p", "xinv_n", "xinit"))
     load, shunt = (Mos(cell, parts, name) for name in ("xload", "xshunt"))
@@ -2134,7 +2116,7 @@ def draw_iso_replica(folder):
     tie_head(cell, vss_head, chained[-1]["box"], pring)
     strap(cell, shunt.source, pring["left"])
     core.tie_sources(pring["left"], down=False)
-    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    label_box(cell, "met1", pring["bottom"], "vss")
 
     # pmos rows
     # The upper row is aligned at the top, so that its pads and drains share their bands.
@@ -2172,7 +2154,7 @@ def draw_iso_replica(folder):
     core.tie_body(nring)
     strap(cell, fvf_source.body, nring["left"])
     strap(cell, bias.body, nring["right"])
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
     frame = pring["box"] + nring["box"]
     wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
     return finish(layout, cell, folder, frame)
@@ -2223,10 +2205,10 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         if regions[outer] != regions[inner]:
             raise ValueError("a dummy's outer stripe must carry its inner stripe's net")
 
-    pitch = lay.SD + length
-    diff_length = (count + 1) * lay.SD + count * length
-    side_margin = lay.SIDE if kind == "nfet" else lay.WELL
-    gap = 340 if len(gate_sides) == 2 else lay.GATE_GAP  # the other side's end caps need 0.21 um of poly space
+    pitch = SD + length
+    diff_length = (count + 1) * SD + count * length
+    side_margin = SIDE if kind == "nfet" else WELL
+    gap = 340 if len(gate_sides) == 2 else GATE_GAP  # the other side's end caps need 0.21 um of poly space
     shapes = []
 
     def box(layer, left, bottom, right, top):
@@ -2237,14 +2219,14 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         return strap_rows(side, finger, gap)
 
     box("diff", 0, 0, diff_length, finger)
-    box("nsdm" if kind == "nfet" else "psdm", -side_margin, -lay.IMPLANT, diff_length + side_margin,
-        finger + lay.IMPLANT)
+    box("nsdm" if kind == "nfet" else "psdm", -side_margin, -IMPLANT, diff_length + side_margin,
+        finger + IMPLANT)
 
     # stripes
     stripe = stripe_geometry(finger)
     li_bottom, li_top = stripe["li"]
     middle = stripe["middle"]
-    centres = [index * pitch + lay.SD // 2 for index in range(count + 1)]
+    centres = [index * pitch + SD // 2 for index in range(count + 1)]
     for centre in centres:
         draw_stripe(box, centre, stripe)
     li_columns = {index: [li_bottom, li_top] for index in range(count + 1)}
@@ -2252,16 +2234,16 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
     # gates and their straps
     licon_x = {"below": [], "above": []}
     for index, net in enumerate(gates):
-        left = index * pitch + lay.SD
+        left = index * pitch + SD
         centre = left + length // 2
         if net is None:
             side = "below" if "below" in gate_sides else "above"
             poly, licon, _ = straps(side)
             half = max(length // 2, 135)
             if side == "below":
-                box("poly", left, poly[0], left + length, finger + lay.ENDCAP)
+                box("poly", left, poly[0], left + length, finger + ENDCAP)
             else:
-                box("poly", left, -lay.ENDCAP, left + length, poly[1])
+                box("poly", left, -ENDCAP, left + length, poly[1])
             box("poly", centre - half, poly[0], centre + half, poly[1])
             box("licon", centre - 85, licon[0], centre + 85, licon[1])
             licon_x[side].append(centre)
@@ -2274,9 +2256,9 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         side = sides[net]
         poly, licon, _ = straps(side)
         if side == "below":
-            box("poly", left, poly[0], left + length, finger + lay.ENDCAP)
+            box("poly", left, poly[0], left + length, finger + ENDCAP)
         else:
-            box("poly", left, -lay.ENDCAP, left + length, poly[1])
+            box("poly", left, -ENDCAP, left + length, poly[1])
         box("licon", centre - 85, licon[0], centre + 85, licon[1])
         box("mcon", centre - 85, licon[0], centre + 85, licon[1])
         licon_x[side].append(centre)
@@ -2286,7 +2268,7 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
     bars = {}
     for side, net in gate_sides.items():
         poly, licon, met1 = straps(side)
-        positions = [index * pitch + lay.SD + length // 2 for index, gate in enumerate(gates) if gate == net]
+        positions = [index * pitch + SD + length // 2 for index, gate in enumerate(gates) if gate == net]
         extend = max(0, 135 - length // 2)
         left = positions[0] - length // 2 - extend
         right = positions[-1] + length // 2 + extend
@@ -2296,8 +2278,8 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
     for side, positions in licon_x.items():
         if positions:
             _, licon, _ = straps(side)
-            box("npc", min(positions) - 85 - lay.NPC, licon[0] - lay.NPC, max(positions) + 85 + lay.NPC,
-                licon[1] + lay.NPC)
+            box("npc", min(positions) - 85 - NPC, licon[0] - NPC, max(positions) + 85 + NPC,
+                licon[1] + NPC)
 
     # bars, outward from the diffusion or the strap
     stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, -side_margin, diff_length + side_margin)
@@ -2310,8 +2292,8 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
         box("via1", centre - 75, level - 75, centre + 75, level + 75)
 
     # footprint, moved into place
-    lowest = min(shape.bottom for _, shape in shapes) - lay.HALF_SPACE
-    highest = max(shape.top for _, shape in shapes) + lay.HALF_SPACE
+    lowest = min(shape.bottom for _, shape in shapes) - HALF_SPACE
+    highest = max(shape.top for _, shape in shapes) + HALF_SPACE
     shift = db.Trans(nm(x) + side_margin, nm(y) - lowest)
     for layer, shape in shapes:
         draw(cell, layer, shape.transformed(shift))
@@ -2325,15 +2307,15 @@ def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
 
 def matched_height(kind, length, finger, gates, regions, below, above):
     """Height of a matched row, drawn in a throwaway layout."""
-    _, scratch = lay.new_cell("probe")
+    _, scratch = new_cell("probe")
     return matched_row(scratch, 0, 0, kind, length, finger, gates, regions, below, above)["box"].height()
 
 
 # BLR OTA
 def row_width(count, length, kind="nfet"):
     """Footprint width of a row of count gates."""
-    side = lay.SIDE if kind == "nfet" else lay.WELL
-    return ((count + 1) * lay.SD + count * nm(length) + 2 * side) / 1000
+    side = SIDE if kind == "nfet" else WELL
+    return ((count + 1) * SD + count * nm(length) + 2 * side) / 1000
 
 
 def centroid_row(first, second, units, drains, common):
@@ -2346,8 +2328,8 @@ def centroid_row(first, second, units, drains, common):
 
 
 def draw_iso_blr_ota(folder):
-    parts = lay.subcircuit("iso_blr_ota")
-    layout, cell = lay.new_cell("iso_blr_ota")
+    parts = subcircuit("iso_blr_ota")
+    layout, cell = new_cell("iso_blr_ota")
     wiring = Wiring(cell)
     size = {name: parts[name][2] for name in parts}
     matching(parts, ("xm_ref", "xm_out"), ("xp_ref", "xp_out"))
@@ -2374,7 +2356,7 @@ def draw_iso_blr_ota(folder):
     mirror_right = mirror_left + row_width(len(mirror_gates), mirror["l"], "pfet")
 
     # tracks beside the rows
-    last_stripe = max(pair_right - (lay.SIDE + lay.SD / 2) / 1000, mirror_right - (lay.WELL + lay.SD / 2) / 1000)
+    last_stripe = max(pair_right - (SIDE + SD / 2) / 1000, mirror_right - (WELL + SD / 2) / 1000)
     ota_x = snap_up(last_stripe + STUB / 2 + METAL_SPACE + PAD / 2)
     mir_x, out_x, vref_x = (snap(ota_x + step * TRACK_PITCH) for step in (1, 2, 3))
     tail_x = snap(ota_x - 2 * TRACK_PITCH)
@@ -2384,7 +2366,7 @@ def draw_iso_blr_ota(folder):
     placed = resistors(cell, parts, segments, snap(TAP_SIDE + RES_SPACE), bottom)
     first, last = serpentine(cell, placed)
     res_top = max(resistor["box"].top for resistor in placed)
-    pad_offset = (lay.SIDE + lay.SD / 2) / 1000  # gate pad centre from a mirrored row's right edge
+    pad_offset = (SIDE + SD / 2) / 1000  # gate pad centre from a mirrored row's right edge
     inner_right = max(max(resistor["poly"].right for resistor in placed) + RES_SPACE + size[degenerate]["w"]
                       + RES_SPACE, vref_x + TRACK_PITCH + pad_offset + NFET_GAP)
     other = resistors(cell, parts, [degenerate], snap(inner_right - RES_SPACE - size[degenerate]["w"]), 0,
@@ -2431,7 +2413,7 @@ def draw_iso_blr_ota(folder):
                        "ptap", gap=0, side=SLIM_TAP)
     psdm_fill(cell, placed, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, other["a"], other["box"], pring)
-    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    label_box(cell, "met1", pring["bottom"], "vss")
 
     # pmos mirror
     base = pring["box"].top + RING_CLEAR
@@ -2443,10 +2425,10 @@ def draw_iso_blr_ota(folder):
     headroom = Wiring.headroom(columns, TRACK, pring["box"].right - TRACK, floor)
     inner_top = max(mirror_row["box"].top + PFET_GAP, headroom - WELL_END)
     inner_right = max(mirror_row["box"].right + PFET_GAP,
-                      mir_x + PAD / 2 + METAL_SPACE - (SLIM_TAP - lay.STRIP / 1000) / 2)
+                      mir_x + PAD / 2 + METAL_SPACE - (SLIM_TAP - STRIP / 1000) / 2)
     nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, inner_right, inner_top), "ntap", gap=0, side=SLIM_TAP)
     strap(cell, mirror_row["vdd"], nring["left"])
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
 
     # tracks
     # The ota track turns at the upper end of its head and the mir track at the lower end, so that neither
@@ -2473,8 +2455,8 @@ def draw_iso_blr_ota(folder):
 
 # SLEW STAGE
 def draw_iso_slew_stage(folder):
-    parts = lay.subcircuit("iso_slew_stage")
-    layout, cell = lay.new_cell("iso_slew_stage")
+    parts = subcircuit("iso_slew_stage")
+    layout, cell = new_cell("iso_slew_stage")
     wiring = Wiring(cell)
     limit, stage, load = (Mos(cell, parts, name) for name in ("xlimit", "xm_cs", "xload"))
     segments = chain(parts, load.nets["s"], "vss")
@@ -2505,7 +2487,7 @@ def draw_iso_slew_stage(folder):
                        "ptap", gap=0, side=SLIM_TAP)
     psdm_fill(cell, placed, top=res_top, **ring_lines(pring, "left", "bottom", "right"))
     tie_head(cell, vss_head, placed[-1]["box"], pring)
-    lay.label_box(cell, "met1", pring["bottom"], "vss")
+    label_box(cell, "met1", pring["bottom"], "vss")
 
     # pmos
     base = pring["box"].top + RING_CLEAR
@@ -2525,7 +2507,7 @@ def draw_iso_slew_stage(folder):
     bridge(cell, nring, (limit, stage))
     for device in (limit, stage):
         strap(cell, device.body, nring["left" if device.nets["s"] == "vdd" else "right"])
-    lay.label_box(cell, "met1", nring["top"], "vdd")
+    label_box(cell, "met1", nring["top"], "vdd")
 
     # tracks
     lim_low = reach(cell, limit.drain, stage_gate_x)
@@ -2546,10 +2528,7 @@ GROUND = "vss"
 SWITCH_FINGER = 2.0  # um, widest finger of a bottom-plate switch
 RISER = 0.2  # um, met2 from a switch's drain to its via2
 PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # um, ptap ring footprint to the box it surrounds
-SAME_PLATE = 1000  # capm to capm on one bottom plate
 CROSS_PLATE = 1480  # capm to capm on two plates, for 1.2 um between plates (capm.2b)
-PLATE = 140  # met3 past capm
-CAPM_TOP = 75  # capm past the unit's met4
 CLEAR = 1340  # capm to unrelated met3 (Magic capm.11)
 MET4_WIDE = 400  # met4 beside a wide met4
 BAND = 500  # ring plate past the dummy capm, room for the dummy ties
@@ -2652,8 +2631,8 @@ def mim_plan(devices):
     def plate(site):
         return sites[site][1] if site in sites else holes.get(site)
 
-    column_gap = {column: SAME_PLATE for column in range(-1, columns)}
-    row_gap = {row: SAME_PLATE for row in range(-1, rows)}
+    column_gap = {column: MIM_SPACE for column in range(-1, columns)}
+    row_gap = {row: MIM_SPACE for row in range(-1, rows)}
     for (column, row) in list(sites) + list(holes):
         here = plate((column, row))
         right, up = plate((column + 1, row)), plate((column, row + 1))
@@ -2665,13 +2644,13 @@ def mim_plan(devices):
         for step in (1, -1):
             other = plate((column + 1, row + step))
             if other is not None and other != plate((column, row)) and \
-                    column_gap[column] == SAME_PLATE and row_gap[row if step == 1 else row - 1] == SAME_PLATE:
+                    column_gap[column] == MIM_SPACE and row_gap[row if step == 1 else row - 1] == MIM_SPACE:
                 column_gap[column] = CROSS_PLATE
 
     x = {-1: BAND}
     for column in range(-1, columns):
         x[column + 1] = x[column] + width + column_gap[column]
-    y = {-1: RAIL + PLATE}
+    y = {-1: RAIL + MIM_PLATE}
     for row in range(-1, rows):
         y[row + 1] = y[row] + length + row_gap[row]
     return {
@@ -2705,19 +2684,19 @@ def check_connected(sites):
 def dummy_tie(cell, capm, direction, gap=None):
     """via3 from a dummy's met4 down to its own plate, outside the capm on one side."""
     centre_x, centre_y = capm.center().x // GRID * GRID, capm.center().y // GRID * GRID
-    near, far = (PLATE + 60, PLATE + 260) if gap is None else (gap // 2 - 100, gap // 2 + 100)
+    near, far = (MIM_PLATE + 60, MIM_PLATE + 260) if gap is None else (gap // 2 - 100, gap // 2 + 100)
     if direction == "down":
         via3 = db.Box(centre_x - 100, capm.bottom - far, centre_x + 100, capm.bottom - near)
-        tab = db.Box(centre_x - TIE // 2, via3.bottom - 65, centre_x + TIE // 2, capm.bottom + CAPM_TOP + 10)
+        tab = db.Box(centre_x - TIE // 2, via3.bottom - 65, centre_x + TIE // 2, capm.bottom + MIM_TOP + 10)
     elif direction == "up":
         via3 = db.Box(centre_x - 100, capm.top + near, centre_x + 100, capm.top + far)
-        tab = db.Box(centre_x - TIE // 2, capm.top - CAPM_TOP - 10, centre_x + TIE // 2, via3.top + 65)
+        tab = db.Box(centre_x - TIE // 2, capm.top - MIM_TOP - 10, centre_x + TIE // 2, via3.top + 65)
     elif direction == "left":
         via3 = db.Box(capm.left - far, centre_y - 100, capm.left - near, centre_y + 100)
-        tab = db.Box(via3.left - 65, centre_y - TIE // 2, capm.left + CAPM_TOP + 10, centre_y + TIE // 2)
+        tab = db.Box(via3.left - 65, centre_y - TIE // 2, capm.left + MIM_TOP + 10, centre_y + TIE // 2)
     else:
         via3 = db.Box(capm.right + near, centre_y - 100, capm.right + far, centre_y + 100)
-        tab = db.Box(capm.right - CAPM_TOP - 10, centre_y - TIE // 2, via3.right + 65, centre_y + TIE // 2)
+        tab = db.Box(capm.right - MIM_TOP - 10, centre_y - TIE // 2, via3.right + 65, centre_y + TIE // 2)
     draw(cell, "via3", via3)
     draw(cell, "met4", tab)
 
@@ -2737,7 +2716,7 @@ def draw_mim_array(folder, name, devices):
     # units
     for site in sites:
         box = capm(site)
-        _mim_unit(cell, box.left, box.bottom, width, length)
+        mim(cell, box.left, box.bottom, width, length)
 
     # plates
     plates = {site: bottom for site, (_, bottom, _) in sites.items()}
@@ -2745,11 +2724,11 @@ def draw_mim_array(folder, name, devices):
     for (column, row), bottom in plates.items():
         here = capm((column, row))
         right, up = (column + 1, row), (column, row + 1)
-        draw(cell, "met3", here.enlarged(PLATE, PLATE))
+        draw(cell, "met3", here.enlarged(MIM_PLATE, MIM_PLATE))
         if plates.get(right) == bottom:
-            draw(cell, "met3", db.Box(here.right, here.bottom - PLATE, capm(right).left, here.top + PLATE))
+            draw(cell, "met3", db.Box(here.right, here.bottom - MIM_PLATE, capm(right).left, here.top + MIM_PLATE))
         if plates.get(up) == bottom:
-            draw(cell, "met3", db.Box(here.left - PLATE, here.top, here.right + PLATE, capm(up).bottom))
+            draw(cell, "met3", db.Box(here.left - MIM_PLATE, here.top, here.right + MIM_PLATE, capm(up).bottom))
 
     # An inner corner is filled when three or four sites around it share one plate, as KLayout's capm.2b
     # reads the open notch of an L-shaped plate as two plates 1 um apart.
@@ -2764,15 +2743,15 @@ def draw_mim_array(folder, name, devices):
     for (column, row), (top, _, dummy) in sites.items():
         if dummy:
             continue
-        here = capm((column, row)).enlarged(-CAPM_TOP, -CAPM_TOP)
+        here = capm((column, row)).enlarged(-MIM_TOP, -MIM_TOP)
         right, up, corner = (column + 1, row), (column, row + 1), (column + 1, row + 1)
         if sites.get(right, (None, None, True))[::2] == (top, False):
-            draw(cell, "met4", db.Box(here.right, here.bottom, capm(right).left + CAPM_TOP, here.top))
+            draw(cell, "met4", db.Box(here.right, here.bottom, capm(right).left + MIM_TOP, here.top))
         if sites.get(up, (None, None, True))[::2] == (top, False):
-            draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + CAPM_TOP))
+            draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + MIM_TOP))
         if all(sites.get(site, (None, None, True))[::2] == (top, False) for site in (right, up, corner)):
-            draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + CAPM_TOP,
-                                          capm(corner).bottom + CAPM_TOP))
+            draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + MIM_TOP,
+                                          capm(corner).bottom + MIM_TOP))
 
     # dummy ties
     ties = set()
@@ -2813,12 +2792,12 @@ def draw_mim_array(folder, name, devices):
         if run:
             yield run
     for run in runs([(-1, row) for row in range(-1, rows + 1)]):
-        draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - PLATE, x[-1], capm(run[-1]).top + PLATE))
+        draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - MIM_PLATE, x[-1], capm(run[-1]).top + MIM_PLATE))
     for run in runs([(columns, row) for row in range(-1, rows + 1)]):
-        draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - PLATE, ring_right,
-                                      capm(run[-1]).top + PLATE))
+        draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - MIM_PLATE, ring_right,
+                                      capm(run[-1]).top + MIM_PLATE))
     for run in runs([(column, rows) for column in range(-1, columns + 1)]):
-        draw(cell, "met3", db.Box(capm(run[0]).left - PLATE, y[rows] + length, capm(run[-1]).right + PLATE,
+        draw(cell, "met3", db.Box(capm(run[0]).left - MIM_PLATE, y[rows] + length, capm(run[-1]).right + MIM_PLATE,
                                       ring_top))
 
     # top-plate exits
@@ -2863,10 +2842,10 @@ def draw_mim_array(folder, name, devices):
     pins = {}
     for net, (side, line, start, unit) in chosen.items():
         gap = plan["row_gap" if side == "right" else "column_gap"][line]
-        half = min(1000, gap + 2 * CAPM_TOP - 2 * MET4_WIDE) // 20 * 10
+        half = min(1000, gap + 2 * MIM_TOP - 2 * MET4_WIDE) // 20 * 10
         if side == "right":
             centre = y[line] + length + gap // 2
-            inner = capm((start, unit)).enlarged(-CAPM_TOP, -CAPM_TOP)
+            inner = capm((start, unit)).enlarged(-MIM_TOP, -MIM_TOP)
             low, high = (inner.top - 10, centre + half) if unit == line else (centre - half, inner.bottom + 10)
             draw(cell, "met4", db.Box(inner.right - TIE, low, inner.right, high))
             draw(cell, "met4", db.Box(inner.right - TIE, centre - half, pin_x + 190, centre + half))
@@ -2874,7 +2853,7 @@ def draw_mim_array(folder, name, devices):
             pins[net] = draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right, centre + ARRAY_STUB // 2))
         else:
             centre = x[line] + width + gap // 2
-            inner = capm((unit, start)).enlarged(-CAPM_TOP, -CAPM_TOP)
+            inner = capm((unit, start)).enlarged(-MIM_TOP, -MIM_TOP)
             low, high = (inner.right - 10, centre + half) if unit == line else (centre - half, inner.left + 10)
             draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
             draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + 190))
@@ -2893,7 +2872,7 @@ def draw_mim_array(folder, name, devices):
         if (below is not None and lead.bottom < below + CLEAR) or (above is not None and stub.top > above - CLEAR):
             raise ValueError(f"the {bottom} and {top} pins are too close to the ring")
         pins[bottom] = draw(cell, "met3", lead)
-        draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + CAPM_TOP + 10,
+        draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + MIM_TOP + 10,
                                       centre + LEAD // 2))
         via(cell, (outer_left + 200) / 1000, centre / 1000, "met3", "met4")
         pins[top] = draw(cell, "met3", stub)
@@ -2923,7 +2902,7 @@ def draw_mim_array(folder, name, devices):
         wire(cell, "met2", [(drain_x, drain_y), (drain_x, drain_y + 0.6)], RISER)
         via(cell, drain_x, snap(drain_y + 0.6), "met2", "met3")
         lead = db.Box(nm(drain_x) - LEAD // 2, nm(drain_y + 0.6) - 200, nm(drain_x) + LEAD // 2,
-                      capm((column, 0)).bottom - PLATE + 10)
+                      capm((column, 0)).bottom - MIM_PLATE + 10)
         if lead.left < capm((column - 1, -1)).right + CLEAR or lead.right > capm((column + 1, -1)).left - CLEAR:
             raise ValueError(f"the lead of {bottom} is too close to the ring")
         if lead.bottom < rail.top + MET4_WIDE:
@@ -2946,11 +2925,6 @@ def draw_iso_mim_array(folder):
     draw_mim_array(folder, "iso_mim_array", subcircuit("iso_mim_array"))
 
 
-def draw_mim_small(folder):
-    """A few units of every net, to check the plate grouping."""
-    draw_mim_array(folder, "mim_small", local_subcircuit("mim_small"))
-
-
 # TOP ASSEMBLY
 # The leaves stand in one row on a vss rail, pins on their top edges. A channel
 # of met1 tracks runs above the row and met2 drops join pins to tracks. The MIM
@@ -2968,24 +2942,6 @@ TOP_TRACK_PITCH = 0.6
 POWER_WIDTH = 0.8
 DROP_WIDTH = 0.3
 DROP_PITCH = 0.6
-TOP_LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-
-
-def top_texts(layout, cell):
-    """Every label of the cell and its children: [(net, layer name, DPoint)]."""
-    found = []
-    for name, (number, datatype) in TOP_LABELS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                text = shape.text.transformed(shapes.trans())
-                found.append((text.string, name, db.DPoint(text.x * layout.dbu, text.y * layout.dbu)))
-            shapes.next()
-    return found
 
 
 def load(layout, path):
@@ -2996,7 +2952,7 @@ def load(layout, path):
     return cell
 
 
-IMPLANTS = {"nwell": ((64, 20), 1.27), "psdm": ((94, 20), 0.38), "nsdm": ((93, 44), 0.38)}
+IMPLANTS = {"nwell": 1.27, "psdm": 0.38, "nsdm": 0.38}  # um, spacing across a joint
 
 
 def facing(layout, cell, side, reach):
@@ -3005,8 +2961,8 @@ def facing(layout, cell, side, reach):
     frame = cell.bbox()
     band = 60
     found = {}
-    for name, ((number, datatype), _) in IMPLANTS.items():
-        index = layout.find_layer(number, datatype)
+    for name in IMPLANTS:
+        index = layout.find_layer(*LAYERS[name])
         if index is None:
             continue
         region = db.Region(cell.begin_shapes_rec(index)).merged()
@@ -3032,7 +2988,7 @@ def joint(layout, left, right):
     """The gap between two neighbours, and the implant fills that merge their edge implants across it."""
     gap, fills = LEAF_GAP, []
     one, other = facing(layout, left, "right", 1.3), facing(layout, right, "left", 1.3)
-    for name, (_, space) in IMPLANTS.items():
+    for name, space in IMPLANTS.items():
         for distance, bottom, top in one.get(name, []):
             for other_distance, other_bottom, other_top in other.get(name, []):
                 if other_bottom > top + space or other_top < bottom - space:
@@ -3049,12 +3005,12 @@ def joint(layout, left, right):
 def edges(layout, cell):
     """Top-edge met2 pins {net: [x]}, and the supply net of the met1 ring side along the top and bottom edges."""
     frame = cell.dbbox()
-    found = top_texts(layout, cell)
+    found = labels(cell)
     pins = {}
     for net, layer, point in found:
         if layer == "met2" and frame.top - point.y < 0.5:
             pins.setdefault(net, []).append(point.x)
-    region = db.Region(cell.begin_shapes_rec(layout.find_layer(68, 20))).merged()
+    region = db.Region(cell.begin_shapes_rec(layout.find_layer(*LAYERS["met1"]))).merged()
     supply = {}
     for polygon in region.each():
         side = polygon.bbox().to_dtype(layout.dbu)
@@ -3188,9 +3144,9 @@ def assemble(folder, leaves, array):
 
     # vss rail under the row, tied to the array's vss rail between the switch doors
     shape(top, "met1", array_left, ROW_BOTTOM - TOP_RAIL, row_right, ROW_BOTTOM + 0.3)
-    doors = [(point.x - 2.5, point.x + 2.5) for net, layer, point in top_texts(layout, array_cell)
+    doors = [(point.x - 2.5, point.x + 2.5) for net, layer, point in labels(array_cell)
              if layer == "met2" and net.startswith("code")]
-    array_rail = next(point for net, layer, point in top_texts(layout, array_cell) if net == "vss" and layer == "met3")
+    array_rail = next(point for net, layer, point in labels(array_cell) if net == "vss" and layer == "met3")
     for tie in (10.0, 25.0, 55.0, 85.0):
         if any(low - 1.0 < tie < high + 1.0 for low, high in doors):
             raise ValueError(f"vss tie at {tie} um falls in a switch door")
@@ -3203,7 +3159,7 @@ def assemble(folder, leaves, array):
     # A higher pin takes the gutter track nearer the array, so that no lead crosses another's climb.
     gutters = {"left": [array_left - 0.45, array_left - 1.05], "right": [array_right + 0.45, array_right + 1.05]}
     climbs = {"left": [], "right": []}
-    for net, layer, point in top_texts(layout, array_cell):
+    for net, layer, point in labels(array_cell):
         if layer != "met3" or net == "vss":
             continue
         px, py = array_left + point.x, point.y
@@ -3260,7 +3216,7 @@ def assemble(folder, leaves, array):
         shape(top, "met1", jumper_x - 0.15, jumper_y, jumper_x + 0.15, levels["vdd"])
     label(top, "met1", snap(array_left + 1.0), snap(ROW_BOTTOM - TOP_RAIL / 2), "vss")
     label(top, "met1", min(end_x for end_x, _ in channel.ends["vdd"]), levels["vdd"], "vdd")
-    for net, layer, point in top_texts(layout, array_cell):
+    for net, layer, point in labels(array_cell):
         if layer == "met2" and net.startswith("code"):
             label(top, "met2", snap(array_left + point.x), snap(point.y), net)
 
