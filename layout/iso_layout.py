@@ -615,22 +615,6 @@ def matching(parts, *pairs):
 
 
 # WIRES
-def track(cell, x, low, high, layer="met2"):
-    """A vertical wire 0.3 um wide from low to high, with room for via pads at both ends."""
-    return shape(cell, layer, x - 0.15, low - PAD / 2, x + 0.15, high + PAD / 2)
-
-
-def jog(cell, left, right, y, layer="met2"):
-    """A horizontal wire of pad height from left to right."""
-    return shape(cell, layer, min(left, right) - PAD / 2, y - PAD / 2, max(left, right) + PAD / 2, y + PAD / 2)
-
-
-def pin(cell, name, x, low, frame):
-    """A met2 pin from a via pad at height low up to the frame's top edge, labelled 0.15 um inside it."""
-    track(cell, x, low, frame.top - PAD / 2)
-    label(cell, "met2", snap(x), snap(frame.top - 0.15), name)
-
-
 # RESISTORS
 def res_width(w):
     """Width of the rpm box of a res_high_po of width w."""
@@ -969,7 +953,7 @@ def other_end(parts, instance, net):
     return second if first == net else first
 
 
-def spread(xs):
+def spread_left(xs):
     """Pin positions in order, each moved left as far as needed to keep PIN_PITCH from the next one."""
     result = list(xs)
     for index in range(len(result) - 2, -1, -1):
@@ -1063,34 +1047,6 @@ def stack_height(parts, first, count):
     return tail_stack(scratch, parts, first, first, 0, 0, count)[2]["box"].height()
 
 
-def collect(cell, x, bars, low=None, high=None):
-    """A met2 track at x with a via on every bar, stretched to low and high. Returns its span."""
-    heights = [snap(bar.center().y) for bar in bars]
-    for y in heights:
-        via(cell, x, y)
-    low = min(heights + ([] if low is None else [low]))
-    high = max(heights + ([] if high is None else [high]))
-    track(cell, x, low, high)
-    return low, high
-
-
-def head_via(cell, head, y=None, x=None):
-    """A via on a resistor head, at its middle unless told."""
-    x = head.center().x if x is None else x
-    y = snap(head.center().y if y is None else y)
-    via(cell, x, y)
-    return x, y
-
-
-def drop(cell, x, head, y=None):
-    """A track at x ends on a resistor head below it, by a met2 jog when the head lies to one side."""
-    y = snap(head.center().y if y is None else y)
-    if abs(head.center().x - x) > 0.001:
-        jog(cell, x, head.center().x, y)
-    head_via(cell, head, y)
-    return y
-
-
 def tail_tracks(tails, gap):
     """x of the met2 tracks over the tails, which draw no met2 of their own: pbias on the gate pads, the two
     ws nets beside it, then the second and the first drain net under the pair's gap slots."""
@@ -1102,18 +1058,20 @@ def tail_tracks(tails, gap):
     return xs
 
 
-def rw_pair(cell, parts, names, x, tails, xs, ring):
+def rw_pair(wiring, parts, names, x, tails, xs, ring):
     """The Rw pair side by side at the foot of the device column, first centre at x, ws heads at the bottom.
     Each ws net drops from its track over the tails to its head, and the vdd heads join the tails ring.
     Returns the two resistors."""
     matching(parts, names)
+    cell = wiring.cell
     w, l = parts[names[0]][2]["w"], parts[names[0]][2]["l"]
     drawn = []
     for name, centre, track_x in zip(names, (x, snap(x + res_pitch(w, w))), xs):
         ws = other_end(parts, name, "vdd")
         resistor = res_column(cell, centre, 0, w, l)
-        collect(cell, track_x, [mos.source for mos in tails if mos.nets["s"] == ws], low=snap(resistor["a"].center().y))
-        drop(cell, track_x, resistor["a"])
+        wiring.bars(ws, track_x, [mos.source for mos in tails if mos.nets["s"] == ws],
+                    low=snap(resistor["a"].center().y))
+        wiring.land(ws, track_x, resistor["a"])
         drawn.append(resistor)
     if drawn[0]["a"].center().x > xs[0] or drawn[1]["a"].center().x < xs[1]:
         raise ValueError("the ws drops must run outwards")
@@ -1123,36 +1081,34 @@ def rw_pair(cell, parts, names, x, tails, xs, ring):
     return drawn
 
 
-def pbias_exit(cell, tails, capacitor, gate_x, head):
+def pbias_exit(wiring, tails, capacitor, gate_x, head):
     """The pbias track over the gate pads, and its exit to the left at the bias resistor's head."""
-    y = snap(head.center().y)
-    collect(cell, gate_x, [mos.gate for mos in tails] + [capacitor.gate], low=y, high=y)
-    jog(cell, head.center().x, gate_x, y)
-    head_via(cell, head, y)
-    return y
+    net, y = tails[0].nets["g"], snap(head.center().y)
+    wiring.bars(net, gate_x, [mos.gate for mos in tails] + [capacitor.gate], low=y, high=y)
+    return wiring.land(net, gate_x, head, y)
 
 
-def join_upper(cell, rows, net, x):
+def join_upper(wiring, rows, net, x):
     """The upper pair row's bar of net joined to the lower one's by a track at x, left of the pair."""
     for row in rows:
         bar = row[net]
-        shape(cell, "met1", x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
-    collect(cell, x, [row[net] for row in rows])
+        shape(wiring.cell, "met1", x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+    wiring.bars(net, x, [row[net] for row in rows])
 
 
-def gate_pins(cell, rows, nets, gap, frame):
+def gate_pins(wiring, rows, nets, gap, frame):
     """Pins for the pair's gate nets, up the well gap either side of its middle slot."""
     for net, x in zip(nets, (snap(gap - SLOT), snap(gap + SLOT))):
-        low, _ = collect(cell, x, [row[net] for row in rows])
-        pin(cell, net, x, low, frame)
+        low, _ = wiring.bars(net, x, [row[net] for row in rows])
+        wiring.pin(net, x, low, frame.top)
 
 
-def vdd_pin(cell, nring, frame, x):
+def vdd_pin(wiring, nring, frame, x):
     """vdd from the tails ring's top right corner to a pin at x."""
     corner = (snap(nring["right"].center().x), snap(nring["top"].center().y))
-    via(cell, *corner)
-    jog(cell, corner[0], x, corner[1])
-    pin(cell, "vdd", x, corner[1], frame)
+    wiring.drop("vdd", *corner)
+    wiring.jog("vdd", corner[1], corner[0], x, end=PAD / 2)
+    wiring.pin("vdd", x, corner[1], frame.top)
 
 
 # DIFFERENTIATOR
@@ -1186,13 +1142,9 @@ def draw_iso_differentiator(folder):
 
     # pins on the top edge
     heads = [("in", in_head), ("dif", dif_head), (vcm, vcm_head)]
-    xs = spread([head.center().x for _, head in heads])
-    for (net, head), x in zip(heads, xs):
-        y = snap(head.center().y)
-        via(cell, head.center().x, y)
-        if abs(x - head.center().x) > 0.001:
-            jog(cell, x, head.center().x, y)
-        pin(cell, net, x, y, frame)
+    wiring = Wiring(cell)
+    for (net, head), x in zip(heads, spread_left([head.center().x for _, head in heads])):
+        wiring.pin(net, x, wiring.land(net, x, head), frame.top)
     return finish(layout, cell, folder, frame)
 
 
@@ -1278,7 +1230,8 @@ def draw_iso_input_pair(folder):
         raise ValueError("pair or tails misplaced")
 
     # Rw and Rs pairs at the foot, each under its tracks
-    rw = rw_pair(cell, parts, ("xrw_dif", "xrw_ref"), rw_x, tails, xs[1:3], nring)
+    wiring = Wiring(cell)
+    rw = rw_pair(wiring, parts, ("xrw_dif", "xrw_ref"), rw_x, tails, xs[1:3], nring)
     rs = {}
     for part, offset in (("xrs_ref", offsets[2]), ("xrs_dif", offsets[3])):
         rs[part] = res_column(cell, snap(rw_x + offset), 0, size[part]["w"], size[part]["l"])
@@ -1294,24 +1247,23 @@ def draw_iso_input_pair(folder):
     for x, net, part in ((xs[3], source_b, "xrs_ref"), (xs[4], source_a, "xrs_dif")):
         bars = [mos.drain for mos in tails if mos.nets["d"] == net]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
-        collect(cell, x, bars, low=snap(rs[part]["b"].center().y))
-        drop(cell, x, rs[part]["b"])
-    join_upper(cell, rows, source_b, snap(pair_left - RES_CLEAR))
-    pbias_exit(cell, tails, capacitor, xs[0], bias["a"])
+        wiring.bars(net, x, bars, low=snap(rs[part]["b"].center().y))
+        wiring.land(net, x, rs[part]["b"])
+    join_upper(wiring, rows, source_b, snap(pair_left - RES_CLEAR))
+    pbias_exit(wiring, tails, capacitor, xs[0], bias["a"])
 
     # drains out to the loads, which take their pins
     for net, x in ((drain_b, near), (drain_a, far)):
         bars = [row[net] for row in rows]
         for bar in bars:
             shape(cell, "met1", bar.right - 0.05, bar.bottom, x + PAD / 2, bar.top)
-        low, _ = collect(cell, x, bars)
-        head_via(cell, drawn[net][-1]["b"])
-        pin(cell, net, x, low, frame)
+        low, _ = wiring.bars(net, x, bars)
+        wiring.head(net, drawn[net][-1]["b"])
+        wiring.pin(net, x, low, frame.top)
 
-    gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
-    x, y = head_via(cell, bias["b"])
-    pin(cell, ibp, x, y, frame)
-    vdd_pin(cell, nring, frame, snap(ring["right"].center().x))
+    gate_pins(wiring, rows, (gate_a, gate_b), gap, frame)
+    wiring.pin(ibp, *wiring.head(ibp, bias["b"]), frame.top)
+    vdd_pin(wiring, nring, frame, snap(ring["right"].center().x))
     return finish(layout, cell, folder, frame)
 
 
@@ -1446,7 +1398,8 @@ def draw_iso_output_stage(folder):
         strap(cell, row[source], ring["right"])
 
     # Rw pair at the foot under its tracks, Rs across the source tracks beside it
-    rw = rw_pair(cell, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
+    wiring = Wiring(cell)
+    rw = rw_pair(wiring, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
     psdm_fill(cell, rw, **ring_lines(ring, "bottom"))
     rs = res_high_po(cell, rs_left(gap), 0, size["xrs"]["w"], size["xrs"]["l"], vertical=False)
     if rs["box"].right > right or rs["a"].center().x > xs[3] or rs["b"].center().x < xs[4]:
@@ -1459,21 +1412,21 @@ def draw_iso_output_stage(folder):
             raise ValueError(f"Rs must join {net}")
         bars = [mos.drain for mos in tails if mos.nets["d"] == net]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
-        collect(cell, x, bars, low=snap(rs[end].center().y))
-        drop(cell, x, rs[end])
-    join_upper(cell, rows, source_b, snap(pair_left - RES_CLEAR))
-    pbias = pbias_exit(cell, tails, capacitor, xs[0], bias["b"])
+        wiring.bars(net, x, bars, low=snap(rs[end].center().y))
+        wiring.land(net, x, rs[end])
+    join_upper(wiring, rows, source_b, snap(pair_left - RES_CLEAR))
+    pbias = pbias_exit(wiring, tails, capacitor, xs[0], bias["b"])
 
     # diode net on a track right of Rf
     mir_x = snap(device - 0.25)
     head = rf["a"]
     y = snap(head.center().y)
     shape(cell, "met1", head.right - 0.1, y - PAD / 2, mir_x, y + PAD / 2)
-    via(cell, mir_x, y)
+    wiring.drop(gate, mir_x, y)
     bars = [row[gate] for row in mirror] + [row[drain_a] for row in rows]
     for bar in bars:
         shape(cell, "met1", mir_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
-    low, _ = collect(cell, mir_x, bars, low=y)
+    low, _ = wiring.bars(gate, mir_x, bars, low=y)
     if low - PAD / 2 < pbias + PAD / 2 + 0.14:
         raise ValueError("the diode track runs into the pbias exit")
 
@@ -1486,17 +1439,14 @@ def draw_iso_output_stage(folder):
         if bar.bottom < rf["a"].top + 0.14 and bar.top > rf["a"].bottom - 0.14:
             raise ValueError("an out join runs into the foot of Rf")
         shape(cell, "met1", out_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
-    low, _ = collect(cell, out_x, bars)
-    head_via(cell, rf["b"], x=out_x)
-    pin(cell, out, out_x, low, frame)
+    low, _ = wiring.bars(out, out_x, bars)
+    wiring.head(out, rf["b"], x=out_x)
+    wiring.pin(out, out_x, low, frame.top)
 
-    gate_pins(cell, rows, (gate_a, gate_b), gap, frame)
-    x, y = head_via(cell, first[1]["b"])
-    ibp_x = min(x, snap(out_x - PIN_PITCH))
-    if ibp_x < x:
-        jog(cell, ibp_x, x, y)
-    pin(cell, ibp, ibp_x, y, frame)
-    vdd_pin(cell, nring, frame, snap(ring["right"].center().x))
+    gate_pins(wiring, rows, (gate_a, gate_b), gap, frame)
+    ibp_x = min(first[1]["b"].center().x, snap(out_x - PIN_PITCH))
+    wiring.pin(ibp, ibp_x, wiring.land(ibp, ibp_x, first[1]["b"]), frame.top)
+    vdd_pin(wiring, nring, frame, snap(ring["right"].center().x))
     return finish(layout, cell, folder, frame)
 
 
@@ -1745,15 +1695,41 @@ class Wiring:
             via(self.cell, x, y)
             self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
 
+    def bars(self, net, x, bars, low=None, high=None):
+        """A track at x with a via on every met1 bar, stretched to low and high. Returns its span."""
+        heights = [snap(bar.center().y) for bar in bars]
+        low = min(heights + ([] if low is None else [low]))
+        high = max(heights + ([] if high is None else [high]))
+        self.track(net, x, [low, high], vias=heights)
+        return low, high
+
     def drop(self, net, x, y):
         """A via at (x, y) whose met2 pad joins net."""
         via(self.cell, x, y)
         self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
         return x, y
 
-    def jog(self, net, y, x0, x1):
-        """A horizontal run as tall as a via pad, which leaves no notch beside a via at either end."""
-        self.add(net, db.DBox(min(x0, x1) - TRACK / 2, y - PAD / 2, max(x0, x1) + TRACK / 2, y + PAD / 2))
+    def head(self, net, head, x=None, y=None):
+        """A via on a resistor head, at its middle unless told."""
+        return self.drop(net, snap(head.center().x if x is None else x), snap(head.center().y if y is None else y))
+
+    def land(self, net, x, head, y=None):
+        """End a track at x on a resistor head, by a jog when the head lies to one side. Returns the height."""
+        y = snap(head.center().y if y is None else y)
+        if abs(head.center().x - x) > 0.001:
+            self.jog(net, y, x, head.center().x, end=PAD / 2)
+        self.head(net, head, y=y)
+        return y
+
+    def jog(self, net, y, x0, x1, end=TRACK / 2):
+        """A horizontal run as tall as a via pad, end um past x0 and x1. The default leaves no notch beside a
+        track, and the forward path's jogs reach half a pad past their ends."""
+        self.add(net, db.DBox(min(x0, x1) - end, y - PAD / 2, max(x0, x1) + end, y + PAD / 2))
+
+    def pin(self, net, x, y, top):
+        """A pin from (x, y) straight up to the top edge, labelled just inside it."""
+        self.add(net, db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, top))
+        label(self.cell, "met2", snap(x), snap(top - LABEL_INSET), net)
 
     @staticmethod
     def spread(ends, left, right):
@@ -1817,8 +1793,7 @@ class Wiring:
                 self.add(net, db.DBox(x - TRACK / 2, min(y, turn) - TRACK / 2, x + TRACK / 2, turn + TRACK / 2))
                 self.jog(net, turn, x, place)
                 y = turn
-            self.add(net, db.DBox(place - TRACK / 2, y - TRACK / 2, place + TRACK / 2, top))
-            label(self.cell, "met2", place, snap(top - LABEL_INSET), net)
+            self.pin(net, place, y, top)
         return places
 
 
