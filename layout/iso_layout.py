@@ -1004,14 +1004,12 @@ def pair_width(parts, first, finger=PAIR_FINGER):
     """Width of the rows of cross_pair: two runs, each with a dummy at both ends, WELL_GAP apart."""
     size = parts[first][2]
     gates = fingers(size["w"], finger, multiple=4) // 2 + 2
-    run = ((gates + 1) * SD + gates * nm(size["l"]) + 2 * WELL) / 1000
-    return snap(2 * run + WELL_GAP)
+    return snap(2 * row_width(gates, size["l"], "pfet") + WELL_GAP)
 
 
 def ring_width(parts, first, count):
     """Width of the ring of tail_stack with count fingers a row."""
-    row = (count + 1) * SD + count * nm(parts[first][2]["l"]) + 2 * WELL
-    return snap(row / 1000 + 2 * (FORWARD_RING_GAP + (TAP + WELL) / 1000))
+    return snap(row_width(count, parts[first][2]["l"], "pfet") + 2 * (FORWARD_RING_GAP + (TAP + WELL) / 1000))
 
 
 def tail_stack(cell, parts, first, second, x, y, count):
@@ -1091,8 +1089,7 @@ def pbias_exit(wiring, tails, capacitor, gate_x, head):
 def join_upper(wiring, rows, net, x):
     """The upper pair row's bar of net joined to the lower one's by a track at x, left of the pair."""
     for row in rows:
-        bar = row[net]
-        shape(wiring.cell, "met1", x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+        reach(wiring.cell, row[net], x)
     wiring.bars(net, x, [row[net] for row in rows])
 
 
@@ -1256,7 +1253,7 @@ def draw_iso_input_pair(folder):
     for net, x in ((drain_b, near), (drain_a, far)):
         bars = [row[net] for row in rows]
         for bar in bars:
-            shape(cell, "met1", bar.right - 0.05, bar.bottom, x + PAD / 2, bar.top)
+            reach(cell, bar, x)
         low, _ = wiring.bars(net, x, bars)
         wiring.head(net, drawn[net][-1]["b"])
         wiring.pin(net, x, low, frame.top)
@@ -1425,7 +1422,7 @@ def draw_iso_output_stage(folder):
     wiring.drop(gate, mir_x, y)
     bars = [row[gate] for row in mirror] + [row[drain_a] for row in rows]
     for bar in bars:
-        shape(cell, "met1", mir_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+        reach(cell, bar, mir_x)
     low, _ = wiring.bars(gate, mir_x, bars, low=y)
     if low - PAD / 2 < pbias + PAD / 2 + 0.14:
         raise ValueError("the diode track runs into the pbias exit")
@@ -1438,7 +1435,7 @@ def draw_iso_output_stage(folder):
     for bar in bars:
         if bar.bottom < rf["a"].top + 0.14 and bar.top > rf["a"].bottom - 0.14:
             raise ValueError("an out join runs into the foot of Rf")
-        shape(cell, "met1", out_x - PAD / 2, bar.bottom, bar.left + 0.05, bar.top)
+        reach(cell, bar, out_x)
     low, _ = wiring.bars(out, out_x, bars)
     wiring.head(out, rf["b"], x=out_x)
     wiring.pin(out, out_x, low, frame.top)
