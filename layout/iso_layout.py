@@ -90,7 +90,30 @@ MIM_TOP = 75  # capm past met4
 MIM_SPACE = 1000  # capm to capm on one bottom plate, above the 840 nm of capm.2a
 
 
-# GEOMETRY HELPERS
+# LEAF RULES
+MAX_HEIGHT = 91.0  # um, the row of leaves in the floorplan
+PIN_PITCH = 1.0  # um, least distance between pins on an edge
+WELL_GAP = 1.27  # um, nwells on different nets
+RES_SPACE = 0.48  # um, poly resistor to any other poly (poly.9), which sets the pitch inside one rpm
+RPM_SPACE = 0.84  # um, rpm to rpm; closer resistors in one column get rpm across the gap
+END_SPACE = 0.52  # um, poly end to poly end of resistors in one column
+PAD = 0.32  # um, a via1 with its met1 and met2 pads
+TRACK = 0.3  # um, met2 track width
+TRACK_PITCH = 0.5  # um, met2 tracks of different nets
+METAL_SPACE = 0.14  # um, met1 and met2 spacing
+LABEL_INSET = 0.15  # um, pin label below the top edge
+
+# widest fingers
+FINGER_MAX = 5.0  # um, widest finger before a device is split
+TALL_FINGER = 16.0  # um, widest finger where a leaf must stay narrow
+PAIR_FINGER = 4.0  # um, widest finger of an input pair device
+TAIL_FINGER = 10.0  # um, widest finger of a tail
+CAP_FINGER = 5.0  # um, widest finger of a filter capacitor
+MIRROR_FINGER = 4.0  # um, widest finger of a mirror device
+SWITCH_FINGER = 2.0  # um, widest finger of a bottom-plate switch
+
+
+# GEOMETRY
 def nm(value):
     """um to nm, refusing values off the 5 nm grid."""
     result = int(round(value * 1000))
@@ -115,6 +138,14 @@ def ceil_grid(value):
     return -(-value // GRID) * GRID
 
 
+def snap(value):
+    return round(round(value * 1000 / GRID) * GRID / 1000, 3)
+
+
+def snap_up(value):
+    return round(-(-round(value * 1000, 3) // GRID) * GRID / 1000, 3)
+
+
 def rect(cell, layer, left, bottom, right, top):
     box = db.Box(left, bottom, right, top)
     if any(value % GRID for value in (left, bottom, right, top)):
@@ -127,6 +158,11 @@ def rect(cell, layer, left, bottom, right, top):
 
 def draw(cell, layer, box):
     return rect(cell, layer, box.left, box.bottom, box.right, box.top)
+
+
+def shape(cell, layer, left, bottom, right, top):
+    return um(rect(cell, layer, nm(snap(min(left, right))), nm(snap(min(bottom, top))),
+                   nm(snap(max(left, right))), nm(snap(max(bottom, top)))))
 
 
 def count(span, size, space):
@@ -191,6 +227,12 @@ def via_stack(cell, box, bottom, top):
         cut, size, space, enclosure = CUTS[layer]
         cuts(cell, cut, grown(core, -enclosure), size, space)
     return pads
+
+
+def via(cell, x, y, bottom="met1", top="met2"):
+    """A via stack centred at (x, y) um, by default a via1 with its met1 and met2 pads; returns the pads."""
+    point = db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005)
+    return via_stack(cell, point, bottom, top)
 
 
 def wire(cell, layer, points, width):
@@ -271,7 +313,8 @@ def guard_ring(cell, box, kind, gap=RING_GAP / 1000, side=TAP / 1000):
         draw(cell, implant, grown(stripe, IMPLANT, IMPLANT if name in ("bottom", "top") else 0))
 
     # contacts along each side
-    # The left and right columns stop 120 nm short of the top and bottom stripes so their cuts keep clear of the corners.
+    # The left and right columns stop 120 nm short of the top and bottom stripes, so that their cuts keep clear
+    # of the corners.
     met1 = {}
     for name, stripe in sides.items():
         if name in ("bottom", "top"):
@@ -298,6 +341,11 @@ def guard_ring(cell, box, kind, gap=RING_GAP / 1000, side=TAP / 1000):
     result = {name: um(box) for name, box in met1.items()}
     result["box"] = um(footprint)
     return result
+
+
+def ring_lines(ring, *sides):
+    """Centre lines of a ring's tap sides by name, as psdm_fill takes its edges."""
+    return {side: ring[side].center().x if side in ("left", "right") else ring[side].center().y for side in sides}
 
 
 # MOSFETS
@@ -466,6 +514,128 @@ def pfet(cell, x, y, w, l, fingers=1, dummies=False, body=None):
     return _mosfet(cell, x, y, w, l, fingers, dummies, "pfet", True, body)
 
 
+def finger_counts(width, widest=FINGER_MAX, multiple=1):
+    """Finger counts, multiples of multiple, that split width on the grid into fingers of at most widest um,
+    fewest first."""
+    total = nm(width)
+    for count in range(multiple, total // 420 + 1, multiple):
+        if total % count == 0 and (total // count) % GRID == 0 and total // count <= nm(widest):
+            yield count
+
+
+def fingers(width, widest=FINGER_MAX, multiple=1):
+    for count in finger_counts(width, widest, multiple):
+        return count
+    raise ValueError(f"w = {width} cannot be split into fingers of at most {widest} um")
+
+
+def kind_of(model):
+    for kind in ("nfet", "pfet"):
+        if model.endswith(f"{kind}_01v8"):
+            return kind
+    if model.endswith("res_high_po"):
+        return "res"
+    raise ValueError(f"no layout for {model}")
+
+
+_scratch = itertools.count()
+
+
+class Mos:
+    """A library nfet or pfet of one instance, drawn in a scratch cell and copied into place.
+    Terminals are met1 boxes in um; nets holds the instance's drain, gate, source and body nets."""
+
+    def __init__(self, cell, parts, name, widest=FINGER_MAX, multiple=1, width=None):
+        model, nodes, sizes = parts[name]
+        sizes = dict(sizes, w=width) if width else sizes
+        self.cell, self.name, self.kind = cell, name, kind_of(model)
+        self.nets = dict(zip("dgsb", nodes))
+        self.count = fingers(sizes["w"], widest, multiple)
+        layout = cell.layout()
+        self.scratch = layout.create_cell(f"scratch{next(_scratch)}")
+        if self.kind == "nfet":
+            if self.nets["b"] != "vss":
+                raise ValueError(f"{name}: every nfet body is vss")
+            self.terminals = nfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count)
+        else:
+            body = "source" if self.nets["b"] == self.nets["s"] else None
+            self.terminals = pfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count, body=body)
+        self.width = self.terminals["box"].width()
+        self.height = self.terminals["box"].height()
+
+    def at(self, x, mirror=False):
+        """Plan the footprint's left edge and whether the gate pad goes to the right end."""
+        self.x, self.mirrored = snap(x), mirror
+        return self
+
+    def planned(self, key, index=None):
+        """x of a terminal's centre once placed as planned; index picks a stripe of "drains" or "sources"."""
+        box = self.terminals[key] if index is None else self.terminals[key][index]
+        offset = box.center().x - self.terminals["box"].left
+        return snap(self.x + (self.width - offset if self.mirrored else offset))
+
+    def place(self, x=None, y=0.0, mirror=None):
+        """Footprint's lower-left corner to (x, y), x and mirror as planned unless given."""
+        if x is not None:
+            self.at(x, bool(mirror))
+        if self.mirrored:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(snap(self.x + self.width), snap(y)))
+        else:
+            trans = db.DTrans(db.DVector(self.x, snap(y)))
+        self.scratch.transform(trans)
+        self.cell.copy_shapes(self.scratch)
+        self.cell.layout().delete_cell(self.scratch.cell_index())
+        for key, value in self.terminals.items():
+            moved = [box.transformed(trans) for box in value] if isinstance(value, list) else value.transformed(trans)
+            setattr(self, key, moved)
+        return self
+
+    def pad(self):
+        """Via point on the gate pad."""
+        return snap(self.gate.center().x), snap(self.gate.center().y)
+
+    def edge_drain(self):
+        """x of the drain stripe farthest from the gate pad."""
+        drains = sorted(strip.center().x for strip in self.drains)
+        return snap(drains[0] if self.mirrored else drains[-1])
+
+    def tie_gate(self):
+        """Join the gate pad to the drain bar, for a diode."""
+        gate, drain = self.gate, self.drain
+        shape(self.cell, "met1", gate.left, gate.bottom, gate.right, drain.top)
+        shape(self.cell, "met1", min(gate.left, drain.left), drain.bottom, max(gate.right, drain.right), drain.top)
+
+
+def drain_to_gate(cell, bar, device):
+    """Stretch a drain bar along its own height over another device's gate pad, then drop to the pad."""
+    gate = device.gate
+    shape(cell, "met1", min(bar.left, gate.left), bar.bottom, max(bar.right, gate.right), bar.top)
+    shape(cell, "met1", gate.left, gate.bottom, gate.right, bar.top)
+
+
+def strap(cell, bar, side):
+    """Run a met1 bar sideways into a ring side."""
+    shape(cell, "met1", min(bar.left, side.left), bar.bottom, max(bar.right, side.right), bar.top)
+
+
+def bridge(cell, ring, devices):
+    """nsdm from the body stripe of each pfet to the ntap ring's sides, and from the lowest ones down to the
+    ring, wherever no other device stands in between. The implants would otherwise sit closer than the
+    0.38 um nsdm spacing."""
+    half = (TAP / 2 + IMPLANT) / 1000
+    lines = ring_lines(ring, "left", "bottom", "right")
+    for device in devices:
+        box, y = device.box, device.body.center().y
+        others = [other.box for other in devices if other is not device]
+        beside = [other for other in others if other.top > y - half and other.bottom < y + half]
+        left = max([lines["left"]] + [other.right for other in beside if other.right <= box.left + 0.001])
+        right = min([lines["right"]] + [other.left for other in beside if other.left >= box.right - 0.001])
+        below = [other for other in others if other.top <= box.bottom + 0.001 and other.right > box.left
+                 and other.left < box.right]
+        bottom = y - half if below else lines["bottom"]
+        shape(cell, "nsdm", left, bottom, right, y + half)
+
+
 # RESISTORS
 def res_high_po(cell, x, y, w, l, vertical=True):
     """One straight sky130_fd_pr__res_high_po of width w (0.35, 0.69 or a wider kit width) and length l (um), with its
@@ -510,112 +680,6 @@ def res_high_po(cell, x, y, w, l, vertical=True):
     return {"a": heads[0], "b": heads[1], "box": footprint}
 
 
-# CAPACITORS
-def mim(cell, left, bottom, width, length):
-    """One sky130_fd_pr__cap_mim_m3_1 capm with its lower-left corner at (left, bottom) (nm), its via3 and the
-    met4 of its top plate, which is returned (nm). The met3 bottom plate is left to the caller."""
-    if min(width, length) < MIM_MIN:
-        raise ValueError(f"a MIM side is below {MIM_MIN / 1000} um")
-    capm = rect(cell, "capm", left, bottom, left + width, bottom + length)
-    _, size, space, _ = CUTS["met3"]
-    cuts(cell, "via3", grown(capm, -MIM_VIA), size, space)
-    return draw(cell, "met4", grown(capm, -MIM_TOP))
-
-
-# CELLS AND FILES
-def save(layout, cell, folder):
-    layout.write(str(folder / f"{cell.name}.gds"))
-
-
-def labels(cell):
-    """Every label of a cell and its children: [(net, layer name, DPoint)]."""
-    layout = cell.layout()
-    found = []
-    for name, (number, datatype) in LABELS.items():
-        index = layout.find_layer(number, datatype)
-        if index is None:
-            continue
-        shapes = cell.begin_shapes_rec(index)
-        while not shapes.at_end():
-            shape = shapes.shape()
-            if shape.is_text():
-                text = shape.text.transformed(shapes.trans())
-                found.append((text.string, name, db.DPoint(text.x * layout.dbu, text.y * layout.dbu)))
-            shapes.next()
-    return found
-
-
-def new_cell(name):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout, layout.create_cell(name)
-
-
-# SCHEMATIC SIZES
-# Device sizes are read from the leaf's own subcircuit, so that the layout
-# follows every change of the schematic.
-CELLS = Path(__file__).resolve().parent.parent / "cells"
-
-
-def subcircuit(name):
-    """Instances of cells/NAME.spice as {instance: (model, nodes, sizes)}."""
-    text = (CELLS / f"{name}.spice").read_text()
-    lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    values, devices = {}, {}
-    for line in lines:
-        words = line.split()
-        if words[0].lower() == ".param":
-            for word in words[1:]:
-                key, value = word.split("=")
-                values[key] = float(value)
-        elif words[0].lower().startswith("x"):
-            nodes = [word for word in words[1:] if "=" not in word]
-            sizes = {}
-            for word in words[1:]:
-                if "=" in word:
-                    key, value = word.split("=")
-                    value = value.strip("{}")
-                    sizes[key] = values[value] if value in values else float(value)
-            devices[words[0]] = (nodes[-1], nodes[:-1], sizes)
-    return devices
-
-
-# LEAF CELLS: FORWARD PATH
-MAX_HEIGHT = 91.0  # um, the row of leaves in the floorplan
-FORWARD_RING_GAP = 0.3  # um, guard ring to the devices inside
-OUTER = 0.835  # um, an outer ptap ring side with its gap and implant
-WELL_GAP = 1.27  # um, nwells on different nets
-WELL_CLEAR = 0.4  # um, an nwell footprint to a ptap or nfet footprint
-RES_CLEAR = 0.3  # um, rpm box to any diffusion footprint
-RES_SPACE = 0.48  # um, poly resistor to any other poly (poly.9), which sets the pitch inside one rpm
-RPM_SPACE = 0.84  # um, rpm to rpm; closer resistors in one column get rpm across the gap
-END_SPACE = 0.52  # um, poly end to poly end of resistors in one column
-PSDM_CLEAR = 0.21  # um, more ring gap beside pdiff rows, so that their psdm keeps 0.38 um from a ptap ring's
-PAD = 0.32  # um, a via1 with its met1 and met2 pads
-FORWARD_TRACK = 0.46  # um, met2 track pitch, 0.32 pads 0.14 apart
-SLOT = 0.5  # um, track pitch in the well gap of a pair
-PIN_PITCH = 1.0  # um, least distance between pins on an edge
-PAIR_FINGER = 4.0  # um, widest finger of an input pair device
-TAIL_FINGER = 10.0  # um, widest finger of a tail
-CAP_FINGER = 5.0  # um, widest finger of a filter capacitor
-MIRROR_FINGER = 4.0  # um, widest finger of a mirror device
-
-
-# SIZES
-def matching(parts, *pairs):
-    for one, other in pairs:
-        if parts[one][2] != parts[other][2]:
-            raise ValueError(f"{one} and {other} must match")
-
-
-# WIRES
-# RESISTORS
 def res_width(w):
     """Width of the rpm box of a res_high_po of width w."""
     return max(nm(w) + 2 * RES_RPM, RES_RPM_MIN) / 1000
@@ -642,6 +706,31 @@ def res_centres(x, widths):
 def res_column(cell, x, y, w, l):
     """A vertical res_high_po centred on x with its rpm box from y up."""
     return res_high_po(cell, snap(x - res_width(w) / 2), y, w, l)
+
+
+def resistors(cell, parts, names, left, bottom, tops=None):
+    """The instances names side by side at the poly.9 pitch, the first poly's left edge at x = left and every
+    rpm's bottom at y = bottom (or every rpm's top at y = tops). Returns {"a", "b", "box", "poly"} of each."""
+    widths = [parts[name][2]["w"] for name in names]
+    placed = []
+    for name, centre in zip(names, res_centres(left - (res_width(widths[0]) - widths[0]) / 2, widths)):
+        width, length = parts[name][2]["w"], parts[name][2]["l"]
+        drawn = res_column(cell, centre, bottom if tops is None else snap(tops - res_height(length)), width, length)
+        drawn["poly"] = db.DBox(snap(centre - width / 2), drawn["box"].bottom, snap(centre + width / 2),
+                                drawn["box"].top)
+        placed.append(drawn)
+    return placed
+
+
+def serpentine(cell, segments, start="a"):
+    """Join side-by-side segments head to head, the first two at their start heads ("a" at the bottom, "b" at
+    the top). Returns the free heads of the first and the last segment."""
+    flip = {"a": "b", "b": "a"}
+    end = start
+    for one, other in zip(segments, segments[1:]):
+        join_heads(cell, one[end], other[end])
+        end = flip[end]
+    return segments[0][flip[start]], segments[-1][end]
 
 
 def stacked(l):
@@ -682,6 +771,14 @@ def join_column(cell, lower, upper):
     shape(cell, "met1", max(head.left, foot.left), head.bottom, min(head.right, foot.right), foot.top)
 
 
+def tie_head(cell, head, box, sides):
+    """Tie a vss head to the ring: a bottom head straight down, a top head sideways to the right side."""
+    if head.center().y < box.center().y:
+        shape(cell, "met1", head.left, sides["bottom"].top - 0.1, head.right, head.top)
+    else:
+        strap(cell, head, sides["right"])
+
+
 def implant(resistor):
     """The psdm box of a res_high_po, 0.11 um past its poly, which its two heads span."""
     reach = RES_PSDM / 1000
@@ -700,13 +797,20 @@ def psdm_fill(cell, placed, left=None, bottom=None, right=None, top=None):
     return shape(cell, "psdm", *edges)
 
 
-def ring_lines(ring, *sides):
-    """Centre lines of a ring's tap sides by name, as psdm_fill takes its edges."""
-    return {side: ring[side].center().x if side in ("left", "right") else ring[side].center().y for side in sides}
+# CAPACITORS
+def mim(cell, left, bottom, width, length):
+    """One sky130_fd_pr__cap_mim_m3_1 capm with its lower-left corner at (left, bottom) (nm), its via3 and the
+    met4 of its top plate, which is returned (nm). The met3 bottom plate is left to the caller."""
+    if min(width, length) < MIM_MIN:
+        raise ValueError(f"a MIM side is below {MIM_MIN / 1000} um")
+    capm = rect(cell, "capm", left, bottom, left + width, bottom + length)
+    _, size, space, _ = CUTS["met3"]
+    cuts(cell, "via3", grown(capm, -MIM_VIA), size, space)
+    return draw(cell, "met4", grown(capm, -MIM_TOP))
 
 
-# ROW PIECES
-# Shared by split_row and matched_row: the strap rows of a side, the contact stripes and the met1 bars.
+# ROWS
+# Matched devices in one diffusion (matched_row) or in separate runs with taps of their own (split_row).
 def strap_rows(side, finger, gap):
     """Poly strap, licon row and met1 bar (bottom, top) of a side, in the row's local frame (nm)."""
     if side == "below":
@@ -766,7 +870,6 @@ def stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, left, r
                 cursor += 160 + BAR
 
 
-# ROWS
 def split_row(cell, x, y, kind, length, finger, runs, below, above, gap=WELL_GAP):
     """One row of separate diffusions (runs), each with a dummy at both ends and a tap of its own at the
     bottom, tied to its outer stripes. A pfet run gets its own nwell, gap um from the next run's.
@@ -919,7 +1022,360 @@ def run_regions(source, drain, count):
     return regions + [source]
 
 
-# CELL
+def common_centroid(first, second, units):
+    """Gate nets of two devices of 2 units fingers each, in finger pairs that share a drain: A B B A for
+    units = 2, A B B A A B B A for 4. Returns the gate list and the unit order."""
+    order = []
+    for index in range(units):
+        order += [first, second] if index % 2 == 0 else [second, first]
+    return [net for net in order for _ in range(2)], order
+
+
+def centroid_row(first, second, units, drains, common):
+    """Gates (dummies at both ends) and stripe nets of a common-centroid row of two devices."""
+    gates, order = common_centroid(first, second, units)
+    regions = [common, common]
+    for unit in order:
+        regions += [drains[unit], common]
+    return [None] + gates + [None], regions + [common]
+
+
+def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
+    """One diffusion row of gates, each on the net given in gates (None for a dummy at either end).
+
+    regions names the net of every source or drain stripe, one more than gates. below and above list the nets
+    whose met1 bars run below and above the diffusion, innermost first. A gate net, if any, is the innermost
+    on its side and its bar lies over the poly strap; a diffusion net with the same name shares that bar.
+    Each stripe reaches its bar by a met2 stub, so bars of any order can be stacked. Dummies are tied by li to
+    the outer stripe, which must carry the inner stripe's net. Returns {"box": footprint, net: met1 bar} in um.
+    """
+    length, finger = nm(length), nm(finger)
+    count = len(gates)
+    if len(regions) != count + 1:
+        raise ValueError("regions must number one more than gates")
+    sides = {net: "below" for net in below}
+    sides.update({net: "above" for net in above})
+    gate_sides = {}
+    for net in gates:
+        if net is None:
+            continue
+        side = sides.get(net)
+        if side is None or (below if side == "below" else above)[0] != net:
+            raise ValueError(f"gate net {net} must be first on its side")
+        gate_sides[side] = net
+    if any(net not in sides for net in regions):
+        raise ValueError("every region net needs a side")
+    dummies = [index for index, net in enumerate(gates) if net is None]
+    if any(index not in (0, count - 1) for index in dummies):
+        raise ValueError("dummies sit only at the ends")
+    if dummies and length < 190:
+        raise ValueError("dummies need l of at least 0.19 um to keep their ties off the strap")
+    for index in dummies:
+        outer, inner = (0, 1) if index == 0 else (count, count - 1)
+        if regions[outer] != regions[inner]:
+            raise ValueError("a dummy's outer stripe must carry its inner stripe's net")
+
+    pitch = SD + length
+    diff_length = (count + 1) * SD + count * length
+    side_margin = SIDE if kind == "nfet" else WELL
+    gap = 340 if len(gate_sides) == 2 else GATE_GAP  # the other side's end caps need 0.21 um of poly space
+    shapes = []
+
+    def box(layer, left, bottom, right, top):
+        shapes.append((layer, db.Box(left, bottom, right, top)))
+        return shapes[-1][1]
+
+    def straps(side):
+        return strap_rows(side, finger, gap)
+
+    box("diff", 0, 0, diff_length, finger)
+    box("nsdm" if kind == "nfet" else "psdm", -side_margin, -IMPLANT, diff_length + side_margin,
+        finger + IMPLANT)
+
+    # stripes
+    stripe = stripe_geometry(finger)
+    li_bottom, li_top = stripe["li"]
+    middle = stripe["middle"]
+    centres = [index * pitch + SD // 2 for index in range(count + 1)]
+    for centre in centres:
+        draw_stripe(box, centre, stripe)
+    li_columns = {index: [li_bottom, li_top] for index in range(count + 1)}
+
+    # gates and their straps
+    licon_x = {"below": [], "above": []}
+    for index, net in enumerate(gates):
+        left = index * pitch + SD
+        centre = left + length // 2
+        if net is None:
+            side = "below" if "below" in gate_sides else "above"
+            poly, licon, _ = straps(side)
+            half = max(length // 2, 135)
+            if side == "below":
+                box("poly", left, poly[0], left + length, finger + ENDCAP)
+            else:
+                box("poly", left, -ENDCAP, left + length, poly[1])
+            box("poly", centre - half, poly[0], centre + half, poly[1])
+            box("licon", centre - 85, licon[0], centre + 85, licon[1])
+            licon_x[side].append(centre)
+            outer = 0 if index == 0 else count
+            edges = sorted((centres[outer], centre))
+            box("li", edges[0] - 85, poly[0], edges[1] + 85, poly[1])
+            column = li_columns[outer]
+            column[0], column[1] = min(column[0], poly[0]), max(column[1], poly[1])
+            continue
+        side = sides[net]
+        poly, licon, _ = straps(side)
+        if side == "below":
+            box("poly", left, poly[0], left + length, finger + ENDCAP)
+        else:
+            box("poly", left, -ENDCAP, left + length, poly[1])
+        box("licon", centre - 85, licon[0], centre + 85, licon[1])
+        box("mcon", centre - 85, licon[0], centre + 85, licon[1])
+        licon_x[side].append(centre)
+    for index, (bottom, top) in li_columns.items():
+        box("li", centres[index] - 85, bottom, centres[index] + 85, top)
+
+    bars = {}
+    for side, net in gate_sides.items():
+        poly, licon, met1 = straps(side)
+        positions = [index * pitch + SD + length // 2 for index, gate in enumerate(gates) if gate == net]
+        extend = max(0, 135 - length // 2)
+        left = positions[0] - length // 2 - extend
+        right = positions[-1] + length // 2 + extend
+        box("poly", left, poly[0], right, poly[1])
+        box("li", positions[0] - 85, poly[0], positions[-1] + 85, poly[1])
+        bars[net] = box("met1", -side_margin, met1[0], diff_length + side_margin, met1[1])
+    for side, positions in licon_x.items():
+        if positions:
+            _, licon, _ = straps(side)
+            box("npc", min(positions) - 85 - NPC, licon[0] - NPC, max(positions) + 85 + NPC,
+                licon[1] + NPC)
+
+    # bars, outward from the diffusion or the strap
+    stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, -side_margin, diff_length + side_margin)
+
+    # stubs from the stripes to their bars
+    for centre, net in zip(centres, regions):
+        level = (bars[net].bottom + bars[net].top) // 2
+        low, high = sorted((middle, level))
+        box("met2", centre - 130, low - 160, centre + 130, high + 160)
+        box("via1", centre - 75, level - 75, centre + 75, level + 75)
+
+    # footprint, moved into place
+    lowest = min(shape.bottom for _, shape in shapes) - HALF_SPACE
+    highest = max(shape.top for _, shape in shapes) + HALF_SPACE
+    shift = db.Trans(nm(x) + side_margin, nm(y) - lowest)
+    for layer, shape in shapes:
+        draw(cell, layer, shape.transformed(shift))
+    footprint = db.Box(-side_margin, lowest, diff_length + side_margin, highest).transformed(shift)
+    if kind == "pfet":
+        draw(cell, "nwell", footprint)
+    result = {net: um(bar.transformed(shift)) for net, bar in bars.items()}
+    result["box"] = um(footprint)
+    return result
+
+
+def matched_height(kind, length, finger, gates, regions, below, above):
+    """Height of a matched row, drawn in a throwaway layout."""
+    _, scratch = new_cell("probe")
+    return matched_row(scratch, 0, 0, kind, length, finger, gates, regions, below, above)["box"].height()
+
+
+def row_width(count, length, kind="nfet"):
+    """Footprint width of a row of count gates."""
+    side = SIDE if kind == "nfet" else WELL
+    return ((count + 1) * SD + count * nm(length) + 2 * side) / 1000
+
+
+# WIRING
+def reach(cell, bar, x):
+    """Stretch a met1 bar along its own height to hold a via at x; returns the via point."""
+    shape(cell, "met1", min(bar.left, x - PAD / 2), bar.bottom, max(bar.right, x + PAD / 2), bar.top)
+    return snap(x), snap(bar.center().y)
+
+
+def free_x(taken, low, high, prefer, pitches=(PIN_PITCH, TRACK_PITCH)):
+    """The x in low..high nearest to prefer that keeps the first possible of pitches from every x in taken."""
+    for pitch in pitches:
+        candidates = [low, high, prefer] + [x + side * pitch for x in taken for side in (-1, 1)]
+        good = [snap(x) for x in candidates
+                if low - 0.001 <= x <= high + 0.001 and all(abs(x - other) >= pitch - 0.001 for other in taken)]
+        if good:
+            return min(good, key=lambda x: abs(x - prefer))
+    raise ValueError(f"no free track between {low:.3f} and {high:.3f}")
+
+
+def spread_left(xs):
+    """Pin positions in order, each moved left as far as needed to keep PIN_PITCH from the next one."""
+    result = list(xs)
+    for index in range(len(result) - 2, -1, -1):
+        result[index] = snap(min(result[index], result[index + 1] - PIN_PITCH))
+    return result
+
+
+class Wiring:
+    """met2 tracks, jogs and pins of a leaf, checked against each other before they are drawn."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.boxes = []  # (net, box)
+
+    def add(self, net, box):
+        for other, placed in self.boxes:
+            if other == net:
+                continue
+            apart = max(placed.left - box.right, box.left - placed.right, placed.bottom - box.top,
+                        box.bottom - placed.top)
+            if apart < METAL_SPACE - 0.001:
+                raise ValueError(f"met2 of {net} at {box} is {apart:.3f} um from {other} at {placed}")
+        self.boxes.append((net, box))
+        return shape(self.cell, "met2", box.left, box.bottom, box.right, box.top)
+
+    def track(self, net, x, heights, vias=None):
+        """A vertical track at x spanning heights, with a via at each height in vias (all of them by default)."""
+        low, high = min(heights), max(heights)
+        self.add(net, db.DBox(x - TRACK / 2, low - PAD / 2, x + TRACK / 2, high + PAD / 2))
+        for y in heights if vias is None else vias:
+            via(self.cell, x, y)
+            self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+
+    def bars(self, net, x, bars, low=None, high=None):
+        """A track at x with a via on every met1 bar, stretched to low and high. Returns its span."""
+        heights = [snap(bar.center().y) for bar in bars]
+        low = min(heights + ([] if low is None else [low]))
+        high = max(heights + ([] if high is None else [high]))
+        self.track(net, x, [low, high], vias=heights)
+        return low, high
+
+    def drop(self, net, x, y):
+        """A via at (x, y) whose met2 pad joins net."""
+        via(self.cell, x, y)
+        self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
+        return x, y
+
+    def head(self, net, head, x=None, y=None):
+        """A via on a resistor head, at its middle unless told."""
+        return self.drop(net, snap(head.center().x if x is None else x), snap(head.center().y if y is None else y))
+
+    def land(self, net, x, head, y=None):
+        """End a track at x on a resistor head, by a jog when the head lies to one side. Returns the height."""
+        y = snap(head.center().y if y is None else y)
+        if abs(head.center().x - x) > 0.001:
+            self.jog(net, y, x, head.center().x, end=PAD / 2)
+        self.head(net, head, y=y)
+        return y
+
+    def jog(self, net, y, x0, x1, end=TRACK / 2):
+        """A horizontal run as tall as a via pad, end um past x0 and x1. The default leaves no notch beside a
+        track, and the forward path's jogs reach half a pad past their ends."""
+        self.add(net, db.DBox(min(x0, x1) - end, y - PAD / 2, max(x0, x1) + end, y + PAD / 2))
+
+    def pin(self, net, x, y, top):
+        """A pin from (x, y) straight up to the top edge, labelled just inside it."""
+        self.add(net, db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, top))
+        label(self.cell, "met2", snap(x), snap(top - LABEL_INSET), net)
+
+    @staticmethod
+    def spread(ends, left, right):
+        """Pin places along the top edge for {net: (x, y)} track ends, PIN_PITCH apart within left..right and
+        as near their tracks as that allows. Returns {net: x} and {net: jog row}, rows counted from 0."""
+        nets = sorted(ends, key=lambda net: ends[net][0])
+        tracks = [ends[net][0] for net in nets]
+        last = len(nets) - 1
+        if nets and right - left < last * PIN_PITCH:
+            raise ValueError(f"{len(nets)} pins do not fit between {left} and {right}")
+
+        # least squares under the pitch
+        blocks = []
+        for index, x in enumerate(tracks):
+            blocks.append([index, index, x - index * PIN_PITCH])
+            while len(blocks) > 1 and blocks[-2][2] > blocks[-1][2]:
+                second = blocks.pop()
+                first = blocks[-1]
+                size_first, size_second = first[1] - first[0] + 1, second[1] - second[0] + 1
+                first[2] = (first[2] * size_first + second[2] * size_second) / (size_first + size_second)
+                first[1] = second[1]
+        places = []
+        for low, high, value in blocks:
+            value = snap(min(max(value, left), right - last * PIN_PITCH))
+            places += [value + index * PIN_PITCH for index in range(low, high + 1)]
+
+        # one pin per block on its track
+        for low, high, _ in blocks:
+            nearest = min(range(low, high + 1), key=lambda index: abs(tracks[index] - places[index]))
+            delta = tracks[nearest] - places[nearest]
+            first, final = places[low] + delta, places[high] + delta
+            if (first >= left and final <= right and (low == 0 or first - places[low - 1] >= PIN_PITCH - 1e-6)
+                    and (high == last or places[high + 1] - final >= PIN_PITCH - 1e-6)):
+                for index in range(low, high + 1):
+                    places[index] += delta
+        places = [snap(place) for place in places]
+        places = dict(zip(nets, places))
+        leftward = [net for net in nets if places[net] < ends[net][0] - 0.001]
+        rightward = [net for net in nets if places[net] > ends[net][0] + 0.001][::-1]
+        rows = {}
+        for movers in (leftward, rightward):
+            rows.update({net: row for row, net in enumerate(movers)})
+        return places, rows
+
+    @classmethod
+    def headroom(cls, ends, left, right, floor):
+        """The lowest top edge that leaves room for the pin jogs above y = floor."""
+        _, rows = cls.spread(ends, left, right)
+        return floor + max(rows.values(), default=0) * TRACK_PITCH + PAD / 2
+
+    def pins(self, ends, left, right, top, floor):
+        """Carry each pin net from its track end (x, y) up to the top edge at its spread place. Tracks that
+        must move jog sideways on met2, in rows from y = floor up."""
+        places, rows = self.spread(ends, left, right)
+        for net, place in places.items():
+            x, y = ends[net]
+            if net in rows:
+                turn = snap(floor + rows[net] * TRACK_PITCH)
+                if turn + PAD / 2 > top + 0.001:
+                    raise ValueError(f"no room for the jog of {net} below the top edge")
+                self.add(net, db.DBox(x - TRACK / 2, min(y, turn) - TRACK / 2, x + TRACK / 2, turn + TRACK / 2))
+                self.jog(net, turn, x, place)
+                y = turn
+            self.pin(net, place, y, top)
+        return places
+
+
+# SCHEMATIC SIZES
+# Device sizes are read from the leaf's own subcircuit, so that the layout
+# follows every change of the schematic.
+CELLS = Path(__file__).resolve().parent.parent / "cells"
+
+
+def subcircuit(name):
+    """Instances of cells/NAME.spice as {instance: (model, nodes, sizes)}."""
+    text = (CELLS / f"{name}.spice").read_text()
+    lines = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    values, devices = {}, {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".param":
+            for word in words[1:]:
+                key, value = word.split("=")
+                values[key] = float(value)
+        elif words[0].lower().startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            sizes = {}
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=")
+                    value = value.strip("{}")
+                    sizes[key] = values[value] if value in values else float(value)
+            devices[words[0]] = (nodes[-1], nodes[:-1], sizes)
+    return devices
+
+
 def ports(name):
     for line in (CELLS / f"{name}.spice").read_text().splitlines():
         words = line.split()
@@ -953,12 +1409,39 @@ def other_end(parts, instance, net):
     return second if first == net else first
 
 
-def spread_left(xs):
-    """Pin positions in order, each moved left as far as needed to keep PIN_PITCH from the next one."""
-    result = list(xs)
-    for index in range(len(result) - 2, -1, -1):
-        result[index] = snap(min(result[index], result[index + 1] - PIN_PITCH))
-    return result
+def matching(parts, *pairs):
+    for one, other in pairs:
+        if parts[one][2] != parts[other][2]:
+            raise ValueError(f"{one} and {other} must match")
+
+
+# CELLS AND FILES
+def new_cell(name):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return layout, layout.create_cell(name)
+
+
+def labels(cell):
+    """Every label of a cell and its children: [(net, layer name, DPoint)]."""
+    layout = cell.layout()
+    found = []
+    for name, (number, datatype) in LABELS.items():
+        index = layout.find_layer(number, datatype)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                text = shape.text.transformed(shapes.trans())
+                found.append((text.string, name, db.DPoint(text.x * layout.dbu, text.y * layout.dbu)))
+            shapes.next()
+    return found
+
+
+def save(layout, cell, folder):
+    layout.write(str(folder / f"{cell.name}.gds"))
 
 
 def finish(layout, cell, folder, frame):
@@ -976,7 +1459,16 @@ def finish(layout, cell, folder, frame):
     return frame
 
 
-# STAGE PIECES
+# LEAF CELLS: FORWARD PATH
+FORWARD_RING_GAP = 0.3  # um, guard ring to the devices inside
+OUTER = 0.835  # um, an outer ptap ring side with its gap and implant
+WELL_CLEAR = 0.4  # um, an nwell footprint to a ptap or nfet footprint
+RES_CLEAR = 0.3  # um, rpm box to any diffusion footprint
+PSDM_CLEAR = 0.21  # um, more ring gap beside pdiff rows, so that their psdm keeps 0.38 um from a ptap ring's
+FORWARD_TRACK = 0.46  # um, met2 track pitch, 0.32 pads 0.14 apart
+SLOT = 0.5  # um, track pitch in the well gap of a pair
+
+
 def cross_pair(cell, parts, first, second, x, y, finger=PAIR_FINGER):
     """Two pfets, each body on its source, cross-coupled in two split rows: first then second in the
     lower row, second then first in the upper. Returns the rows, the nets by role and the x of the gap
@@ -1448,13 +1940,7 @@ def draw_iso_output_stage(folder):
 
 
 # LEAF CELLS: RESTORER
-FINGER_MAX = 5.0  # um, widest finger before a device is split
-TALL_FINGER = 16.0  # um, widest finger where a leaf must stay narrow
-TRACK = 0.3  # um, met2 track width
-TRACK_PITCH = 0.5  # um, met2 tracks of different nets
-METAL_SPACE = 0.14  # um, met1 and met2 spacing
 STUB = 0.26  # um, met2 stub from a matched row's stripe to its bar
-LABEL_INSET = 0.15  # um, pin label below the top edge
 RES_END_GAP = 0.28  # um, rpm end to a tap, which keeps RES_SPACE from the poly
 NFET_GAP = 0.135  # um, ptap ring to an nfet footprint, 0.27 um from diffusion to tap
 PFET_GAP = 0.125  # um, ntap ring to a pfet footprint, so that nsdm and psdm never overlap
@@ -1468,330 +1954,6 @@ RING_CLEAR = 0.1  # um, ptap ring footprint to an ntap ring footprint
 NFET_EXTRA = 1.65  # um, a library nfet's height beyond its finger
 FET_GAP = 0.4  # um, nfet to pfet footprints, for the nsdm spacing to the pfet's body tap
 ISLAND_GAP = 0.505  # um, ptap ring to a pfet footprint inside it, for the 0.38 um psdm spacing
-
-
-# SIZES
-def finger_counts(width, widest=FINGER_MAX, multiple=1):
-    """Finger counts, multiples of multiple, that split width on the grid into fingers of at most widest um,
-    fewest first."""
-    total = nm(width)
-    for count in range(multiple, total // 420 + 1, multiple):
-        if total % count == 0 and (total // count) % GRID == 0 and total // count <= nm(widest):
-            yield count
-
-
-def fingers(width, widest=FINGER_MAX, multiple=1):
-    for count in finger_counts(width, widest, multiple):
-        return count
-    raise ValueError(f"w = {width} cannot be split into fingers of at most {widest} um")
-
-
-def kind_of(model):
-    for kind in ("nfet", "pfet"):
-        if model.endswith(f"{kind}_01v8"):
-            return kind
-    if model.endswith("res_high_po"):
-        return "res"
-    raise ValueError(f"no layout for {model}")
-
-
-# SHAPES
-def snap(value):
-    return round(round(value * 1000 / GRID) * GRID / 1000, 3)
-
-
-def snap_up(value):
-    return round(-(-round(value * 1000, 3) // GRID) * GRID / 1000, 3)
-
-
-def shape(cell, layer, left, bottom, right, top):
-    return um(rect(cell, layer, nm(snap(min(left, right))), nm(snap(min(bottom, top))),
-                   nm(snap(max(left, right))), nm(snap(max(bottom, top)))))
-
-
-def via(cell, x, y, bottom="met1", top="met2"):
-    """A via stack centred at (x, y) um, by default a via1 with its met1 and met2 pads; returns the pads."""
-    point = db.DBox(snap(x) - 0.005, snap(y) - 0.005, snap(x) + 0.005, snap(y) + 0.005)
-    return via_stack(cell, point, bottom, top)
-
-
-def reach(cell, bar, x):
-    """Stretch a met1 bar along its own height to hold a via at x; returns the via point."""
-    shape(cell, "met1", min(bar.left, x - PAD / 2), bar.bottom, max(bar.right, x + PAD / 2), bar.top)
-    return snap(x), snap(bar.center().y)
-
-
-def free_x(taken, low, high, prefer, pitches=(PIN_PITCH, TRACK_PITCH)):
-    """The x in low..high nearest to prefer that keeps the first possible of pitches from every x in taken."""
-    for pitch in pitches:
-        candidates = [low, high, prefer] + [x + side * pitch for x in taken for side in (-1, 1)]
-        good = [snap(x) for x in candidates
-                if low - 0.001 <= x <= high + 0.001 and all(abs(x - other) >= pitch - 0.001 for other in taken)]
-        if good:
-            return min(good, key=lambda x: abs(x - prefer))
-    raise ValueError(f"no free track between {low:.3f} and {high:.3f}")
-
-
-# DEVICES
-_scratch = itertools.count()
-
-
-class Mos:
-    """A library nfet or pfet of one instance, drawn in a scratch cell and copied into place.
-    Terminals are met1 boxes in um; nets holds the instance's drain, gate, source and body nets."""
-
-    def __init__(self, cell, parts, name, widest=FINGER_MAX, multiple=1, width=None):
-        model, nodes, sizes = parts[name]
-        sizes = dict(sizes, w=width) if width else sizes
-        self.cell, self.name, self.kind = cell, name, kind_of(model)
-        self.nets = dict(zip("dgsb", nodes))
-        self.count = fingers(sizes["w"], widest, multiple)
-        layout = cell.layout()
-        self.scratch = layout.create_cell(f"scratch{next(_scratch)}")
-        if self.kind == "nfet":
-            if self.nets["b"] != "vss":
-                raise ValueError(f"{name}: every nfet body is vss")
-            self.terminals = nfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count)
-        else:
-            body = "source" if self.nets["b"] == self.nets["s"] else None
-            self.terminals = pfet(self.scratch, 0, 0, sizes["w"], sizes["l"], fingers=self.count, body=body)
-        self.width = self.terminals["box"].width()
-        self.height = self.terminals["box"].height()
-
-    def at(self, x, mirror=False):
-        """Plan the footprint's left edge and whether the gate pad goes to the right end."""
-        self.x, self.mirrored = snap(x), mirror
-        return self
-
-    def planned(self, key, index=None):
-        """x of a terminal's centre once placed as planned; index picks a stripe of "drains" or "sources"."""
-        box = self.terminals[key] if index is None else self.terminals[key][index]
-        offset = box.center().x - self.terminals["box"].left
-        return snap(self.x + (self.width - offset if self.mirrored else offset))
-
-    def place(self, x=None, y=0.0, mirror=None):
-        """Footprint's lower-left corner to (x, y), x and mirror as planned unless given."""
-        if x is not None:
-            self.at(x, bool(mirror))
-        if self.mirrored:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(snap(self.x + self.width), snap(y)))
-        else:
-            trans = db.DTrans(db.DVector(self.x, snap(y)))
-        self.scratch.transform(trans)
-        self.cell.copy_shapes(self.scratch)
-        self.cell.layout().delete_cell(self.scratch.cell_index())
-        for key, value in self.terminals.items():
-            moved = [box.transformed(trans) for box in value] if isinstance(value, list) else value.transformed(trans)
-            setattr(self, key, moved)
-        return self
-
-    def pad(self):
-        """Via point on the gate pad."""
-        return snap(self.gate.center().x), snap(self.gate.center().y)
-
-    def edge_drain(self):
-        """x of the drain stripe farthest from the gate pad."""
-        drains = sorted(strip.center().x for strip in self.drains)
-        return snap(drains[0] if self.mirrored else drains[-1])
-
-    def tie_gate(self):
-        """Join the gate pad to the drain bar, for a diode."""
-        gate, drain = self.gate, self.drain
-        shape(self.cell, "met1", gate.left, gate.bottom, gate.right, drain.top)
-        shape(self.cell, "met1", min(gate.left, drain.left), drain.bottom, max(gate.right, drain.right), drain.top)
-
-
-def drain_to_gate(cell, bar, device):
-    """Stretch a drain bar along its own height over another device's gate pad, then drop to the pad."""
-    gate = device.gate
-    shape(cell, "met1", min(bar.left, gate.left), bar.bottom, max(bar.right, gate.right), bar.top)
-    shape(cell, "met1", gate.left, gate.bottom, gate.right, bar.top)
-
-
-def strap(cell, bar, side):
-    """Run a met1 bar sideways into a ring side."""
-    shape(cell, "met1", min(bar.left, side.left), bar.bottom, max(bar.right, side.right), bar.top)
-
-
-def bridge(cell, ring, devices):
-    """nsdm from the body stripe of each pfet to the ntap ring's sides, and from the lowest ones down to the
-    ring, wherever no other device stands in between. The implants would otherwise sit closer than the
-    0.38 um nsdm spacing."""
-    half = (TAP / 2 + IMPLANT) / 1000
-    lines = ring_lines(ring, "left", "bottom", "right")
-    for device in devices:
-        box, y = device.box, device.body.center().y
-        others = [other.box for other in devices if other is not device]
-        beside = [other for other in others if other.top > y - half and other.bottom < y + half]
-        left = max([lines["left"]] + [other.right for other in beside if other.right <= box.left + 0.001])
-        right = min([lines["right"]] + [other.left for other in beside if other.left >= box.right - 0.001])
-        below = [other for other in others if other.top <= box.bottom + 0.001 and other.right > box.left
-                 and other.left < box.right]
-        bottom = y - half if below else lines["bottom"]
-        shape(cell, "nsdm", left, bottom, right, y + half)
-
-
-# RESISTORS
-def resistors(cell, parts, names, left, bottom, tops=None):
-    """The instances names side by side at the poly.9 pitch, the first poly's left edge at x = left and every
-    rpm's bottom at y = bottom (or every rpm's top at y = tops). Returns {"a", "b", "box", "poly"} of each."""
-    widths = [parts[name][2]["w"] for name in names]
-    placed = []
-    for name, centre in zip(names, res_centres(left - (res_width(widths[0]) - widths[0]) / 2, widths)):
-        width, length = parts[name][2]["w"], parts[name][2]["l"]
-        drawn = res_column(cell, centre, bottom if tops is None else snap(tops - res_height(length)), width, length)
-        drawn["poly"] = db.DBox(snap(centre - width / 2), drawn["box"].bottom, snap(centre + width / 2),
-                                drawn["box"].top)
-        placed.append(drawn)
-    return placed
-
-
-def serpentine(cell, segments, start="a"):
-    """Join side-by-side segments head to head, the first two at their start heads ("a" at the bottom, "b" at
-    the top). Returns the free heads of the first and the last segment."""
-    flip = {"a": "b", "b": "a"}
-    end = start
-    for one, other in zip(segments, segments[1:]):
-        join_heads(cell, one[end], other[end])
-        end = flip[end]
-    return segments[0][flip[start]], segments[-1][end]
-
-
-def tie_head(cell, head, box, sides):
-    """Tie a vss head to the ring: a bottom head straight down, a top head sideways to the right side."""
-    if head.center().y < box.center().y:
-        shape(cell, "met1", head.left, sides["bottom"].top - 0.1, head.right, head.top)
-    else:
-        strap(cell, head, sides["right"])
-
-
-# TRACKS AND PINS
-class Wiring:
-    """met2 tracks, jogs and pins of a leaf, checked against each other before they are drawn."""
-
-    def __init__(self, cell):
-        self.cell = cell
-        self.boxes = []  # (net, box)
-
-    def add(self, net, box):
-        for other, placed in self.boxes:
-            if other == net:
-                continue
-            apart = max(placed.left - box.right, box.left - placed.right, placed.bottom - box.top,
-                        box.bottom - placed.top)
-            if apart < METAL_SPACE - 0.001:
-                raise ValueError(f"met2 of {net} at {box} is {apart:.3f} um from {other} at {placed}")
-        self.boxes.append((net, box))
-        return shape(self.cell, "met2", box.left, box.bottom, box.right, box.top)
-
-    def track(self, net, x, heights, vias=None):
-        """A vertical track at x spanning heights, with a via at each height in vias (all of them by default)."""
-        low, high = min(heights), max(heights)
-        self.add(net, db.DBox(x - TRACK / 2, low - PAD / 2, x + TRACK / 2, high + PAD / 2))
-        for y in heights if vias is None else vias:
-            via(self.cell, x, y)
-            self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
-
-    def bars(self, net, x, bars, low=None, high=None):
-        """A track at x with a via on every met1 bar, stretched to low and high. Returns its span."""
-        heights = [snap(bar.center().y) for bar in bars]
-        low = min(heights + ([] if low is None else [low]))
-        high = max(heights + ([] if high is None else [high]))
-        self.track(net, x, [low, high], vias=heights)
-        return low, high
-
-    def drop(self, net, x, y):
-        """A via at (x, y) whose met2 pad joins net."""
-        via(self.cell, x, y)
-        self.add(net, db.DBox(x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2))
-        return x, y
-
-    def head(self, net, head, x=None, y=None):
-        """A via on a resistor head, at its middle unless told."""
-        return self.drop(net, snap(head.center().x if x is None else x), snap(head.center().y if y is None else y))
-
-    def land(self, net, x, head, y=None):
-        """End a track at x on a resistor head, by a jog when the head lies to one side. Returns the height."""
-        y = snap(head.center().y if y is None else y)
-        if abs(head.center().x - x) > 0.001:
-            self.jog(net, y, x, head.center().x, end=PAD / 2)
-        self.head(net, head, y=y)
-        return y
-
-    def jog(self, net, y, x0, x1, end=TRACK / 2):
-        """A horizontal run as tall as a via pad, end um past x0 and x1. The default leaves no notch beside a
-        track, and the forward path's jogs reach half a pad past their ends."""
-        self.add(net, db.DBox(min(x0, x1) - end, y - PAD / 2, max(x0, x1) + end, y + PAD / 2))
-
-    def pin(self, net, x, y, top):
-        """A pin from (x, y) straight up to the top edge, labelled just inside it."""
-        self.add(net, db.DBox(x - TRACK / 2, y - TRACK / 2, x + TRACK / 2, top))
-        label(self.cell, "met2", snap(x), snap(top - LABEL_INSET), net)
-
-    @staticmethod
-    def spread(ends, left, right):
-        """Pin places along the top edge for {net: (x, y)} track ends, PIN_PITCH apart within left..right and
-        as near their tracks as that allows. Returns {net: x} and {net: jog row}, rows counted from 0."""
-        nets = sorted(ends, key=lambda net: ends[net][0])
-        tracks = [ends[net][0] for net in nets]
-        last = len(nets) - 1
-        if nets and right - left < last * PIN_PITCH:
-            raise ValueError(f"{len(nets)} pins do not fit between {left} and {right}")
-
-        # least squares under the pitch
-        blocks = []
-        for index, x in enumerate(tracks):
-            blocks.append([index, index, x - index * PIN_PITCH])
-            while len(blocks) > 1 and blocks[-2][2] > blocks[-1][2]:
-                second = blocks.pop()
-                first = blocks[-1]
-                size_first, size_second = first[1] - first[0] + 1, second[1] - second[0] + 1
-                first[2] = (first[2] * size_first + second[2] * size_second) / (size_first + size_second)
-                first[1] = second[1]
-        places = []
-        for low, high, value in blocks:
-            value = snap(min(max(value, left), right - last * PIN_PITCH))
-            places += [value + index * PIN_PITCH for index in range(low, high + 1)]
-
-        # one pin per block on its track
-        for low, high, _ in blocks:
-            nearest = min(range(low, high + 1), key=lambda index: abs(tracks[index] - places[index]))
-            delta = tracks[nearest] - places[nearest]
-            first, final = places[low] + delta, places[high] + delta
-            if (first >= left and final <= right and (low == 0 or first - places[low - 1] >= PIN_PITCH - 1e-6)
-                    and (high == last or places[high + 1] - final >= PIN_PITCH - 1e-6)):
-                for index in range(low, high + 1):
-                    places[index] += delta
-        places = [snap(place) for place in places]
-        places = dict(zip(nets, places))
-        leftward = [net for net in nets if places[net] < ends[net][0] - 0.001]
-        rightward = [net for net in nets if places[net] > ends[net][0] + 0.001][::-1]
-        rows = {}
-        for movers in (leftward, rightward):
-            rows.update({net: row for row, net in enumerate(movers)})
-        return places, rows
-
-    @classmethod
-    def headroom(cls, ends, left, right, floor):
-        """The lowest top edge that leaves room for the pin jogs above y = floor."""
-        _, rows = cls.spread(ends, left, right)
-        return floor + max(rows.values(), default=0) * TRACK_PITCH + PAD / 2
-
-    def pins(self, ends, left, right, top, floor):
-        """Carry each pin net from its track end (x, y) up to the top edge at its spread place. Tracks that
-        must move jog sideways on met2, in rows from y = floor up."""
-        places, rows = self.spread(ends, left, right)
-        for net, place in places.items():
-            x, y = ends[net]
-            if net in rows:
-                turn = snap(floor + rows[net] * TRACK_PITCH)
-                if turn + PAD / 2 > top + 0.001:
-                    raise ValueError(f"no room for the jog of {net} below the top edge")
-                self.add(net, db.DBox(x - TRACK / 2, min(y, turn) - TRACK / 2, x + TRACK / 2, turn + TRACK / 2))
-                self.jog(net, turn, x, place)
-                y = turn
-            self.pin(net, place, y, top)
-        return places
 
 
 # LEVEL SHIFTER
@@ -1982,7 +2144,7 @@ class Follower:
         cell = self.cell
         wiring.track(self.inverter_p.nets["g"], self.init_x, [self.inverter_n.pad()[1], self.inverter_p.pad()[1]])
         wiring.track(self.inverter_p.nets["d"], self.invert_x, [reach(cell, self.inverter_n.drain, self.invert_x)[1],
-                                                                 reach(cell, self.inverter_p.drain, self.invert_x)[1]])
+                                                                reach(cell, self.inverter_p.drain, self.invert_x)[1]])
         top = reach(cell, self.source.drain, self.output_x)[1]
         wiring.track(self.source.nets["d"], self.output_x, [output_low, top], vias=[top])
         wiring.drop(self.follower.nets["g"], *self.follower.pad())
@@ -2132,173 +2294,7 @@ def draw_iso_replica(folder):
     return finish(layout, cell, folder, frame)
 
 
-# MATCHED ROWS
-def common_centroid(first, second, units):
-    """Gate nets of two devices of 2 units fingers each, in finger pairs that share a drain: A B B A for
-    units = 2, A B B A A B B A for 4. Returns the gate list and the unit order."""
-    order = []
-    for index in range(units):
-        order += [first, second] if index % 2 == 0 else [second, first]
-    return [net for net in order for _ in range(2)], order
-
-
-def matched_row(cell, x, y, kind, length, finger, gates, regions, below, above):
-    """One diffusion row of gates, each on the net given in gates (None for a dummy at either end).
-
-    regions names the net of every source or drain stripe, one more than gates. below and above list the nets
-    whose met1 bars run below and above the diffusion, innermost first. A gate net, if any, is the innermost
-    on its side and its bar lies over the poly strap; a diffusion net with the same name shares that bar.
-    Each stripe reaches its bar by a met2 stub, so bars of any order can be stacked. Dummies are tied by li to
-    the outer stripe, which must carry the inner stripe's net. Returns {"box": footprint, net: met1 bar} in um.
-    """
-    length, finger = nm(length), nm(finger)
-    count = len(gates)
-    if len(regions) != count + 1:
-        raise ValueError("regions must number one more than gates")
-    sides = {net: "below" for net in below}
-    sides.update({net: "above" for net in above})
-    gate_sides = {}
-    for net in gates:
-        if net is None:
-            continue
-        side = sides.get(net)
-        if side is None or (below if side == "below" else above)[0] != net:
-            raise ValueError(f"gate net {net} must be first on its side")
-        gate_sides[side] = net
-    if any(net not in sides for net in regions):
-        raise ValueError("every region net needs a side")
-    dummies = [index for index, net in enumerate(gates) if net is None]
-    if any(index not in (0, count - 1) for index in dummies):
-        raise ValueError("dummies sit only at the ends")
-    if dummies and length < 190:
-        raise ValueError("dummies need l of at least 0.19 um to keep their ties off the strap")
-    for index in dummies:
-        outer, inner = (0, 1) if index == 0 else (count, count - 1)
-        if regions[outer] != regions[inner]:
-            raise ValueError("a dummy's outer stripe must carry its inner stripe's net")
-
-    pitch = SD + length
-    diff_length = (count + 1) * SD + count * length
-    side_margin = SIDE if kind == "nfet" else WELL
-    gap = 340 if len(gate_sides) == 2 else GATE_GAP  # the other side's end caps need 0.21 um of poly space
-    shapes = []
-
-    def box(layer, left, bottom, right, top):
-        shapes.append((layer, db.Box(left, bottom, right, top)))
-        return shapes[-1][1]
-
-    def straps(side):
-        return strap_rows(side, finger, gap)
-
-    box("diff", 0, 0, diff_length, finger)
-    box("nsdm" if kind == "nfet" else "psdm", -side_margin, -IMPLANT, diff_length + side_margin,
-        finger + IMPLANT)
-
-    # stripes
-    stripe = stripe_geometry(finger)
-    li_bottom, li_top = stripe["li"]
-    middle = stripe["middle"]
-    centres = [index * pitch + SD // 2 for index in range(count + 1)]
-    for centre in centres:
-        draw_stripe(box, centre, stripe)
-    li_columns = {index: [li_bottom, li_top] for index in range(count + 1)}
-
-    # gates and their straps
-    licon_x = {"below": [], "above": []}
-    for index, net in enumerate(gates):
-        left = index * pitch + SD
-        centre = left + length // 2
-        if net is None:
-            side = "below" if "below" in gate_sides else "above"
-            poly, licon, _ = straps(side)
-            half = max(length // 2, 135)
-            if side == "below":
-                box("poly", left, poly[0], left + length, finger + ENDCAP)
-            else:
-                box("poly", left, -ENDCAP, left + length, poly[1])
-            box("poly", centre - half, poly[0], centre + half, poly[1])
-            box("licon", centre - 85, licon[0], centre + 85, licon[1])
-            licon_x[side].append(centre)
-            outer = 0 if index == 0 else count
-            edges = sorted((centres[outer], centre))
-            box("li", edges[0] - 85, poly[0], edges[1] + 85, poly[1])
-            column = li_columns[outer]
-            column[0], column[1] = min(column[0], poly[0]), max(column[1], poly[1])
-            continue
-        side = sides[net]
-        poly, licon, _ = straps(side)
-        if side == "below":
-            box("poly", left, poly[0], left + length, finger + ENDCAP)
-        else:
-            box("poly", left, -ENDCAP, left + length, poly[1])
-        box("licon", centre - 85, licon[0], centre + 85, licon[1])
-        box("mcon", centre - 85, licon[0], centre + 85, licon[1])
-        licon_x[side].append(centre)
-    for index, (bottom, top) in li_columns.items():
-        box("li", centres[index] - 85, bottom, centres[index] + 85, top)
-
-    bars = {}
-    for side, net in gate_sides.items():
-        poly, licon, met1 = straps(side)
-        positions = [index * pitch + SD + length // 2 for index, gate in enumerate(gates) if gate == net]
-        extend = max(0, 135 - length // 2)
-        left = positions[0] - length // 2 - extend
-        right = positions[-1] + length // 2 + extend
-        box("poly", left, poly[0], right, poly[1])
-        box("li", positions[0] - 85, poly[0], positions[-1] + 85, poly[1])
-        bars[net] = box("met1", -side_margin, met1[0], diff_length + side_margin, met1[1])
-    for side, positions in licon_x.items():
-        if positions:
-            _, licon, _ = straps(side)
-            box("npc", min(positions) - 85 - NPC, licon[0] - NPC, max(positions) + 85 + NPC,
-                licon[1] + NPC)
-
-    # bars, outward from the diffusion or the strap
-    stack_bars(box, bars, gate_sides, below, above, stripe, finger, gap, -side_margin, diff_length + side_margin)
-
-    # stubs from the stripes to their bars
-    for centre, net in zip(centres, regions):
-        level = (bars[net].bottom + bars[net].top) // 2
-        low, high = sorted((middle, level))
-        box("met2", centre - 130, low - 160, centre + 130, high + 160)
-        box("via1", centre - 75, level - 75, centre + 75, level + 75)
-
-    # footprint, moved into place
-    lowest = min(shape.bottom for _, shape in shapes) - HALF_SPACE
-    highest = max(shape.top for _, shape in shapes) + HALF_SPACE
-    shift = db.Trans(nm(x) + side_margin, nm(y) - lowest)
-    for layer, shape in shapes:
-        draw(cell, layer, shape.transformed(shift))
-    footprint = db.Box(-side_margin, lowest, diff_length + side_margin, highest).transformed(shift)
-    if kind == "pfet":
-        draw(cell, "nwell", footprint)
-    result = {net: um(bar.transformed(shift)) for net, bar in bars.items()}
-    result["box"] = um(footprint)
-    return result
-
-
-def matched_height(kind, length, finger, gates, regions, below, above):
-    """Height of a matched row, drawn in a throwaway layout."""
-    _, scratch = new_cell("probe")
-    return matched_row(scratch, 0, 0, kind, length, finger, gates, regions, below, above)["box"].height()
-
-
 # BLR OTA
-def row_width(count, length, kind="nfet"):
-    """Footprint width of a row of count gates."""
-    side = SIDE if kind == "nfet" else WELL
-    return ((count + 1) * SD + count * nm(length) + 2 * side) / 1000
-
-
-def centroid_row(first, second, units, drains, common):
-    """Gates (dummies at both ends) and stripe nets of a common-centroid row of two devices."""
-    gates, order = common_centroid(first, second, units)
-    regions = [common, common]
-    for unit in order:
-        regions += [drains[unit], common]
-    return [None] + gates + [None], regions + [common]
-
-
 def draw_iso_blr_ota(folder):
     parts = subcircuit("iso_blr_ota")
     layout, cell = new_cell("iso_blr_ota")
@@ -2497,7 +2493,6 @@ def draw_iso_slew_stage(folder):
 # Lengths in nm. The array is planned on a grid of unit sites, core columns 0 to C-1 and rows 0 to R-1,
 # with the dummy ring on columns -1 and C and rows -1 and R.
 GROUND = "vss"
-SWITCH_FINGER = 2.0  # um, widest finger of a bottom-plate switch
 RISER = 0.2  # um, met2 from a switch's drain to its via2
 PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # um, ptap ring footprint to the box it surrounds
 CROSS_PLATE = 1480  # capm to capm on two plates, for 1.2 um between plates (capm.2b)
@@ -2723,7 +2718,7 @@ def draw_mim_array(folder, name, devices):
             draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + MIM_TOP))
         if all(sites.get(site, (None, None, True))[::2] == (top, False) for site in (right, up, corner)):
             draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + MIM_TOP,
-                                          capm(corner).bottom + MIM_TOP))
+                                      capm(corner).bottom + MIM_TOP))
 
     # dummy ties
     ties = set()
@@ -2767,10 +2762,10 @@ def draw_mim_array(folder, name, devices):
         draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - MIM_PLATE, x[-1], capm(run[-1]).top + MIM_PLATE))
     for run in runs([(columns, row) for row in range(-1, rows + 1)]):
         draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - MIM_PLATE, ring_right,
-                                      capm(run[-1]).top + MIM_PLATE))
+                                  capm(run[-1]).top + MIM_PLATE))
     for run in runs([(column, rows) for column in range(-1, columns + 1)]):
         draw(cell, "met3", db.Box(capm(run[0]).left - MIM_PLATE, y[rows] + length, capm(run[-1]).right + MIM_PLATE,
-                                      ring_top))
+                                  ring_top))
 
     # top-plate exits
     # A strap runs along one gap line, between two rows out to the right edge or between two columns out to
@@ -2822,7 +2817,8 @@ def draw_mim_array(folder, name, devices):
             draw(cell, "met4", db.Box(inner.right - TIE, low, inner.right, high))
             draw(cell, "met4", db.Box(inner.right - TIE, centre - half, pin_x + 190, centre + half))
             via(cell, pin_x / 1000, centre / 1000, "met3", "met4")
-            pins[net] = draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right, centre + ARRAY_STUB // 2))
+            pins[net] = draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right,
+                                                  centre + ARRAY_STUB // 2))
         else:
             centre = x[line] + width + gap // 2
             inner = capm((unit, start)).enlarged(-MIM_TOP, -MIM_TOP)
@@ -2830,8 +2826,8 @@ def draw_mim_array(folder, name, devices):
             draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
             draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + 190))
             via(cell, centre / 1000, pin_y / 1000, "met3", "met4")
-            pins[net] = draw(cell, "met3", db.Box(centre - ARRAY_STUB // 2, pin_y - ARRAY_STUB // 2, centre + ARRAY_STUB // 2,
-                                                      outer_top))
+            pins[net] = draw(cell, "met3", db.Box(centre - ARRAY_STUB // 2, pin_y - ARRAY_STUB // 2,
+                                                  centre + ARRAY_STUB // 2, outer_top))
 
     # signal units out through the left doors
     for row, (top, bottom) in enumerate(plan["signal"]):
@@ -2845,7 +2841,7 @@ def draw_mim_array(folder, name, devices):
             raise ValueError(f"the {bottom} and {top} pins are too close to the ring")
         pins[bottom] = draw(cell, "met3", lead)
         draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + MIM_TOP + 10,
-                                      centre + LEAD // 2))
+                                  centre + LEAD // 2))
         via(cell, (outer_left + 200) / 1000, centre / 1000, "met3", "met4")
         pins[top] = draw(cell, "met3", stub)
 
@@ -2914,6 +2910,7 @@ TOP_TRACK_PITCH = 0.6
 POWER_WIDTH = 0.8
 DROP_WIDTH = 0.3
 DROP_PITCH = 0.6
+IMPLANTS = {"nwell": 1.27, "psdm": 0.38, "nsdm": 0.38}  # um, spacing across a joint
 
 
 def load(layout, path):
@@ -2922,9 +2919,6 @@ def load(layout, path):
     cell = layout.create_cell(source.top_cell().name)
     cell.copy_tree(source.top_cell())
     return cell
-
-
-IMPLANTS = {"nwell": 1.27, "psdm": 0.38, "nsdm": 0.38}  # um, spacing across a joint
 
 
 def facing(layout, cell, side, reach):
@@ -3200,7 +3194,6 @@ def assemble(folder, leaves, array):
     folder.mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / "iso_baseline.gds"))
     return frame
-
 
 
 # ENTRY
