@@ -63,13 +63,11 @@ IMPLANT = 125  # nsdm/psdm past diff and tap
 HALF_SPACE = 70  # half the met1 spacing, kept between metal and the footprint's edge
 SIDE = 135  # nfet diff to the footprint's side, half the diff spacing, so that neighbours abut
 WELL = 180  # nwell past pdiff and ntap
-WELL_MIN = 840
 TAP = 410  # tap stripe: licon with 120 nm of tap on each side (licon.7)
 BAR = 320  # metal1 bars, tall enough for a via1 with 85 nm ends
 STRIP = 230  # metal1 over a licon column: mcon with 30 nm sides
 GATE_GAP = 200  # diff to gate poly bar
 GATE_BAR = 330  # poly bar: licon with 80 nm above and below (licon.8a)
-POLY_CONTACT_GAP = 250  # poly licon to diff, above the 235 nm that pdiff needs
 NPC = 100  # npc past a poly licon
 RING_GAP = 600  # default clearance between a guard ring and the box it surrounds
 
@@ -276,20 +274,6 @@ def _tap_stripe(cell, area, kind, side=IMPLANT):
     return draw(cell, "met1", metal_pad(met1, "met1"))
 
 
-def tap(cell, box, kind, well=True):
-    """A tap (kind "ptap" or "ntap") over box (um); an ntap gets its own nwell unless well is False.
-    Returns the met1 box (um)."""
-    if kind not in ("ptap", "ntap"):
-        raise ValueError(f"unknown tap kind {kind}")
-    area = to_nm(box)
-    if area.width() < TAP or area.height() < TAP:
-        raise ValueError(f"a tap needs {TAP / 1000} um on each side")
-    met1 = _tap_stripe(cell, area, kind)
-    if kind == "ntap" and well:
-        draw(cell, "nwell", at_least(grown(area, WELL), WELL_MIN, WELL_MIN))
-    return um(met1)
-
-
 def guard_ring(cell, box, kind, gap=RING_GAP / 1000, side=TAP / 1000):
     """A closed tap ring (kind "ptap" or "ntap") around box (um), gap um outside it.
     The bottom and top sides are the 0.41 um tap. The left and right sides are side um wide, down to one licon
@@ -349,7 +333,26 @@ def ring_lines(ring, *sides):
 
 
 # MOSFETS
-def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
+def stripe_geometry(finger):
+    """Contact rows, li extent, mcon span (contacts), the via1 level (middle) and the met1 strip of a matched row's
+    source or drain stripe (nm)."""
+    licon_rows = count(finger - 120, LICON, LICON_SPACE)
+    licon_height = licon_rows * LICON + (licon_rows - 1) * LICON_SPACE
+    licon_bottom = 60 + floor_grid((finger - 120 - licon_height) // 2)
+    mcon_rows = count(finger - 120, MCON, MCON_SPACE)
+    mcon_height = mcon_rows * MCON + (mcon_rows - 1) * MCON_SPACE
+    mcon_bottom = 60 + floor_grid((finger - 120 - mcon_height) // 2)
+    li_bottom = min(licon_bottom - 80, mcon_bottom)
+    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
+    contacts = (mcon_bottom - 60, mcon_bottom + mcon_height + 60)
+    middle = floor_grid(finger // 2)
+    strip = (min(contacts[0], middle - 160), max(contacts[1], middle + 160))
+    return {"licon_rows": licon_rows, "licon_bottom": licon_bottom, "mcon_rows": mcon_rows,
+            "mcon_bottom": mcon_bottom, "li": (li_bottom, li_top), "contacts": contacts, "middle": middle,
+            "strip": strip}
+
+
+def _mosfet(cell, x, y, w, l, fingers, kind, body_tap, body):
     """Draw a multi-finger MOSFET with its lower-left footprint corner at (x, y); see nfet and pfet."""
     width, length = nm(w), nm(l)
     if width % fingers:
@@ -363,8 +366,6 @@ def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
         raise ValueError(f"body is None or \"source\", not {body}")
     if body == "source" and not body_tap:
         raise ValueError("a body tied to the source needs the tap")
-    ends = 1 if dummies else 0
-    gates = fingers + 2 * ends
     pitch = SD + length
 
     # local frame: diff from (0, 0) to (diff_length, finger), moved at the end
@@ -374,22 +375,15 @@ def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
         shapes.append((layer, db.Box(left, bottom, right, top)))
         return shapes[-1][1]
 
-    diff_length = (gates + 1) * SD + gates * length
+    diff_length = (fingers + 1) * SD + fingers * length
     box("diff", 0, 0, diff_length, finger)
     # Implants reach the footprint's sides, so side by side neighbours of one type merge them.
     side = SIDE if kind == "nfet" else WELL
     box("nsdm" if kind == "nfet" else "psdm", -side, -IMPLANT, diff_length + side, finger + IMPLANT)
 
     # stripe columns
-    licon_rows = count(finger - 120, LICON, LICON_SPACE)
-    licon_height = licon_rows * LICON + (licon_rows - 1) * LICON_SPACE
-    licon_bottom = 60 + floor_grid((finger - 120 - licon_height) // 2)
-    mcon_rows = count(finger - 120, MCON, MCON_SPACE)
-    mcon_height = mcon_rows * MCON + (mcon_rows - 1) * MCON_SPACE
-    mcon_bottom = 60 + floor_grid((finger - 120 - mcon_height) // 2)
-    li_bottom = min(licon_bottom - 80, mcon_bottom)
-    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
-    strip_bottom, strip_top = mcon_bottom - 60, mcon_bottom + mcon_height + 60
+    stripe = stripe_geometry(finger)
+    strip_bottom, strip_top = stripe["contacts"]
 
     gate_bar_bottom = finger + GATE_GAP
     gate_bar_top = gate_bar_bottom + GATE_BAR
@@ -397,34 +391,28 @@ def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
     gate_pad = (gate_licon[0] - 75, gate_licon[1] + 75)
     drain_bar = (gate_pad[1] + 145, gate_pad[1] + 145 + BAR)
     source_bar = (-200 - BAR, -200)
-    dummy_licon = (-POLY_CONTACT_GAP - LICON, -POLY_CONTACT_GAP)
 
     sources, drains = [], []
-    for region in range(gates + 1):
-        left = region * pitch
-        centre = left + SD // 2
+    for region in range(fingers + 1):
+        centre = region * pitch + SD // 2
         column = (centre - LICON // 2, centre + LICON // 2)
-        for row in range(licon_rows):
-            bottom = licon_bottom + row * (LICON + LICON_SPACE)
+        for row in range(stripe["licon_rows"]):
+            bottom = stripe["licon_bottom"] + row * (LICON + LICON_SPACE)
             box("licon", column[0], bottom, column[1], bottom + LICON)
-        dummy_side = dummies and region in (0, 1, gates - 1, gates)
-        box("li", column[0], dummy_licon[0] if dummy_side else li_bottom, column[1], li_top)
-        if dummies and region in (0, gates):
-            continue
-        for row in range(mcon_rows):
-            bottom = mcon_bottom + row * (MCON + MCON_SPACE)
+        box("li", column[0], stripe["li"][0], column[1], stripe["li"][1])
+        for row in range(stripe["mcon_rows"]):
+            bottom = stripe["mcon_bottom"] + row * (MCON + MCON_SPACE)
             box("mcon", column[0], bottom, column[1], bottom + MCON)
         strip = (centre - STRIP // 2, centre + STRIP // 2)
-        if (region - ends) % 2 == 0:
+        if region % 2 == 0:
             sources.append(box("met1", strip[0], source_bar[0], strip[1], strip_top))
         else:
             drains.append(box("met1", strip[0], strip_bottom, strip[1], drain_bar[1]))
 
     # gates
-    real = [index for index in range(gates) if not (dummies and index in (0, gates - 1))]
-    first = real[0] * pitch + SD
-    last = real[-1] * pitch + SD + length
-    for index in real:
+    first = SD
+    last = (fingers - 1) * pitch + SD + length
+    for index in range(fingers):
         left = index * pitch + SD
         box("poly", left, -ENDCAP, left + length, gate_bar_top)
     extend = ceil_grid(max(0, LICON + 100 - (last - first)) / 2)  # room for one licon with 50 nm of poly
@@ -436,23 +424,10 @@ def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
         left = start + index * (LICON + LICON_SPACE)
         box("licon", left, gate_licon[0], left + LICON, gate_licon[1])
     box("npc", start - NPC, gate_licon[0] - NPC, start + span + NPC, gate_licon[1] + NPC)
-    pad_centre = ends * pitch + SD // 2
+    pad_centre = SD // 2
     box("li", pad_centre - MCON // 2, gate_licon[0], start + span + 80, gate_licon[1])
     box("mcon", pad_centre - MCON // 2, gate_licon[0], pad_centre + MCON // 2, gate_licon[1])
     gate = box("met1", pad_centre - 150, gate_pad[0], pad_centre + 150, gate_pad[1])
-
-    # dummies, tied to the stripe beside them by a poly contact below the diff
-    if dummies:
-        for index, outer, inner in ((0, 0, 1), (gates - 1, gates, gates - 1)):
-            left = index * pitch + SD
-            centre = left + length // 2
-            pad = (min(left, centre - 135), max(left + length, centre + 135))
-            box("poly", left, dummy_licon[0] - 80, left + length, finger + ENDCAP)
-            box("poly", pad[0], dummy_licon[0] - 80, pad[1], dummy_licon[1] + 80)
-            box("licon", centre - LICON // 2, dummy_licon[0], centre + LICON // 2, dummy_licon[1])
-            box("npc", centre - LICON // 2 - NPC, dummy_licon[0] - NPC, centre + LICON // 2 + NPC, dummy_licon[1] + NPC)
-            columns = sorted((outer * pitch + SD // 2, inner * pitch + SD // 2))
-            box("li", columns[0] - LICON // 2, dummy_licon[0], columns[1] + LICON // 2, dummy_licon[1])
 
     # bars
     source = box("met1", sources[0].left, source_bar[0], sources[-1].right, source_bar[1])
@@ -460,13 +435,12 @@ def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
 
     # footprint
     # Half the met1 spacing is kept above the drain bar and below the source bar, so rows of devices can abut.
-    lowest = min(source_bar[0], dummy_licon[0] - 80 - NPC if dummies else 0)
     if body_tap:
-        centre = lowest - 140 - BAR // 2
+        centre = source_bar[0] - 140 - BAR // 2
         body_stripe = db.Box(0, centre - TAP // 2, diff_length, centre + TAP // 2)
         bottom = body_stripe.bottom - (WELL if kind == "pfet" else IMPLANT)
     else:
-        bottom = lowest - HALF_SPACE
+        bottom = source_bar[0] - HALF_SPACE
     left, right = -side, diff_length + side
     top = drain_bar[1] + HALF_SPACE
 
@@ -496,22 +470,21 @@ def _mosfet(cell, x, y, w, l, fingers, dummies, kind, body_tap, body):
     return result
 
 
-def nfet(cell, x, y, w, l, fingers=1, dummies=False, tap=False, body=None):
+def nfet(cell, x, y, w, l, fingers=1, tap=False, body=None):
     """sky130_fd_pr__nfet_01v8 of total width w and length l (um) in parallel fingers, footprint corner at (x, y).
 
     Returns met1 boxes (um): "gate" (a pad at the left end of the gate strap), "source" (the bar below),
     "drain" (the bar above), the stripes "sources" and "drains", and "box", the footprint.
     tap=True adds a ptap below the source bar, returned as "body"; body="source" ties it to the source bar.
-    Dummies are shorted to the stripe beside them.
     """
-    return _mosfet(cell, x, y, w, l, fingers, dummies, "nfet", tap, body)
+    return _mosfet(cell, x, y, w, l, fingers, "nfet", tap, body)
 
 
-def pfet(cell, x, y, w, l, fingers=1, dummies=False, body=None):
+def pfet(cell, x, y, w, l, fingers=1, body=None):
     """sky130_fd_pr__pfet_01v8 as nfet, in an nwell of its own that the footprint "box" outlines.
     The well's ntap is the terminal "body", for vdd or any other net; body="source" ties it to the source bar.
     Wells that touch are one net."""
-    return _mosfet(cell, x, y, w, l, fingers, dummies, "pfet", True, body)
+    return _mosfet(cell, x, y, w, l, fingers, "pfet", True, body)
 
 
 def finger_counts(width, widest=FINGER_MAX, multiple=1):
@@ -820,22 +793,6 @@ def strap_rows(side, finger, gap):
     licon = (poly[0] + 80, poly[0] + 80 + LICON)
     middle = (licon[0] + licon[1]) // 2
     return poly, licon, (middle - 160, middle + 160)
-
-
-def stripe_geometry(finger):
-    """Contact rows, li extent, the via1 level (middle) and the met1 strip of a source or drain stripe (nm)."""
-    licon_rows = count(finger - 120, LICON, LICON_SPACE)
-    licon_height = licon_rows * LICON + (licon_rows - 1) * LICON_SPACE
-    licon_bottom = 60 + floor_grid((finger - 120 - licon_height) // 2)
-    mcon_rows = count(finger - 120, MCON, MCON_SPACE)
-    mcon_height = mcon_rows * MCON + (mcon_rows - 1) * MCON_SPACE
-    mcon_bottom = 60 + floor_grid((finger - 120 - mcon_height) // 2)
-    li_bottom = min(licon_bottom - 80, mcon_bottom)
-    li_top = max(licon_bottom + licon_height + 80, mcon_bottom + mcon_height, li_bottom + 340)
-    middle = floor_grid(finger // 2)
-    strip = (min(mcon_bottom - 60, middle - 160), max(mcon_bottom + mcon_height + 60, middle + 160))
-    return {"licon_rows": licon_rows, "licon_bottom": licon_bottom, "mcon_rows": mcon_rows,
-            "mcon_bottom": mcon_bottom, "li": (li_bottom, li_top), "middle": middle, "strip": strip}
 
 
 def draw_stripe(box, centre, stripe):
