@@ -497,6 +497,7 @@ def finger_counts(width, widest=FINGER_MAX, multiple=1):
 
 
 def fingers(width, widest=FINGER_MAX, multiple=1):
+    """The fewest of finger_counts."""
     for count in finger_counts(width, widest, multiple):
         return count
     raise ValueError(f"w = {width} cannot be split into fingers of at most {widest} um")
@@ -742,6 +743,12 @@ def join_column(cell, lower, upper):
     """Join the top head of a resistor to the bottom head of the one stacked on it."""
     head, foot = lower["b"], upper["a"]
     shape(cell, "met1", max(head.left, foot.left), head.bottom, min(head.right, foot.right), foot.top)
+
+
+def head_to_bar(cell, head, bar):
+    """Join a resistor head to a met1 bar above it, up from the head and then along the bar."""
+    shape(cell, "met1", head.left, head.top - PAD, head.right, bar.top)
+    shape(cell, "met1", min(head.left, bar.left), bar.bottom, max(head.right, bar.right), bar.top)
 
 
 def tie_head(cell, head, box, sides):
@@ -1934,8 +1941,7 @@ def draw_iso_level_shift(folder):
     # follower over the heads
     follower.place(snap(inner_left + (inner_width - follower.width) / 2), res_top)
     source = follower.source
-    shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
-    shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
+    head_to_bar(cell, head, source)
 
     # gate, source and drain tracks
     gate_x, gate_y = follower.pad()
@@ -2193,9 +2199,7 @@ def draw_iso_replica(folder):
     shunt.place(y=load.box.top)
     follow.place(y=shunt.box.top)
     load.tie_gate()
-    source = load.source
-    shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
-    shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
+    head_to_bar(cell, head, load.source)
     held = [shunt.drain, follow.source]
     shape(cell, "met1", min(held_x - PAD / 2, *(bar.left for bar in held)), shunt.drain.bottom,
           max(bar.right for bar in held), follow.source.top)
@@ -2404,9 +2408,7 @@ def draw_iso_slew_stage(folder):
     load.at(max(output_x - load.planned("drains", -1), inner_left + NFET_GAP))
     load.place(y=res_top)
     load.tie_gate()
-    source = load.source
-    shape(cell, "met1", head.left, head.top - PAD, head.right, source.top)
-    shape(cell, "met1", min(head.left, source.left), source.bottom, max(head.right, source.right), source.top)
+    head_to_bar(cell, head, load.source)
     inner_right = max(load.box.right + NFET_GAP, placed[-1]["poly"].right + RES_SPACE)
     pring = guard_ring(cell, db.DBox(inner_left, TAP_END, inner_right, load.box.top + NFET_GAP),
                        "ptap", gap=0, side=SLIM_TAP)
