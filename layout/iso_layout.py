@@ -1433,6 +1433,7 @@ FORWARD_TRACK = 0.46  # um, met2 track pitch, 0.32 pads 0.14 apart
 SLOT = 0.5  # um, track pitch in the well gap of a pair
 
 
+# STAGE PIECES
 def cross_pair(cell, parts, first, second, x, y, finger=PAIR_FINGER):
     """Two pfets, each body on its source, cross-coupled in two split rows: first then second in the
     lower row, second then first in the upper. Returns the rows, the nets by role and the x of the gap
