@@ -20,11 +20,16 @@ corners:
 		--corner $(CORNERS) --samples 0 --out build/corners | tee build/corners.log
 	$(PYTHON) tools/record.py build/corners "make corners" build/corners.log > results/corners.md
 
+# The recharge bench also runs at ss_cold, where the init switch is slowest, so that the page
+# carries its worst case beside the crossings.
 crossings:
 	mkdir -p results build
-	$(SIGNOFF) sim benches/crossings.toml op gains typ ac offset train psrr loop powerup noise fvf \
+	$(SIGNOFF) sim benches/crossings.toml op gains typ ac offset train psrr loop powerup noise fvf recharge \
 		--corner $(CROSSINGS) --samples 0 --out build/crossings | tee build/crossings.log
-	$(PYTHON) tools/record.py build/crossings "make crossings" build/crossings.log > results/crossings.md
+	$(SIGNOFF) sim benches/crossings.toml recharge --corner ss_cold --samples 0 \
+		--out build/crossings_ss_cold | tee build/crossings_ss_cold.log
+	$(PYTHON) tools/record.py build/crossings "make crossings" build/crossings.log \
+		--also build/crossings_ss_cold build/crossings_ss_cold.log > results/crossings.md
 
 mc:
 	mkdir -p results build

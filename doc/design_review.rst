@@ -104,12 +104,14 @@ circuit and its benches before the layout was assembled.
        can stay off for hundreds of microseconds.
      - medium
      - iso_cfg raises init at every load of a new code and holds it for 200
-       cycles of 20 ns, about 4.5 times the slowest recharge of the code 7
-       bank found at the slow corners.
+       cycles of 20 ns, about 5.5 times the slowest recharge of the code 7
+       bank. lpf rises from 0 V to within 10 mV of VDD in 730 ns at ss_cold,
+       extracted (recharge bench, signoff sim signoff/iso_baseline.toml
+       recharge --corner tt,ss_hot,ss_cold,ff_cold,ff_hot on 2026-12-23).
      - startup row: the powerup bench runs iso_cfg's routed gate netlist on
        transistors and steps the code from 4 to 7 after release; the logic
        bench checks the hold, and the planted fault load_without_init is
-       caught by it
+       caught by it; init_recharge row at every corner
    * - C3
      - While init holds lpf at VDD the follower's VSG is large, and it draws
        current from the init switch.

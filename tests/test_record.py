@@ -1,4 +1,5 @@
-"""tools/record.py: the bench figures of a signoff sim log."""
+"""tools/record.py: the bench figures of a signoff sim log, and a page from more than one run."""
+import subprocess
 import sys
 from pathlib import Path
 
@@ -45,3 +46,49 @@ def test_a_log_with_no_bench_line_fails(tmp_path):
     log = write(tmp_path, "Not a sign-off.\n")
     with pytest.raises(ValueError, match="no bench figures"):
         record.bench_figures(log)
+
+
+TABLE = ("| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n"
+         "|---|---|---|---|---|---|---|---|\n"
+         "| {about} | at most 2000 | {value} | ns | {where} | {value} | {value} | met |\n")
+
+
+def run_folder(tmp_path, name, where, value):
+    spec = tmp_path / name / "spec"
+    spec.mkdir(parents=True)
+    (spec / "table.md").write_text(TABLE.format(about="recharge", where=where, value=value))
+    (spec / "values.csv").write_text(f"row,where,value,unit,netlist\ninit_recharge,{where},{value},ns,configured\n")
+    log = tmp_path / f"{name}.log"
+    log.write_text(f"recharge {where}: recharge_ns={value}\n")
+    return spec.parent, log
+
+
+def run_record(*arguments):
+    script = Path(__file__).resolve().parents[1] / "tools" / "record.py"
+    return subprocess.run([sys.executable, str(script), *map(str, arguments)],
+                          capture_output=True, text=True, timeout=30)
+
+
+def test_a_second_run_joins_the_same_page(tmp_path):
+    first, first_log = run_folder(tmp_path, "crossings", "tt_rc_high", "512.31")
+    second, second_log = run_folder(tmp_path, "crossings_ss_cold", "ss_cold", "730.26")
+    result = run_record(first, "make crossings", first_log, "--also", second, second_log)
+    assert result.returncode == 0, result.stderr
+    page = result.stdout
+    assert page.count("| Row | Limit |") == 1
+    assert "| recharge | at most 2000 | 512.31 | ns | tt_rc_high |" in page
+    assert "| recharge | at most 2000 | 730.26 | ns | ss_cold |" in page
+    assert "| init_recharge | ss_cold | 730.26 | ns | configured |" in page
+    assert "| recharge | ss_cold | recharge_ns | 730.26 |" in page
+
+
+def test_a_missing_second_run_fails(tmp_path):
+    first, first_log = run_folder(tmp_path, "crossings", "tt_rc_high", "512.31")
+    result = run_record(first, "make crossings", first_log, "--also", tmp_path / "absent", tmp_path / "absent.log")
+    assert result.returncode != 0
+    assert "is missing" in result.stderr
+
+
+def test_tables_with_different_headers_fail():
+    with pytest.raises(ValueError, match="different headers"):
+        record.merge_tables([["| a |", "|---|", "| 1 |"], ["| b |", "|---|", "| 2 |"]])
