@@ -4,11 +4,12 @@ iso_baseline fvf: closed-loop response of the replica's flipped voltage follower
 .include benches/parts.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xbias ibp ibn ibl vdd 0 iso_bias
+xsupply vdd vddq 0 iso_supply
+xbias ibp ibn ibl vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
-xfwd dif ref out pdif pref ibp vdd 0 iso_forward
-xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vdd 0 iso_restorer
-xcap in dif lpf code0 code1 code2 lpf_copy vcm ref 0 iso_mim_array
+xfwd dif ref out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward
+xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq 0 iso_restorer
+xcap in dif lpf code0 code1 code2 lpf_copy vcm ref tail_a tail_b cs_ref cs_dif vddq 0 iso_mim_array
 xwire dif pdif pref out ref vcm ota sr lpf 0 iso_wire_load
 
 * TEST CURRENT INTO THE FOLLOWER'S GATE

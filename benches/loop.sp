@@ -8,11 +8,12 @@ rsup vsup vdd 1
 * LOOP BROKEN AT THE PAIR'S REF GATE
 * The inductor closes the loop at DC only; the test signal drives the gate through the capacitor.
 * The CSA's ac source is set to zero at every code, so that the return ratio sees the test signal alone.
-xbias ibp ibn ibl vdd 0 iso_bias
+xsupply vdd vddq 0 iso_supply
+xbias ibp ibn ibl vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
-xfwd dif ref_gate out pdif pref ibp vdd 0 iso_forward
-xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vdd 0 iso_restorer
-xcap in dif lpf code0 code1 code2 lpf_copy vcm ref 0 iso_mim_array
+xfwd dif ref_gate out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward
+xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq 0 iso_restorer
+xcap in dif lpf code0 code1 code2 lpf_copy vcm ref tail_a tail_b cs_ref cs_dif vddq 0 iso_mim_array
 xwire dif pdif pref out ref vcm ota sr lpf 0 iso_wire_load
 lbreak ref ref_gate 1g
 cinject ref_gate test 1

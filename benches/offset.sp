@@ -6,12 +6,13 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
 * SHAPER WITH THE OFFSET SOURCE BETWEEN DIF AND THE PAIR
-xbias ibp ibn ibl vdd 0 iso_bias
+xsupply vdd vddq 0 iso_supply
+xbias ibp ibn ibl vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 vos dif dif_pair dc 0
-xfwd dif_pair ref out pdif pref ibp vdd 0 iso_forward
-xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vdd 0 iso_restorer
-xcap in dif lpf code0 code1 code2 lpf_copy vcm ref 0 iso_mim_array
+xfwd dif_pair ref out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward
+xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq 0 iso_restorer
+xcap in dif lpf code0 code1 code2 lpf_copy vcm ref tail_a tail_b cs_ref cs_dif vddq 0 iso_mim_array
 xwire dif pdif pref out ref vcm ota sr lpf 0 iso_wire_load
 
 .control

@@ -25,13 +25,13 @@ let follower_na = 1e9*@m.xdut.xblr.xlpf.xm_fol.msky130_fd_pr__pfet_01v8[id]
 
 * HEADROOM
 * The smallest VSD across a PMOS tail, counted from the tail's own source.
-let vsd_first = v(xdut.xfwd.xpair.wsa) - v(xdut.xfwd.xpair.tail_a)
-if v(xdut.xfwd.xpair.wsb) - v(xdut.xfwd.xpair.tail_b) < vsd_first
-  let vsd_first = v(xdut.xfwd.xpair.wsb) - v(xdut.xfwd.xpair.tail_b)
+let vsd_first = v(xdut.xfwd.xpair.wsa) - v(xdut.tail_a)
+if v(xdut.xfwd.xpair.wsb) - v(xdut.tail_b) < vsd_first
+  let vsd_first = v(xdut.xfwd.xpair.wsb) - v(xdut.tail_b)
 end
-let vsd_out = v(xdut.xfwd.xout.wsb) - v(xdut.xfwd.xout.cs_dif)
-if v(xdut.xfwd.xout.wsa) - v(xdut.xfwd.xout.cs_ref) < vsd_out
-  let vsd_out = v(xdut.xfwd.xout.wsa) - v(xdut.xfwd.xout.cs_ref)
+let vsd_out = v(xdut.xfwd.xout.wsb) - v(xdut.cs_dif)
+if v(xdut.xfwd.xout.wsa) - v(xdut.cs_ref) < vsd_out
+  let vsd_out = v(xdut.xfwd.xout.wsa) - v(xdut.cs_ref)
 end
 let tail_vsd_min_mv = 1e3*vsd_first
 if vsd_out < vsd_first
@@ -40,15 +40,16 @@ end
 
 * OUTPUT STAGE WINDOW
 * The out-side source must sit 0.1 V above a 1.0 V output and 0.15 V below vdd.
-let source = v(xdut.xfwd.xout.cs_dif)
+let source = v(xdut.cs_dif)
+let rail = v(xdut.vddq)
 let source_margin_mv = 1e3*(source - 1.1)
-if vsupply - 0.15 - source < source - 1.1
-  let source_margin_mv = 1e3*(vsupply - 0.15 - source)
+if rail - 0.15 - source < source - 1.1
+  let source_margin_mv = 1e3*(rail - 0.15 - source)
 end
 
 * LOWPASS HEADROOM
 * lpf must stay 0.15 V below vdd, so the 10 nA source stays saturated.
-let lpf_margin_mv = 1e3*(vsupply - 0.15 - v(xdut.lpf))
+let lpf_margin_mv = 1e3*(rail - 0.15 - v(xdut.lpf))
 
 let ota_out_v = ota_level
 print slew_ua follower_na tail_vsd_min_mv source_margin_mv lpf_margin_mv ota_out_v

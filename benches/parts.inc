@@ -1,4 +1,5 @@
 * Blocks of iso_baseline for the benches that break into it
+.include cells/iso_supply.spice
 .include cells/iso_bias.spice
 .include cells/iso_differentiator.spice
 .include cells/iso_input_pair.spice

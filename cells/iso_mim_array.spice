@@ -1,4 +1,4 @@
-.subckt iso_mim_array in dif lpf code0 code1 code2 lpf_copy vcm ref vss
+.subckt iso_mim_array in dif lpf code0 code1 code2 lpf_copy vcm ref tail_a tail_b cs_ref cs_dif vdd vss
 
 * DIFFERENTIATOR
 xcd dif in sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315 $ Cd, one unit of 0.143 pF; bottom plate on the driven side
@@ -92,5 +92,46 @@ xc_ref4 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_ref5 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_ref6 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 xc_ref7 ref vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+
+* DEGENERATION BYPASS, OUTER RING
+* Across the first pair's Rs (2.0 pF) and the output stage's (1.1 pF). Half the
+* units face each way, so both sources carry the same bottom-plate load.
+xc_pair_a1 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_a2 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_a3 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_a4 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_a5 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_a6 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_a7 tail_a tail_b sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b1 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b2 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b3 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b4 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b5 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b6 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_pair_b7 tail_b tail_a sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_a1 cs_ref cs_dif sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_a2 cs_ref cs_dif sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_a3 cs_ref cs_dif sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_a4 cs_ref cs_dif sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_b1 cs_dif cs_ref sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_b2 cs_dif cs_ref sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_b3 cs_dif cs_ref sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_out_b4 cs_dif cs_ref sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+
+* SUPPLY DECOUPLING, OUTER RING
+* The rest of the ring holds the filtered rail (1.7 pF).
+xc_rail1 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail2 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail3 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail4 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail5 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail6 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail7 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail8 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail9 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail10 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail11 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
+xc_rail12 vdd vss sky130_fd_pr__cap_mim_m3_1 w=8.315 l=8.315
 
 .ends iso_mim_array
