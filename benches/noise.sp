@@ -20,10 +20,12 @@ end
 
 * NOISE
 * The CSA source is the input, so its 20 kOhm counts. The default solver is
-* kept, as KLU breaks .noise.
-noise v(out) vcsa dec 20 1k 1g
+* kept, as KLU breaks .noise. The last argument makes noise2 carry every
+* device's integrated share, which the post step sums by block.
+noise v(out) vcsa dec 20 1k 1g 1
 setplot noise2
 let noise_estimate_mv = 1e3*onoise_total
 print noise_estimate_mv
+print all > noise_shares.txt
 .endc
 .end

@@ -3,7 +3,7 @@ import math
 import os
 import sys
 
-from . import loop, pulse, ripple, settle, train
+from . import loop, noise, pulse, ripple, settle, train
 from .wrdata import MeasureError
 
 
@@ -34,6 +34,10 @@ def parser():
     command.add_argument("--band-mv", type=float, required=True)
     command.add_argument("--tail-us", type=float, required=True)
     command.add_argument("--step-us", type=float, help="time of a code step, which settles again from there")
+
+    command = commands.add_parser("noise", help="output noise by block from a .noise run's device shares")
+    command.add_argument("--shares", required=True, help="the noise2 plot as printed by 'print all'")
+    command.add_argument("--netlist", required=True, help="the simulated netlist, for the nets of extracted devices")
     return main
 
 
@@ -68,6 +72,8 @@ def figures(arguments):
     if arguments.command == "ripple":
         frequency = positive(arguments.freq_hz, "--freq-hz")
         return ripple.from_file(arguments.file, frequency, int(positive(arguments.cycles, "--cycles")))
+    if arguments.command == "noise":
+        return noise.from_files(arguments.shares, arguments.netlist)
     band = positive(arguments.band_mv, "--band-mv") * 1e-3
     tail = positive(arguments.tail_us, "--tail-us") * 1e-6
     step = None if arguments.step_us is None else positive(arguments.step_us, "--step-us") * 1e-6
