@@ -31,7 +31,7 @@ rsin sin_drive sin 1k
 rshift shift_drive shift 1k
 rload load_drive load 1k
 
-xcfg clk rst_n sin shift load sout code2 code1 code0 init vdd 0 iso_cfg
+xcfg clk code0 code1 code2 init load rst_n shift sin sout 0 vdd iso_cfg
 xdut in out vref code0 code1 code2 init ibp ibn ibl vdd 0 iso_baseline
 
 .control

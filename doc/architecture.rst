@@ -80,7 +80,7 @@ Configuration register
 
 iso_cfg (rtl/iso_cfg.sv) holds the bank code of one pixel. A 3-bit shift register with sin and sout daisy-chains the pixels, and load copies it to the code outputs. The asynchronous active-low reset sets both to code 4 and raises init. init falls on the 200th clock edge after the reset's release, and a load of a code that differs from the held one raises it again for 200 edges. 200 cycles of 20 ns are about 4.5 times the slowest recharge of lpf into the code 7 bank through the init switch found at the slow corners (885 ns from 0 V), so the clock can stop on the edge that drops init.
 
-`make flow` runs the stock ORFS sky130hd flow on it with the slow and fast Liberty corners and writes its routed gate netlist as SPICE on the kit's cells (tools/netlist_spice.py). The powerup bench runs that netlist on transistors beside the extracted shaper: reset during the supply ramp, release at 12 us, then code 7 shifted in and loaded at 150 us. The clock runs only in those two bursts. ngspice resolves the flip-flops' internal nodes only with a truncation error tolerance of 2 or less, so the bench sets it and checks that init falls on the right edges (doc/failures/register_time_step.md).
+`make flow` runs the stock ORFS sky130hd flow on it with the slow and fast Liberty corners and writes its routed gate netlist as a SPICE subcircuit on the kit's cells with OpenROAD's write_cdl. The subcircuit keeps the port order that write_cdl gives it (clk, code, init, load, rst_n, shift, sin, sout, then VSS and VDD), and flow/run.sh stops if that order changes, because the benches' instance lines follow it. The powerup bench runs that netlist on transistors beside the extracted shaper: reset during the supply ramp, release at 12 us, then code 7 shifted in and loaded at 150 us. The clock runs only in those two bursts. ngspice resolves the flip-flops' internal nodes only with a truncation error tolerance of 2 or less, so the bench sets it and checks that init falls on the right edges (doc/failures/register_time_step.md).
 
 Behavioural model
 -----------------

@@ -16,7 +16,7 @@ rload load_drive load 1k
 
 * REGISTER AND PIN LOADS
 * The code pins each drive a bank switch gate and init the lowpass inverter, about 20 and 10 fF with wiring.
-xcfg clk rst_n sin shift load sout code2 code1 code0 init vdd 0 iso_cfg
+xcfg clk code0 code1 code2 init load rst_n shift sin sout 0 vdd iso_cfg
 csout sout 0 10f
 ccode2 code2 0 20f
 ccode1 code1 0 20f
