@@ -63,11 +63,11 @@ signoff/pending lists every row that is not met and every part that is not built
 
 ```
 make typ              # the whole shaper at tt, prints peak_mv, fwhm_ns and baseline_mv
-make layout           # draws every leaf and iso_baseline into build/gds
+make layout           # draws every leaf and iso_baseline into build/gds, once the script or a cell is newer than the GDS
 make extract          # extracts iso_baseline, then runs typ, ac, train and psrr on it at tt
 make lef              # the LEF abstract of iso_baseline, build/lef/iso_baseline.lef
 make layout_png       # redraws doc/layout.png from the GDS
-make flow             # iso_cfg through the stock ORFS sky130hd flow, and its gate netlist in SPICE
+make flow             # iso_cfg through the stock ORFS sky130hd flow, and its gate netlist build/flow/iso_cfg.sp, once its sources are newer
 make logic            # iso_cfg's self-checking testbench and reset test in Icarus
 make model            # fits the Verilog-A model at every corner and compares it with the extracted shaper
 make rate RATE=2e6    # Poisson arrivals through the model at 2 Mcps; without RATE, 0.5 to 4 Mcps
@@ -75,6 +75,8 @@ make curves           # the datasheet's curves in doc/curves
 make datasheet        # a whole sign-off run, the datasheet's electrical table and its curves
 make test             # pytest, the layout, the LEF, the flow, then signoff run on each configuration in signoff/
 ```
+
+Every target builds what it needs first, so each runs from a fresh clone. The layout comes first for make lef, make layout_png and the benches on the extracted shaper (make typ, psrr, extract, model, rate and curves). make corners, make crossings and make datasheet also run the flow, because the powerup bench runs iso_cfg's gate netlist. make mc and make logic need neither. A second run redoes neither the layout nor the flow unless its sources have changed.
 
 `make corners`, `make crossings`, `make mc SEED=1`, `make psrr` and `make rate` run the longer sweeps and write their results, failures too, under results/. signoff/iso_baseline.toml holds the rows of the specification; signoff/iso_layout.toml the drawn cells, their areas, the LEF and the planted layout fault.
 
