@@ -25,6 +25,7 @@ STEP = 200e-9  # first CSA step of the circuit and model decks
 PULSE_LEVEL = 0.1  # out above its level while the OTA is driven into triode
 INNER_NETS = ("dif", "ref", "vcm", "ota", "sr", "lpf")
 BLOCK_CELLS = (
+    "iso_supply",
     "iso_bias",
     "iso_differentiator",
     "iso_blr_ota",
@@ -33,9 +34,28 @@ BLOCK_CELLS = (
     "iso_level_shift",
     "iso_mim_array",
 )
-LEVELS = ("out_level", "ota_level", "in_level", "dif_level", "ref_level", "vcm_level", "sr_level", "lpf_level")
+LEVELS = (
+    "out_level",
+    "ota_level",
+    "in_level",
+    "dif_level",
+    "ref_level",
+    "vcm_level",
+    "sr_level",
+    "lpf_level",
+    "supply_current",
+)
 
 # FIT BANDS
+# The bypass zeros of both stages sit near 15 MHz and their poles near 30 to
+# 40 MHz, and each stage has a further pole from 100 MHz up.
+GAIN_BAND = (1e4, 1e5)  # two decades below the zeros, ota held
+PULSE_BAND = (1e6, 200e6)  # a decade below the zeros up to where the pulse has little left
+LEAD_ITERATIONS = 20
+POLE_RANGE = (30e6, 3e9)
+POLE_GRID = 121
+GOLDEN_STEPS = 40
+HOLD_LIMIT = 0.1  # V that the forward block's out hold may pull out from the stage's own level
 OUTPUT_BAND = (1e6, 30e6)
 INPUT_BAND = (5e6, 60e6)
 MILLER_BAND = (3e6, 30e6)
@@ -278,7 +298,8 @@ def fit_ota(drive, held_current, open_level, load_level, load_current):
 
 
 def fit_triode(gate_drain, capacitance, rest, low_gate_drain):
-    """Added out-to-ota capacitance from the OTA's input capacitance against its gate-drain voltage."""
+    """Added out-to-ota capacitance from the out-side device's gate-drain capacitance against its gate-drain
+    voltage."""
     order = np.argsort(gate_drain)
     gate_drain, capacitance = np.asarray(gate_drain)[order], np.asarray(capacitance)[order]
     if not gate_drain[0] < low_gate_drain <= gate_drain[-1]:
@@ -429,19 +450,86 @@ def fit_differentiator(frequency, v_in, v_dif, i_in, forward, shape, r_source, r
     return bisect(peak, target, 0.0, 1e-12), c_in
 
 
-def fit_forward(frequency, forward, v_dif, shape, r_out, c_total):
-    """The transconductance pole that gives the measured forward path's peak on the measured dif."""
-    gain = float(forward[0].real)
-    if gain <= 0:
+def fit_lead(frequency, transfer, limits, iterations=LEAD_ITERATIONS):
+    """Zero, pole and next pole (Hz) of transfer = gain (1 + s/wz) / ((1 + s/wp) (1 + s/wn)).
+
+    The gain is the transfer at its lowest frequency. The fit is linear least squares on
+    transfer times the denominator, reweighted by the last denominator and the transfer's
+    magnitude (Sanathanan and Koerner), so that every point counts by its relative error.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if not np.all(np.isfinite(transfer)) or not np.all(np.isfinite(frequency)):
+        raise BenchError("the stage's transfer holds a value that is not a number")
+    gain = transfer[0]
+    if not abs(gain.imag) < 0.05 * abs(gain.real):
+        raise BenchError(f"the stage's transfer at {frequency[0]:g} Hz is {gain:.3g}, not flat")
+    inside = band(frequency, limits)
+    scale = 2 * np.pi * math.sqrt(limits[0] * limits[1])
+    x = 2j * np.pi * frequency[inside] / scale
+    ratio = transfer[inside] / gain.real
+    weight = np.abs(ratio)
+    for _ in range(iterations):
+        basis = np.array([-x, ratio * x, ratio * x**2]).T / weight[:, None]
+        residual = (1 - ratio) / weight
+        solution = np.linalg.lstsq(
+            np.vstack([basis.real, basis.imag]), np.concatenate([residual.real, residual.imag]), rcond=None
+        )[0]
+        weight = np.abs(ratio) * np.abs(1 + solution[1] * x + solution[2] * x**2)
+    numerator, linear, square = solution
+    poles = np.roots([square, linear, 1])
+    if numerator <= 0 or len(poles) != 2 or np.any(np.abs(poles.imag) > 1e-6 * np.abs(poles)):
+        raise BenchError(f"the stage's fit gave zero factor {numerator:g} and poles {poles} at {scale:g} rad/s")
+    zero = scale / numerator / (2 * np.pi)
+    pole, following = sorted(-poles.real * scale / (2 * np.pi))
+    if not 0 < zero < pole < following:
+        raise BenchError(f"the stage's fit is no lead: zero {zero:g} Hz, poles {pole:g} and {following:g} Hz")
+    return zero, pole, following
+
+
+def lead_response(frequency, leads):
+    """Product of (1 + s/wz) / (1 + s/wp) over the (zero, pole) pairs in Hz."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    response = np.ones_like(s)
+    for zero, pole in leads:
+        response *= (1 + s / (2 * np.pi * zero)) / (1 + s / (2 * np.pi * pole))
+    return response
+
+
+def minimum(function, low, high, points=POLE_GRID, steps=GOLDEN_STEPS):
+    """The argument of a function's least value, from a logarithmic grid refined by golden sections."""
+    grid = np.geomspace(low, high, points)
+    values = [function(value) for value in grid]
+    index = int(np.argmin(values))
+    if index in (0, points - 1) or not np.isfinite(values[index]):
+        raise BenchError(f"no least value between {low:g} and {high:g}")
+    low, high = math.log(grid[index - 1]), math.log(grid[index + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(steps):
+        left, right = high - ratio * (high - low), low + ratio * (high - low)
+        if function(math.exp(left)) < function(math.exp(right)):
+            high = right
+        else:
+            low = left
+    return math.exp(0.5 * (low + high))
+
+
+def fit_forward(frequency, forward, r_out, c_total, leads):
+    """DC gain from the low band, then the double pole above the leads that fits the rest of the forward
+    path in the pulse band, by least squares on its log."""
+    gain = float(np.mean(forward[band(frequency, GAIN_BAND)].real))
+    if not gain > 0:
         raise BenchError(f"forward gain {gain:g} is not positive")
-    s = 2j * np.pi * frequency
-    target = pulse_peak(frequency, forward * v_dif, shape)
+    inside = band(frequency, PULSE_BAND)
+    s = 2j * np.pi * frequency[inside]
+    rest = forward[inside] * (1 + s * r_out * c_total) / (gain * lead_response(frequency[inside], leads))
+    if not np.all(np.isfinite(rest)) or np.any(rest == 0):
+        raise BenchError("the forward path holds a value that is not a number")
 
-    def peak(pole):
-        model = gain / ((1 + s / (2 * np.pi * pole)) * (1 + s * r_out * c_total))
-        return pulse_peak(frequency, model * v_dif, shape)
+    def misfit(pole):
+        return float(np.sum(np.abs(np.log(rest * (1 + s / (2 * np.pi * pole)) ** 2)) ** 2))
 
-    return gain, bisect(peak, target, 1e6, 1e10, logarithmic=True)
+    return gain, minimum(misfit, *POLE_RANGE)
 
 
 def fit_miller(frequency, v_ota, v_out, v_dif, v_ref, forward, impedance):
@@ -475,6 +563,8 @@ def in_place(corner, common):
 
 def block_runs(corner, common, level):
     out, ota, sr, lpf = (level[name] for name in ("out_level", "ota_level", "sr_level", "lpf_level"))
+    if not level["supply_current"] > 0:
+        raise BenchError(f"the shaper draws {level['supply_current']:g} A from vdd")
     triode_levels = np.linspace(0.15, ota, 25)
     values = dict(
         common,
@@ -495,6 +585,7 @@ def block_runs(corner, common, level):
         follower_high=f"{min(sr + 0.6, corner.vdd):.6g}",
         lpf_low=f"{lpf - 0.05:.6g}",
         lpf_high=f"{lpf + 0.05:.6g}",
+        supply_current=f"{level['supply_current']:.6g}",
     )
     log = simulate("blocks.sp", corner.directory, values)
     data = printed(log, ["r_pz", "r_d", "c_lpf_code", "c_lpf_zero", "c_d", "rest_capacitance"])
@@ -512,6 +603,32 @@ def block_runs(corner, common, level):
     data["shift"] = columns(directory / "shift_sweep.dat", "v-sweep", ["ref_shift"])
     data["shift_load"] = columns(directory / "shift_load.dat", "i-sweep", ["ref_shift"])
     return data
+
+
+def forward_block(corner, common, level, c_load):
+    """The first pair's (pdif - pref) / dif with out free, and the output stage's current into out held over
+    (pdif - pref), from iso_forward at the levels in place."""
+    values = dict(
+        common,
+        dif_level=f"{level['dif_level']:.6g}",
+        ref_level=f"{level['ref_level']:.6g}",
+        out_level=f"{level['out_level']:.6g}",
+        supply_current=f"{level['supply_current']:.6g}",
+        c_load=f"{c_load:.6g}",
+    )
+    log = simulate("forward.sp", corner.directory, values)
+    out_current = printed(log, ["out_current"])["out_current"]
+    directory = corner.directory
+    frequency, (pdif, pref, held) = columns(directory / "output_stage.dat", "frequency", ["pdif", "pref", "i(vheld)"])
+    free_frequency, (free_pdif, free_pref) = columns(directory / "input_pair.dat", "frequency", ["pdif", "pref"])
+    if len(free_frequency) != len(frequency) or not np.allclose(free_frequency, frequency):
+        raise BenchError("the forward block's two sweeps have different frequencies")
+    return {
+        "frequency": frequency,
+        "pair": free_pdif - free_pref,
+        "stage": held / (pdif - pref),
+        "out_current": out_current,
+    }
 
 
 def fit(corner):
@@ -544,16 +661,32 @@ def fit(corner):
     frequency = place["frequency"]
     forward = place["out"] / (place["dif"] - place["ref"])
     r_out, c_total = fit_output(frequency, place["impedance"])
-    fwd_gain, fwd_pole = fit_forward(frequency, forward, place["dif"], shape, r_out, c_total)
+    c_load = fixture_value(fixture, "cload", "out", "0")
+    stages = forward_block(corner, common, level, c_load)
+    if abs(stages["out_current"]) * r_out > HOLD_LIMIT:
+        raise BenchError(f"the forward block's out hold carries {stages['out_current']:g} A, too far from its level")
+    pair_zero, pair_pole, pair_next = fit_lead(stages["frequency"], stages["pair"], PULSE_BAND)
+    stage_zero, stage_pole, stage_next = fit_lead(stages["frequency"], stages["stage"], PULSE_BAND)
+    leads = [(pair_zero, pair_pole), (stage_zero, stage_pole)]
+    fwd_gain, fwd_pole = fit_forward(frequency, forward, r_out, c_total, leads)
     driven = place["driven"]
     c_miller = fit_miller(
         frequency, driven["ota"], driven["out"], driven["dif"], driven["ref"], forward, place["impedance"]
     )
-    c_load = fixture_value(fixture, "cload", "out", "0")
     c_out = c_total - c_load - c_miller
     if c_out < 0:
         raise BenchError(f"out holds {c_total * 1e15:.1f} fF, less than the load and the Miller capacitance")
-    parameters.update(fwd_gain=fwd_gain, fwd_pole=fwd_pole, r_out=r_out, c_out=c_out, c_miller=c_miller)
+    parameters.update(
+        fwd_gain=fwd_gain,
+        pair_zero=pair_zero,
+        pair_pole=pair_pole,
+        stage_zero=stage_zero,
+        stage_pole=stage_pole,
+        fwd_pole=fwd_pole,
+        r_out=r_out,
+        c_out=c_out,
+        c_miller=c_miller,
+    )
 
     # DIFFERENTIATOR
     r_pz, c_d, r_d = blocks["r_pz"], blocks["c_d"], blocks["r_d"]
@@ -583,7 +716,13 @@ def fit(corner):
         ref_level=level["ref_level"],
         lpf_level=level["lpf_level"],
     )
-    extra = {"c_total": c_total, "c_lpf": blocks["c_lpf_code"], "fwd_pole2": 1 / (2 * np.pi * r_out * c_total)}
+    extra = {
+        "c_total": c_total,
+        "c_lpf": blocks["c_lpf_code"],
+        "fwd_pole2": 1 / (2 * np.pi * r_out * c_total),
+        "pair_next": pair_next,
+        "stage_next": stage_next,
+    }
     return parameters, extra
 
 
@@ -606,6 +745,12 @@ def compile_model(directory):
 def figures(parameters, extra):
     return {
         "fwd_gain": parameters["fwd_gain"],
+        "pair_zero_mhz": parameters["pair_zero"] / 1e6,
+        "pair_pole_mhz": parameters["pair_pole"] / 1e6,
+        "pair_next_pole_mhz": extra["pair_next"] / 1e6,
+        "stage_zero_mhz": parameters["stage_zero"] / 1e6,
+        "stage_pole_mhz": parameters["stage_pole"] / 1e6,
+        "stage_next_pole_mhz": extra["stage_next"] / 1e6,
         "fwd_pole1_mhz": parameters["fwd_pole"] / 1e6,
         "fwd_pole2_mhz": extra["fwd_pole2"] / 1e6,
         "r_out_kohm": parameters["r_out"] / 1e3,

@@ -85,7 +85,13 @@ iso_cfg (rtl/iso_cfg.sv) holds the bank code of one pixel. A 3-bit shift registe
 Behavioural model
 -----------------
 
-model/iso_baseline.va is continuous-time Verilog-A for OpenVAF. The differentiator, the forward path with two poles, the OTA as a tanh-limited transconductor, the slew stage's two limits, the follower's pole into the bank and the level shift are written as their equations. The model bench fits the forward path on the extracted shaper, with ota and vcm held, and the restorer's parameters on the schematic blocks at the extracted operating point, at each corner, then compares the model's typ pulse with the extracted shaper's. vcm is held at its level in the model, so the replica's dynamics are left out. The rate bench refits the model at its corner and sends 1,000 seeded Poisson arrivals through it.
+model/iso_baseline.va is continuous-time Verilog-A for OpenVAF. The differentiator, the forward path, the OTA as a tanh-limited transconductor, the slew stage's two limits, the follower's pole into the bank and the level shift are written as their equations. The forward path is its DC gain times one zero-pole pair for each stage's bypassed Rs, then a double pole for the stages' further poles and the output pole:
+
+.. math::
+
+   \frac{v_{fwd}}{v_{dif} - v_{ref}} = A_0 \, \frac{1 + s/\omega_{z1}}{1 + s/\omega_{p1}} \, \frac{1 + s/\omega_{z2}}{1 + s/\omega_{p2}} \, \frac{1}{(1 + s/\omega_f)^2}
+
+The model bench fits each stage's pair on iso_forward alone (schematic, at the levels in place), and the DC gain and the double pole on the extracted shaper with ota and vcm held. The restorer's parameters come from the schematic blocks at the extracted operating point. The OTA's added out-to-ota capacitance in triode is read as the gate-drain capacitance of its out-side device, with ota driven, because it is the charge that ota's swing moves onto out that takes a share off the pulse. Every fit runs at each corner, then the model's typ pulse is compared with the extracted shaper's. vcm is held at its level in the model, so the replica's dynamics are left out. The rate bench refits the model at its corner and sends 1,000 seeded Poisson arrivals through it.
 
 Layout
 ------

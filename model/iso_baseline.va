@@ -4,7 +4,7 @@
 module iso_baseline(in, out, vref, code0, code1, code2, init, ibp, ibn, ibl, vdd, vss);
     inout in, out, vref, code0, code1, code2, init, ibp, ibn, ibl, vdd, vss;
     electrical in, out, vref, code0, code1, code2, init, ibp, ibn, ibl, vdd, vss;
-    electrical dif, fwd, ota, sr, lpf, ref;
+    electrical dif, pair, stage, lag, fwd, ota, sr, lpf, ref;
 
     // DIFFERENTIATOR
     (* type="instance" *) parameter real r_pz = 2.02e6 from (0:inf);
@@ -15,8 +15,13 @@ module iso_baseline(in, out, vref, code0, code1, code2, init, ibp, ibn, ibl, vdd
     (* type="instance" *) parameter real vcm_level = 0.314;
 
     // FORWARD GAIN
-    (* type="instance" *) parameter real fwd_gain = 18.4 from (0:inf);
-    (* type="instance" *) parameter real fwd_pole = 50e6 from (0:inf);        // Hz, transconductance
+    // Each stage's Rs bypass adds a zero and a pole above it, in Hz.
+    (* type="instance" *) parameter real fwd_gain = 8.3 from (0:inf);         // at DC
+    (* type="instance" *) parameter real pair_zero = 16.6e6 from (0:inf);     // first pair
+    (* type="instance" *) parameter real pair_pole = 27.3e6 from (0:inf);
+    (* type="instance" *) parameter real stage_zero = 13.4e6 from (0:inf);    // output stage
+    (* type="instance" *) parameter real stage_pole = 37.2e6 from (0:inf);
+    (* type="instance" *) parameter real fwd_pole = 254e6 from (0:inf);       // double, the rest of the path
     (* type="instance" *) parameter real r_out = 20.2e3 from (0:inf);
     (* type="instance" *) parameter real c_out = 120e-15 from [0:inf);        // without the external load
     (* type="instance" *) parameter real c_miller = 4.3e-15 from [0:inf);     // out to ota
@@ -34,7 +39,7 @@ module iso_baseline(in, out, vref, code0, code1, code2, init, ibp, ibn, ibl, vdd
     (* type="instance" *) parameter real ota_low = 0.237;
     (* type="instance" *) parameter real ota_high = 1.79;
     (* type="instance" *) parameter real ota_knee = 0.04 from (0:inf);
-    (* type="instance" *) parameter real c_triode = 19.7e-15 from [0:inf);    // added out to ota in triode
+    (* type="instance" *) parameter real c_triode = 32e-15 from [0:inf);      // added out to ota in triode
     (* type="instance" *) parameter real triode_vgd = 0.664;                  // out minus ota at half of it
     (* type="instance" *) parameter real triode_width = 0.039 from (0:inf);
 
@@ -89,10 +94,17 @@ module iso_baseline(in, out, vref, code0, code1, code2, init, ibp, ibn, ibl, vdd
         I(dif, vss) <+ (V(dif, vss) - vcm_level) / r_d + c_dif * ddt(V(dif, vss));
 
         // FORWARD GAIN
-        // fwd carries the open-circuit output swing behind the transconductance pole.
-        drive = V(dif, ref) - fwd_offset;
-        I(fwd, vss) <+ V(fwd, vss) - fwd_gain * drive;
-        I(fwd, vss) <+ ddt(V(fwd, vss)) / (2 * `M_PI * fwd_pole);
+        // pair and stage carry the swing behind each stage's zero-pole pair, and
+        // fwd the open-circuit output swing behind the double pole. Two equal
+        // poles stand for the stages' further poles, which delay the pulse by
+        // about a nanosecond and matter to the restorer's timing.
+        drive = fwd_gain * (V(dif, ref) - fwd_offset);
+        I(pair, vss) <+ V(pair, vss) - drive - ddt(drive) / (2 * `M_PI * pair_zero);
+        I(pair, vss) <+ ddt(V(pair, vss)) / (2 * `M_PI * pair_pole);
+        I(stage, vss) <+ V(stage, vss) - V(pair, vss) - ddt(V(pair, vss)) / (2 * `M_PI * stage_zero);
+        I(stage, vss) <+ ddt(V(stage, vss)) / (2 * `M_PI * stage_pole);
+        I(lag, vss) <+ V(lag, vss) - V(stage, vss) + ddt(V(lag, vss)) / (2 * `M_PI * fwd_pole);
+        I(fwd, vss) <+ V(fwd, vss) - V(lag, vss) + ddt(V(fwd, vss)) / (2 * `M_PI * fwd_pole);
         swing = out_level + V(fwd, vss);
         swing = swing - softplus(swing - V(vdd, vss), rail_width) + softplus(-swing, rail_width);
         I(out, vss) <+ (V(out, vss) - swing) / r_out + c_out * ddt(V(out, vss));

@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import subprocess
 import sys
 
@@ -179,13 +180,66 @@ def test_pulse_peak_against_direct_integration():
     assert bench.pulse_peak(FREQUENCY, 2 / (1 + S * tau), shape) == pytest.approx(2 * one, rel=1e-6)
 
 
-def test_fit_forward_recovers_pole():
-    shape = (2.5e-9, 290e-9)
-    dif = 0.64 * S * 8e-9 / (1 + S * 8e-9)
-    forward = 18 / ((1 + S / (2 * np.pi * 50e6)) * (1 + S * 20e3 * 220e-15))
-    gain, pole = bench.fit_forward(FREQUENCY, forward, dif, shape, 20e3, 220e-15)
-    assert gain == pytest.approx(18, rel=1e-3)
-    assert pole == pytest.approx(50e6, rel=0.01)
+# FORWARD PATH FITS
+LEADS = [(16.6e6, 27.3e6), (13.4e6, 37.2e6)]
+
+
+def stage(zero, pole, following):
+    return (1 + S / (2 * np.pi * zero)) / ((1 + S / (2 * np.pi * pole)) * (1 + S / (2 * np.pi * following)))
+
+
+def test_fit_lead_recovers_known_stage():
+    for gain in (-3.2, 1.1e-4):
+        fit = bench.fit_lead(FREQUENCY, gain * stage(16.6e6, 27.3e6, 140e6), bench.PULSE_BAND)
+        assert fit == pytest.approx((16.6e6, 27.3e6, 140e6), rel=0.01)
+
+
+def test_fit_lead_rejects_lag_and_inverted_zero():
+    with pytest.raises(BenchError, match="no lead"):
+        bench.fit_lead(FREQUENCY, stage(40e6, 20e6, 140e6), bench.PULSE_BAND)
+    inverted = stage(16.6e6, 27.3e6, 140e6) * (1 - S / (2 * np.pi * 16.6e6)) / (1 + S / (2 * np.pi * 16.6e6))
+    with pytest.raises(BenchError, match="zero factor"):
+        bench.fit_lead(FREQUENCY, inverted, bench.PULSE_BAND)
+
+
+def test_fit_lead_fails_on_garbled_input():
+    transfer = stage(16.6e6, 27.3e6, 140e6)
+    broken = transfer.copy()
+    broken[120] = np.nan
+    with pytest.raises(BenchError, match="not a number"):
+        bench.fit_lead(FREQUENCY, broken, bench.PULSE_BAND)
+    with pytest.raises(BenchError, match="not flat"):
+        bench.fit_lead(FREQUENCY, 1j * transfer, bench.PULSE_BAND)
+    with pytest.raises(BenchError, match="fewer than 4 points"):
+        bench.fit_lead(FREQUENCY, transfer, (20e6, 21e6))
+
+
+def test_lead_response_limits():
+    response = bench.lead_response(np.array([0.0, 1e13]), LEADS)
+    assert response[0] == pytest.approx(1)
+    assert abs(response[1]) == pytest.approx(27.3 / 16.6 * 37.2 / 13.4, rel=1e-3)
+
+
+def test_minimum_on_known_curve_and_at_an_edge():
+    assert bench.minimum(lambda x: (math.log(x / 3e8)) ** 2, 3e7, 3e9) == pytest.approx(3e8, rel=1e-6)
+    with pytest.raises(BenchError, match="no least value"):
+        bench.minimum(lambda x: -x, 3e7, 3e9)
+
+
+def test_fit_forward_recovers_gain_and_double_pole():
+    forward = 8.3 * bench.lead_response(FREQUENCY, LEADS) / (1 + S / (2 * np.pi * 250e6)) ** 2
+    forward /= 1 + S * 23e3 * 150e-15
+    gain, pole = bench.fit_forward(FREQUENCY, forward, 23e3, 150e-15, LEADS)
+    assert gain == pytest.approx(8.3, rel=1e-3)
+    assert pole == pytest.approx(250e6, rel=0.01)
+
+
+def test_fit_forward_fails_on_inverted_gain_or_no_pole():
+    forward = 8.3 * bench.lead_response(FREQUENCY, LEADS) / (1 + S * 23e3 * 150e-15)
+    with pytest.raises(BenchError, match="not positive"):
+        bench.fit_forward(FREQUENCY, -forward, 23e3, 150e-15, LEADS)
+    with pytest.raises(BenchError, match="no least value"):
+        bench.fit_forward(FREQUENCY, forward, 23e3, 150e-15, LEADS)
 
 
 def test_bisect_meets_target_or_fails():

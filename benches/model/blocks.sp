@@ -1,5 +1,6 @@
 iso_baseline model fit: restorer blocks, differentiator and MIM bank, each on its own
 .include @header@
+.include @root@/cells/iso_supply.spice
 .include @root@/cells/iso_bias.spice
 .include @root@/cells/iso_differentiator.spice
 .include @root@/cells/iso_blr_ota.spice
@@ -10,8 +11,16 @@ iso_baseline model fit: restorer blocks, differentiator and MIM bank, each on it
 .param ota_q=@ota_level@ sr_q=@sr_level@ lpf_q=@lpf_level@ out_q=@out_level@
 vsup vdd 0 {vdd}
 
+* SUPPLY FILTER
+* The blocks run from vddq as in the shaper. The sink tops the filter's current
+* up to the shaper's own supply current, so vddq sits at its level in place
+* through every sweep below.
+xsupply vdd filtered 0 iso_supply
+vrail filtered vddq 0
+bload filtered 0 i = max(@supply_current@ - i(vrail), 0)
+
 * BIAS, SHARED BY THE BLOCKS AS IN THE SHAPER
-xbias ibp ibn ibl vdd 0 iso_bias
+xbias ibp ibn ibl vddq 0 iso_bias
 iibp ibp 0 10u
 iibn vdd ibn 1u
 iibl ibl 0 10n
@@ -20,27 +29,27 @@ iibl ibl 0 10n
 vout_ota out_ota 0 dc {out_q} ac 0
 vref_ota vref_ota 0 {vref}
 vinput_held out_ota input_held 0
-xota_held input_held vref_ota ota_held ibn vdd 0 iso_blr_ota
-vota_held ota_held 0 {ota_q}
+xota_held input_held vref_ota ota_held ibn vddq 0 iso_blr_ota
+vota_held ota_held 0 dc {ota_q} ac 0
 
 * BLR OTA, LOADED BY THE SLEW STAGE
-xota_open out_ota vref_ota ota_open ibn vdd 0 iso_blr_ota
-xslew_open ota_open sr_open ibp vdd 0 iso_slew_stage
+xota_open out_ota vref_ota ota_open ibn vddq 0 iso_blr_ota
+xslew_open ota_open sr_open ibp vddq 0 iso_slew_stage
 
 * SLEW STAGE, SR HELD
 vgate_slew gate_slew 0 {ota_q}
-xslew gate_slew sr_slew ibp vdd 0 iso_slew_stage
+xslew gate_slew sr_slew ibp vddq 0 iso_slew_stage
 vsr_slew sr_slew 0 {sr_q}
 
 * LOWPASS FOLLOWER, LPF HELD
 vsr_lowpass sr_lowpass 0 {sr_q}
 vinit_lowpass init_lowpass 0 0
-xlowpass sr_lowpass lpf_lowpass init_lowpass ibl vdd 0 iso_lowpass
+xlowpass sr_lowpass lpf_lowpass init_lowpass ibl vddq 0 iso_lowpass
 vlpf_lowpass lpf_lowpass 0 {lpf_q}
 
 * LEVEL SHIFT
 vlpf_shift lpf_shift 0 {lpf_q}
-xshift lpf_shift ref_shift vdd 0 iso_level_shift
+xshift lpf_shift ref_shift vddq 0 iso_level_shift
 iref_shift 0 ref_shift 0
 
 * DIFFERENTIATOR, DIF AT 1 V
@@ -56,7 +65,7 @@ vlpf_mim lpf_mim 0 dc {lpf_q} ac 0
 vcode0_mim code0_mim 0 {vdd*(@code@-2*floor(@code@/2))}
 vcode1_mim code1_mim 0 {vdd*(floor(@code@/2)-2*floor(@code@/4))}
 vcode2_mim code2_mim 0 {vdd*floor(@code@/4)}
-xmim in_mim dif_mim lpf_mim code0_mim code1_mim code2_mim 0 0 0 0 iso_mim_array
+xmim in_mim dif_mim lpf_mim code0_mim code1_mim code2_mim 0 0 0 0 0 0 0 0 0 iso_mim_array
 
 .control
 set num_threads=1
@@ -73,20 +82,23 @@ wrdata ota_sweep.dat i(vota_held) v(ota_open)
 dc vota_held @ota_low@ @ota_high@ 5m
 wrdata ota_load.dat i(vota_held)
 
-* OTA INPUT CAPACITANCE
-* The out-side pair device is taken into triode with out at a pulse level.
-alter @vout_ota[acmag] = 1
+* OTA GATE-DRAIN CAPACITANCE
+* The out-side pair device is taken into triode with out at a pulse level. ota
+* is driven and the current into the gate read, because the model needs the
+* charge that ota's swing moves onto out. The whole gate capacitance grows by
+* only about two thirds of that in triode.
+alter @vota_held[acmag] = 1
 ac lin 1 10meg 10meg
-let rest_capacitance = imag(i(vinput_held))/(2*pi*1e7)
+let rest_capacitance = -imag(i(vinput_held))/(2*pi*1e7)
 print rest_capacitance
 alter vout_ota = @out_pulse@
 foreach level @triode_levels@
   alter vota_held = $level
   ac lin 1 10meg 10meg
-  let triode_capacitance = imag(i(vinput_held))/(2*pi*1e7)
+  let triode_capacitance = -imag(i(vinput_held))/(2*pi*1e7)
   print triode_capacitance
 end
-alter @vout_ota[acmag] = 0
+alter @vota_held[acmag] = 0
 
 * SLEW STAGE
 dc vgate_slew 0 @vdd@ 5m

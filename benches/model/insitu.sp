@@ -5,7 +5,8 @@ iso_baseline model fit: levels and small-signal responses of the shaper in place
 .include @root@/benches/fixture.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xdut in out vref code0 code1 code2 init ibp ibn ibl vdd 0 @ports@ iso_baseline
+vpin vdd vdd_pin 0
+xdut in out vref code0 code1 code2 init ibp ibn ibl vdd_pin 0 @ports@ iso_baseline
 
 * HELD NETS
 * A farad holds a net still for AC without moving the operating point. ota is
@@ -38,7 +39,8 @@ let ref_level = v(ref)
 let vcm_level = v(vcm)
 let sr_level = v(sr)
 let lpf_level = v(lpf)
-print out_level ota_level in_level dif_level ref_level vcm_level sr_level lpf_level
+let supply_current = i(vpin)
+print out_level ota_level in_level dif_level ref_level vcm_level sr_level lpf_level supply_current
 
 * FORWARD PATH, OTA HELD
 ac dec 40 10k 1g
