@@ -11,7 +11,9 @@ rcsa csa in 20k
 
 * BIAS CURRENTS
 * Shunts are 100 times a 2 V pin swing over the current, as a real mirror output would be.
-iibp ibp 0 10u
+* ibp_bias is a parameter so that a run can move it (signoff sim --at ibp_bias=...).
+.param ibp_bias=10u
+iibp ibp 0 {ibp_bias}
 ribp ibp 0 20meg
 iibn vdd ibn 1u
 ribn vdd ibn 200meg

@@ -1,4 +1,4 @@
-iso_baseline recharge: lpf from 0 V back to vdd through the init switch at code 7
+iso_baseline recharge: lpf from 0 V back to the filtered rail through the init switch at code 7
 .param csa_base=0.9 tstep=1 nsteps=0 code=7
 .include benches/fixture.inc
 vsup vsup 0 {vdd}
@@ -16,7 +16,9 @@ set num_threads=1
 op
 
 * RAIL GUARD
+* The switches pull to the filtered rail, so the band is counted from vddq.
 let vsupply = v(vdd)
+let rail = v(xdut.vddq)
 let out_level = v(out)
 let ota_level = v(xdut.ota)
 let lpf_level = v(xdut.lpf)
@@ -28,11 +30,11 @@ end
 
 * BAND
 * Each node must stand above its settled level when init falls, because its
-* follower only pulls down and from below the node climbs at 10 nA. 10 mV of vdd
-* clears both levels at every corner, as the guard below checks, and counts all
-* but the switch's last time constants.
+* follower only pulls down and from below the node climbs at 10 nA. 10 mV below
+* vddq clears both levels at every corner, as the guard below checks, and counts
+* all but the switch's last time constants.
 let half = vsupply/2
-let band_top = vsupply - 0.01
+let band_top = rail - 0.01
 set vtop = $&vsupply
 set half = $&half
 set band_top = $&band_top
