@@ -4,8 +4,7 @@ iso_baseline fvf: closed-loop response of the replica's flipped voltage follower
 .include benches/parts.inc
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
-xsupply vdd vddq 0 iso_supply
-xbias ibp ibn ibl vddq 0 iso_bias
+xbias ibp ibn ibl vdd vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 xfwd dif ref out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward
 xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq 0 iso_restorer

@@ -6,8 +6,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
 * LOOP BROKEN AT THE PAIR'S REF GATE, AS IN THE LOOP BENCH
-xsupply vdd vddq 0 iso_supply
-xbias ibp ibn ibl vddq 0 iso_bias
+xbias ibp ibn ibl vdd vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 xfwd dif ref_gate out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward
 xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq 0 iso_restorer

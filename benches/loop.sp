@@ -8,8 +8,7 @@ rsup vsup vdd 1
 * LOOP BROKEN AT THE PAIR'S REF GATE
 * The inductor closes the loop at DC only; the test signal drives the gate through the capacitor.
 * The CSA's ac source is set to zero at every code, so that the return ratio sees the test signal alone.
-xsupply vdd vddq 0 iso_supply
-xbias ibp ibn ibl vddq 0 iso_bias
+xbias ibp ibn ibl vdd vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 xfwd dif ref_gate out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward
 xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq 0 iso_restorer

@@ -6,8 +6,7 @@ vsup vsup 0 {vdd}
 rsup vsup vdd 1
 
 * SHAPER WITH THE OFFSET SOURCE BETWEEN DIF AND THE PAIR
-xsupply vdd vddq 0 iso_supply
-xbias ibp ibn ibl vddq 0 iso_bias
+xbias ibp ibn ibl vdd vddq 0 iso_bias
 xdiff in dif vcm 0 iso_differentiator
 vos dif dif_pair dc 0
 xfwd dif_pair ref out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq 0 iso_forward

@@ -1,7 +1,6 @@
 .subckt iso_baseline in out vref code0 code1 code2 init ibp ibn ibl vdd vss
 
-xsupply vdd vddq vss iso_supply
-xbias ibp ibn ibl vddq vss iso_bias
+xbias ibp ibn ibl vdd vddq vss iso_bias
 xdiff in dif vcm vss iso_differentiator
 xfwd dif ref out pdif pref tail_a tail_b cs_ref cs_dif ibp vddq vss iso_forward
 xblr out vref ref vcm lpf_copy ota sr lpf init ibp ibn ibl vddq vss iso_restorer

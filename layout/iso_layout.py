@@ -1967,6 +1967,43 @@ def draw_iso_level_shift(folder):
     return finish(layout, cell, folder, frame)
 
 
+# SUPPLY FILTER
+def filter_column(cell, outer, left, bottom):
+    """The supply filter's two equal segments stacked in one column inside a ptap ring whose footprint starts at
+    (left, bottom). The outer heads take net outer. Returns the two segments, the ring and the other net."""
+    parts = subcircuit("iso_supply")
+    names = sorted(parts)
+    if len(names) != 2 or len({tuple(parts[name][1][:2]) for name in names}) != 1:
+        raise ValueError("the filter must be two equal segments in parallel")
+    matching(parts, tuple(names))
+    width, length = parts[names[0]][2]["w"], parts[names[0]][2]["l"]
+    inner = other_end(parts, names[0], outer)
+
+    lower, upper = res_stack(cell, snap(left + OUTER + res_width(width) / 2), snap(bottom + OUTER),
+                             [(width, length)] * 2)
+    join_column(cell, lower, upper)
+    ring = guard_ring(cell, lower["box"] + upper["box"], "ptap", gap=FORWARD_RING_GAP)
+    psdm_fill(cell, [lower, upper], **ring_lines(ring, "left", "bottom", "right", "top"))
+    return lower, upper, ring, inner
+
+
+def draw_iso_supply(folder):
+    layout, cell = new_cell("iso_supply")
+    wiring = Wiring(cell)
+    lower, upper, ring, inner = filter_column(cell, "vdd", 0, 0)
+    label_box(cell, "met1", ring["bottom"], "vss")
+    frame = ring["box"]
+
+    # outer heads on a track up the right, the joined inner heads straight up the left
+    centre = lower["a"].center().x
+    right, left = snap(centre + PIN_PITCH / 2), snap(centre - PIN_PITCH / 2)
+    wiring.track("vdd", right, [snap(lower["a"].center().y), snap(upper["b"].center().y)])
+    wiring.pin("vdd", right, snap(upper["b"].center().y), frame.top)
+    wiring.head(inner, lower["b"], x=left, y=snap(lower["b"].top - PAD / 2))
+    wiring.pin(inner, left, snap(lower["b"].top - PAD / 2), frame.top)
+    return finish(layout, cell, folder, frame)
+
+
 # BIAS REFERENCES
 def draw_iso_bias(folder):
     parts = subcircuit("iso_bias")
@@ -2015,11 +2052,10 @@ def draw_iso_bias(folder):
     via(cell, gate_x, gate_y)
     wiring.jog(narrow.nets["d"], gate_y, gate_x, riser_x)
 
-    # ntap ring on top, tall enough for the pin jogs
-    floor = snap(max(y for _, y in ends.values()) + PAD + METAL_SPACE)
+    # ntap ring around the pmos
     right = max(column.right + PFET_GAP, sink.box.right + NFET_GAP, riser + PAD)
-    inner_top = max(column.top + PFET_GAP, Wiring.headroom(ends, TRACK, right - TRACK, floor) - WELL_END)
-    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, inner_top), "ntap", gap=0, side=SLIM_TAP)
+    nring = guard_ring(cell, db.DBox(WELL_SIDE, base + WELL_END, right, column.top + PFET_GAP), "ntap", gap=0,
+                       side=SLIM_TAP)
     bridge(cell, nring, (wide, narrow, bypass))
     for device in (wide, narrow):
         device.tie_gate()
@@ -2027,8 +2063,23 @@ def draw_iso_bias(folder):
     strap(cell, bypass.body, nring["left"])
     for bar in (bypass.source, bypass.drain):
         strap(cell, bar, nring["left"])
-    label_box(cell, "met1", nring["top"], "vdd")
-    frame = nring["box"] + pring["box"]
+    quiet = wide.nets["s"]
+    label_box(cell, "met1", nring["top"], quiet)
+
+    # supply filter on top, its outer heads on the quiet rail
+    # The rail's track drops onto the ntap ring left of the bias drains, and the raw supply's track rises
+    # from the joined heads between the first two drains, so the drains pass the filter untouched.
+    lower, upper, fring, raw = filter_column(cell, quiet, 0, snap(nring["box"].top + RING_CLEAR))
+    drains = sorted(x for x, _ in ends.values())
+    rail_x = snap(max(lower["a"].left + PAD / 2, drains[0] - PIN_PITCH))
+    raw_x = snap((drains[0] + drains[1]) / 2)
+    rail_top = snap(upper["b"].center().y)
+    wiring.track(quiet, rail_x, [snap(nring["top"].center().y), snap(lower["a"].center().y), rail_top])
+    raw_y = wiring.head(raw, lower["b"], x=raw_x, y=snap(lower["b"].top - PAD / 2))[1]
+    ends.update({quiet: (rail_x, rail_top), raw: (raw_x, raw_y)})
+    frame = nring["box"] + pring["box"] + fring["box"]
+    floor = snap(rail_top + PAD + METAL_SPACE)
+    frame.top = max(frame.top, snap(Wiring.headroom(ends, frame.left + TRACK, frame.right - TRACK, floor)))
     wiring.pins(ends, frame.left + TRACK, frame.right - TRACK, frame.top, floor)
     return finish(layout, cell, folder, frame)
 
@@ -2860,6 +2911,7 @@ def draw_iso_mim_array(folder):
 # side pins climb met2 gutters beside the row, and its vss rail ties to the row's.
 ROW = ("iso_differentiator", "iso_input_pair", "iso_output_stage", "iso_blr_ota", "iso_slew_stage", "iso_bias",
        "iso_level_shift", "iso_lowpass", "iso_replica")
+QUIET = "vddq"  # the filtered rail, which every leaf's ring but the filter's own takes
 PORTS = ("in", "out", "vref", "init", "ibp", "ibn", "ibl")
 GUTTER = 1.5  # met2 gutter beside the array, two tracks
 LEAF_GAP = 0.15
@@ -2871,6 +2923,17 @@ POWER_WIDTH = 0.8
 DROP_WIDTH = 0.3
 DROP_PITCH = 0.6
 IMPLANTS = {"nwell": 1.27, "psdm": 0.38, "nsdm": 0.38}  # um, spacing across a joint
+
+
+def leaf_nets(name="iso_baseline", outer=None):
+    """{leaf: {port: net of iso_baseline}} for every drawn leaf, through the levels between."""
+    found = {}
+    for model, nodes, _ in subcircuit(name).values():
+        if not (CELLS / f"{model}.spice").exists():
+            continue
+        nets = dict(zip(ports(model), [outer.get(node, node) if outer else node for node in nodes]))
+        found.update({model: nets} if model in LEAVES else leaf_nets(model, nets))
+    return found
 
 
 def load(layout, path):
@@ -2946,7 +3009,7 @@ def edges(layout, cell):
             if not touches:
                 continue
             for net, layer, point in found:
-                if layer == "met1" and net in ("vdd", "vss") and polygon.inside(
+                if layer == "met1" and net in ("vdd", QUIET, "vss") and polygon.inside(
                         db.Point(round(point.x / layout.dbu), round(point.y / layout.dbu))):
                     supply[edge] = net
     if supply.get("bottom") != "vss":
@@ -3033,6 +3096,7 @@ def assemble(folder, leaves, array):
     layout.dbu = 0.001
     top = layout.create_cell("iso_baseline")
     channel = TopChannel(top)
+    nets_of = leaf_nets()
 
     # array, a gutter to each side
     array_cell = load(layout, array)
@@ -3059,8 +3123,9 @@ def assemble(folder, leaves, array):
         placed[name], pins_of[name] = origin.x, pins
         for net, xs in pins.items():
             for pin_x in xs:
-                channel.join(net, origin.x + pin_x, origin.y + frame.top)
-        supplies[name] = (supply, frame.moved(origin.x, origin.y))
+                channel.join(nets_of[name].get(net, net), origin.x + pin_x, origin.y + frame.top)
+        supplies[name] = ({edge: nets_of[name].get(net, net) for edge, net in supply.items()},
+                          frame.moved(origin.x, origin.y))
         row_top = max(row_top, origin.y + frame.top)
         previous = (cell, snap(x + frame.width()), frame.bottom)
         x = previous[1]
@@ -3085,9 +3150,11 @@ def assemble(folder, leaves, array):
     # A higher pin takes the gutter track nearer the array, so that no lead crosses another's climb.
     gutters = {"left": [array_left - 0.45, array_left - 1.05], "right": [array_right + 0.45, array_right + 1.05]}
     climbs = {"left": [], "right": []}
+    array_nets = nets_of["iso_mim_array"]
     for net, layer, point in labels(array_cell):
         if layer != "met3" or net == "vss":
             continue
+        net = array_nets.get(net, net)
         px, py = array_left + point.x, point.y
         if array_frame.top - point.y < 1.0:
             via(top, px, py, "met2", "met3")
@@ -3127,19 +3194,22 @@ def assemble(folder, leaves, array):
         channel.join(net, x, block_top)
         label(top, "met2", x, snap(block_top - 0.15), net)
 
-    # vdd ring tops to the vdd track, which is the lowest
+    # ring tops to the quiet rail's track, which is the lowest, and the supply's track beside it
+    # The vdd track spans the row as the quiet one does, so that the port is one long rail as before.
     channel_bottom = snap(row_top + 0.6)
-    # One jumper from the middle of each vdd ring's top side, clear of the ring's corners.
+    # One jumper from the middle of each ring's top side, clear of the ring's corners.
     jumpers = []
     for name, (supply, frame) in supplies.items():
-        if supply.get("top") == "vdd":
+        if supply.get("top") == QUIET:
             jumpers.append((snap(frame.center().x), frame.top - 0.35))
-            channel.extend("vdd", snap(frame.center().x))
-    levels = channel.route(channel_bottom, ("vdd",))
+            channel.extend(QUIET, snap(frame.center().x))
+    for jumper_x in (min(jumpers)[0], max(jumpers)[0]):
+        channel.extend("vdd", jumper_x)
+    levels = channel.route(channel_bottom, (QUIET, "vdd"))
     if channel.top + 0.5 > block_top:
         raise ValueError(f"the channel reaches {channel.top:.3f} um, too close to the top edge at {block_top:.3f}")
     for jumper_x, jumper_y in jumpers:
-        shape(top, "met1", jumper_x - 0.15, jumper_y, jumper_x + 0.15, levels["vdd"])
+        shape(top, "met1", jumper_x - 0.15, jumper_y, jumper_x + 0.15, levels[QUIET])
     label(top, "met1", snap(array_left + 1.0), snap(ROW_BOTTOM - TOP_RAIL / 2), "vss")
     label(top, "met1", min(end_x for end_x, _ in channel.ends["vdd"]), levels["vdd"], "vdd")
     for net, layer, point in labels(array_cell):
@@ -3147,7 +3217,7 @@ def assemble(folder, leaves, array):
             label(top, "met2", snap(array_left + point.x), snap(point.y), net)
 
     # inner nets that the benches read
-    for net in ("ota", "ref", "vcm", "lpf", "dif"):
+    for net in ("ota", "ref", "vcm", "lpf", "dif", QUIET, "tail_a", "tail_b", "cs_ref", "cs_dif"):
         label(top, "met1", snap(channel.ends[net][0][0]), levels[net], net)
 
     frame = db.DBox(0, 0, snap(array_right + GUTTER), block_top)
@@ -3166,6 +3236,7 @@ LEAVES = {
     "iso_lowpass": draw_iso_lowpass,
     "iso_level_shift": draw_iso_level_shift,
     "iso_replica": draw_iso_replica,
+    "iso_supply": draw_iso_supply,
     "iso_bias": draw_iso_bias,
     "iso_mim_array": draw_iso_mim_array,
 }

@@ -25,7 +25,7 @@ end
 
 * REJECTION CURVE
 save vdd out
-ac dec 40 100k 100meg
+ac dec 40 100k 1g
 let rejection_db = db(v(vdd)/v(out))
 wrdata rejection.dat rejection_db
 

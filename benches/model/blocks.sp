@@ -20,7 +20,8 @@ vrail filtered vddq 0
 bload filtered 0 i = max(@supply_current@ - i(vrail), 0)
 
 * BIAS, SHARED BY THE BLOCKS AS IN THE SHAPER
-xbias ibp ibn ibl vddq 0 iso_bias
+* Its own filter sees vddq at both ends, as the filter above feeds the rail.
+xbias ibp ibn ibl vddq vddq 0 iso_bias
 iibp ibp 0 10u
 iibn vdd ibn 1u
 iibl ibl 0 10n
