@@ -14,9 +14,9 @@ Cells
    * - iso_differentiator
      - Rpz 2.02 MOhm in 24 segments, Rd 35.8 kOhm to vcm
    * - iso_input_pair
-     - PMOS pair 24/0.18 in wells at their sources, Widlar tails of 11.8 uA each, 4.35 kOhm between the sources, 38.2 kOhm loads, tail bias filtered by 50 kOhm
+     - PMOS pair 48/0.18 in wells at their sources, Widlar tails 144/1 over 4.25 kOhm, 4.35 kOhm between the sources bypassed by 2 pF of MIM, 19.3 kOhm loads, tail bias filtered by 50 kOhm
    * - iso_output_stage
-     - PMOS pair 60/0.22 in wells at their sources, Widlar tails of 41 uA each, 3.35 kOhm between the sources, NMOS mirror 6/2, 39.6 kOhm from out to the mirror diode, tail bias filtered by 114 kOhm
+     - PMOS pair 36/0.22 in wells at their sources, Widlar tails 120/1 over 3.6 kOhm, 11.2 kOhm between the sources bypassed by 1.1 pF of MIM, NMOS mirror 3.6/2, 43.6 kOhm from out to the mirror diode, tail bias filtered by 114 kOhm
    * - iso_blr_ota
      - NMOS pair 12/0.5, Widlar tail of 16.8 uA, PMOS mirror, 520 kOhm gain resistor
    * - iso_slew_stage
@@ -28,9 +28,11 @@ Cells
    * - iso_replica
      - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 5.5 uA behind 4.9 kOhm, makes vcm
    * - iso_mim_array
-     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all inside a dummy ring
+     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all, and in the outer ring 14 across the first pair's Rs, 8 across the output stage's Rs and 12 from vddq to vss
    * - iso_bias
-     - diode references for ibp, ibn and ibl, and a PMOS gate capacitor from ibl to vdd
+     - the supply filter (iso_supply, 150 Ohm from vdd to vddq), diode references for ibp, ibn and ibl on vddq, and a PMOS gate capacitor from ibl to vddq
+   * - iso_supply
+     - two 300 Ohm res_high_po segments in parallel from vdd to vddq, drawn in iso_bias over the references
    * - iso_wire_load
      - estimated wire capacitance, 5 to 20 fF a net, for the benches that compose the blocks; not part of iso_baseline
 
