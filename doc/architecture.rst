@@ -28,7 +28,7 @@ Cells
    * - iso_replica
      - copies of the slew load, the follower and the level shifter, the last one a flipped voltage follower at 5.5 uA behind 4.9 kOhm, makes vcm
    * - iso_mim_array
-     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all inside a dummy ring
+     - every MIM unit, 0.143 pF each: Cd, the bank (3.0 pF plus code times 0.43 pF) and its switches, 7 units on the replica's follower node, 15 on vcm and 7 on ref, 72 in all, inside a ring of 34 units that bypass the two stages' source resistors (2.0 pF and 1.1 pF) and decouple the filtered rail (1.7 pF)
    * - iso_bias
      - diode references for ibp, ibn and ibl, and a PMOS gate capacitor from ibl to vdd
    * - iso_wire_load
@@ -100,7 +100,7 @@ One script, layout/iso_layout.py, draws every leaf and the assembled iso_baselin
 
 * The leaves stand in one row on a vss rail with their pins on their top edges; a channel of met1 tracks above the row and met2 drops join them. The MIM array lies over the whole row on met3 and met4, its side pins climbing met2 gutters beside it.
 * The first pair and the output stage's pair are drawn as two split rows that cross, each device in its own well; the first pair's source and load resistors stand side by side. The BLR OTA's pair and mirror are interdigitated rows (A B B A) with dummies at both ends.
-* Every MIM unit (Cd, the bank, the replica's hold capacitors and ref's filter) is the same 8.3 um square in one array of 72 units with a dummy ring; the bank's bottom-plate switches stand at its lower edge. The 24 segments of Rpz form one serpentine.
+* Every MIM unit (Cd, the bank, the replica's hold capacitors and ref's filter) is the same 8.3 um square in one array of 72 units, and the ring around it holds the 34 bypass and decoupling units instead of dummies. The bank's bottom-plate switches stand at its lower edge, and every net but in, dif, the codes and vss has its pin on the array's top edge. The 24 segments of Rpz form one serpentine.
 * Each analog group has a guard ring, drawn but not credited, since extraction gives capacitance only. Every port of iso_baseline is labelled on metal in the top cell.
 
 The block is 97.6 um by 106.3 um, 10,377 um2 against the plan's 100 um by 110 um (signoff run of signoff/iso_layout.toml on 2026-12-23, which also passed Magic and KLayout DRC, netgen LVS and extraction on all eleven cells). doc/layout.png is drawn from the GDS by tools/layout_png.py (`make layout_png`).

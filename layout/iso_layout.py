@@ -2451,23 +2451,124 @@ def draw_iso_slew_stage(folder):
 
 # MIM ARRAY
 # Lengths in nm. The array is planned on a grid of unit sites, core columns 0 to C-1 and rows 0 to R-1,
-# with the dummy ring on columns -1 and C and rows -1 and R.
+# with the ring on columns -1 and C and rows -1 and R. The supply's decoupling units and the bypass units
+# that face both ways between two nets fill the ring, and the other units fill the core.
 GROUND = "vss"
+SUPPLY = "vdd"
 RISER = 0.2  # um, met2 from a switch's drain to its via2
 PTAP_INSET = (RING_GAP + TAP + IMPLANT) / 1000  # um, ptap ring footprint to the box it surrounds
 CROSS_PLATE = 1480  # capm to capm on two plates, for 1.2 um between plates (capm.2b)
 CLEAR = 1340  # capm to unrelated met3 (Magic capm.11)
 MET4_WIDE = 400  # met4 beside a wide met4
-BAND = 500  # ring plate past the dummy capm, room for the dummy ties
+BAND = 500  # frame past a ring side without lanes
 RAIL = 1000  # vss rail along the bottom, over the switch rings
 LEAD = 2000  # met3 lead from a plate to its pin or switch
 SIGNAL_INSET = 500  # signal lead and strap from the edges of their unit
-TIE = 1000  # met4 tab from a dummy to its via3
+TIE = 1000  # met4 tab from a unit to its via3, lane or bus
 ARRAY_STUB = 640  # met3 pin
+LANE = 300  # met4 lane beside a ring side
+LANE_CLEAR = MET4_WIDE - MIM_TOP  # capm to a lane
+LANE_PITCH = 680  # lanes whose via3 pads, nudged to one side, keep 0.3 um apart
+LANE_STUB = 300  # met3 pin of a lane
+EXT_INSET = 600  # plate extension from the side of its unit
+TOP_ROOM = 150  # frame past the highest bus, as much as mim_array_area allows
+
+
+def ring_sites(columns, rows, doors):
+    """The ring from above the left door up, over the top, down the right side and back along the bottom."""
+    chain = ([(-1, row) for row in range(rows + 1)] + [(column, rows) for column in range(columns + 1)]
+             + [(columns, row) for row in range(rows - 1, -2, -1)]
+             + [(column, -1) for column in range(columns - 1, -2, -1)])
+    return [site for site in chain if site not in doors]
+
+
+def beside(site, doors):
+    """The next site to the right, past the doors of the bottom ring row."""
+    column, row = site
+    column += 1
+    while row == -1 and (column, row) in doors:
+        column += 1
+    return column, row
+
+
+def linked(sites, rows, first, second):
+    """Whether a met4 bridge joins two neighbouring units. Units side by side in the top ring row meet on
+    their bus above the array instead, so that the core's straps pass between any two of them."""
+    if first not in sites or second not in sites:
+        return False
+    (top, _, dummy), (other, _, other_dummy) = sites[first], sites[second]
+    return not dummy and not other_dummy and top == other and not first[1] == second[1] == rows
+
+
+def spare_ties(sites, plates, columns, rows):
+    """The gap that each spare site ties into: {site: (direction, line)}, on a side it shares with its own plate."""
+    ties = {}
+    for (column, row), (_, _, dummy) in sites.items():
+        if not dummy:
+            continue
+        for direction, neighbour, line in (("down", (column, row - 1), ("row", row - 1, column)),
+                                           ("up", (column, row + 1), ("row", row, column)),
+                                           ("left", (column - 1, row), ("column", column - 1, row)),
+                                           ("right", (column + 1, row), ("column", column, row))):
+            if plates.get(neighbour) == GROUND:
+                ties[(column, row)] = (direction, line)
+                break
+        else:
+            raise ValueError(f"spare site {(column, row)} has no neighbour on its plate")
+    return ties
+
+
+def top_exits(sites, ties, columns, rows, signal):
+    """A strap for every top net of the core but the signal units', up one gap line between columns to the top
+    edge. It may pass any site, but never a bridge of another net or a dummy tie on its line.
+    Returns {net: (line, row, column)}, or None when some net finds no free line."""
+    core = {site: unit for site, unit in sites.items() if 0 <= site[0] < columns and 0 <= site[1] < rows}
+    candidates = {}
+    for (column, row), (top, bottom, dummy) in core.items():
+        if dummy or (top, bottom) in signal:
+            continue
+        options = candidates.setdefault(top, [])
+        for line in (column - 1, column):
+            if all(not (linked(sites, rows, (line, r), (line + 1, r)) and sites[(line, r)][0] != top)
+                   and ("column", line, r) not in ties for r in range(row + 1, rows + 1)):
+                options.append((line, row, column))
+    # Nets with the fewest lines choose first, each the line that the others want least.
+    lines = {net: {option[0] for option in options} for net, options in candidates.items()}
+    chosen = {}
+    for net in sorted(candidates, key=lambda net: (len(lines[net]), net)):
+        free = [option for option in candidates[net] if all(option[0] != other[0] for other in chosen.values())]
+        if not free:
+            return None
+        chosen[net] = min(free, key=lambda option: (
+            sum(option[0] in lines[other] for other in lines if other not in chosen and other != net),
+            rows - option[1], option))
+    return chosen
+
+
+def runs_along(sites, line):
+    """Runs of equal real units along a list of sites: [(top, bottom, [sites])]."""
+    runs, previous = [], None
+    for site in line:
+        unit = sites.get(site)
+        if unit is None or unit[2]:
+            previous = None
+            continue
+        if previous is not None and runs[-1][:2] == unit[:2]:
+            runs[-1][2].append(site)
+        else:
+            runs.append((unit[0], unit[1], [site]))
+        previous = site
+    return runs
+
+
+def away_runs(sites, rows, column):
+    """The runs of a ring side whose top plate does not reach the top ring row."""
+    runs = runs_along(sites, [(column, row) for row in range(rows)])
+    return [run for run in runs if not linked(sites, rows, run[2][-1], (column, rows))]
 
 
 def mim_plan(devices):
-    """Sites of every unit and dummy, the doors in the ring, and the gaps between columns and rows."""
+    """Sites of every unit and dummy, the doors in the ring, the core's exits and the gaps between columns and rows."""
     caps, switches = [], {}
     for name, (model, nodes, sizes) in devices.items():
         if model.endswith("cap_mim_m3_1"):
@@ -2478,6 +2579,13 @@ def mim_plan(devices):
     if len(units) != 1:
         raise ValueError(f"the array needs one unit size, not {sorted(units)}")
     width, length = units.pop()
+
+    faces = {(top, bottom) for top, bottom, _, _ in caps}
+
+    def ringed(top, bottom):
+        return (top, bottom) == (SUPPLY, GROUND) or (bottom, top) in faces and GROUND not in (top, bottom)
+    ring = [(top, bottom) for top, bottom, _, _ in caps if ringed(top, bottom)]
+    caps = [cap for cap in caps if not ringed(cap[0], cap[1])]
 
     signal = [(top, bottom) for top, bottom, _, _ in caps if bottom != GROUND and bottom not in switches]
     coded, fixed = {}, {}
@@ -2512,19 +2620,41 @@ def mim_plan(devices):
     while (rows_coded - len(signal)) + extra * rows_coded + columns * (rows - rows_coded) < sum(fixed.values()):
         rows += 1
 
-    sites, blocks, holes = {}, {}, {}
+    placed, blocks, holes = {}, {}, {}
     for row, (top, bottom) in enumerate(signal):
-        sites[(0, row)] = (top, bottom, False)
+        placed[(0, row)] = (top, bottom, False)
     column = 1 + extra
     for bottom in bits:
         tops = coded[bottom]
         blocks[bottom] = list(range(column, column + widths[bottom]))
         for index, top in enumerate(tops):
-            sites[(column + index // rows_coded, index % rows_coded)] = (top, bottom, False)
+            placed[(column + index // rows_coded, index % rows_coded)] = (top, bottom, False)
         # A block that its bit does not fill keeps its plate over the empty sites.
         for index in range(len(tops), widths[bottom] * rows_coded):
             holes[(column + index // rows_coded, index % rows_coded)] = bottom
         column += widths[bottom]
+
+    # doors
+    doors = {}
+    for bottom in bits:
+        doors[(blocks[bottom][len(blocks[bottom]) // 2], -1)] = bottom
+    for row, (_, bottom) in enumerate(signal):
+        doors[(-1, row)] = bottom
+
+    # Bypass units run clockwise from the left door, smaller groups first and each direction in one run;
+    # decoupling units run back from the bottom-left corner, where their plate meets the vss rail.
+    chain = ring_sites(columns, rows, doors)
+    decoupling = [unit for unit in ring if unit[1] == GROUND]
+    bypass = sorted((unit for unit in ring if unit[1] != GROUND),
+                    key=lambda unit: (sum(set(other) == set(unit) for other in ring), sorted(unit), unit))
+    if len(ring) > len(chain):
+        raise ValueError(f"{len(ring)} ring units for {len(chain)} ring sites")
+    for site, (top, bottom) in zip(chain, bypass):
+        placed[site] = (top, bottom, False)
+    for site, (top, bottom) in zip(chain[::-1], decoupling):
+        placed[site] = (top, bottom, False)
+    for site in chain:
+        placed.setdefault(site, (GROUND, GROUND, True))
 
     # The fixed units follow one serpentine through the free sites, so that every top net stays one
     # connected patch. Below the first full row only the columns left of the coded bits are free, and the
@@ -2532,49 +2662,51 @@ def mim_plan(devices):
     order = []
     for row in range(rows):
         span = [column for column in range(columns if row >= rows_coded else 1 + extra)
-                if (column, row) not in sites]
+                if (column, row) not in placed]
         if (row - rows_coded) % 2:
             span.reverse()
         order += [(column, row) for column in span]
+
+    # The shared bank comes first. The other banks take the first order, smaller ones first, in which every
+    # core net finds a line of its own, as a full top row of one bank leaves only the two outer lines free.
     shared = {top for tops in coded.values() for top in tops}
     nets = sorted(fixed, key=lambda top: (top not in shared, fixed[top], top))
-    queue = [top for top in nets for _ in range(fixed[top])]
-    for site in order:
-        sites[site] = (queue.pop(0), GROUND, False) if queue else (GROUND, GROUND, True)
-
-    # ring and doors
-    doors = {}
-    for bottom in bits:
-        doors[(blocks[bottom][len(blocks[bottom]) // 2], -1)] = bottom
-    for row, (_, bottom) in enumerate(signal):
-        doors[(-1, row)] = bottom
-    for column in range(-1, columns + 1):
-        for row in range(-1, rows + 1):
-            ring = column in (-1, columns) or row in (-1, rows)
-            if ring and (column, row) not in doors:
-                sites[(column, row)] = (GROUND, GROUND, True)
+    first = [top for top in nets if top in shared]
+    for rest in itertools.permutations([top for top in nets if top not in shared]):
+        queue = [top for top in first + list(rest) for _ in range(fixed[top])]
+        sites = dict(placed)
+        for site in order:
+            sites[site] = (queue.pop(0), GROUND, False) if queue else (GROUND, GROUND, True)
+        plates = {site: bottom for site, (_, bottom, _) in sites.items()}
+        plates.update(holes)
+        ties = spare_ties(sites, plates, columns, rows)
+        exits = top_exits(sites, {line for _, line in ties.values()}, columns, rows, signal)
+        if exits is not None:
+            break
+    else:
+        raise ValueError("no order of the banks gives every core net a free way out")
 
     # gaps
-    def plate(site):
-        return sites[site][1] if site in sites else holes.get(site)
-
     column_gap = {column: MIM_SPACE for column in range(-1, columns)}
     row_gap = {row: MIM_SPACE for row in range(-1, rows)}
-    for (column, row) in list(sites) + list(holes):
-        here = plate((column, row))
-        right, up = plate((column + 1, row)), plate((column, row + 1))
+    for (column, row), here in plates.items():
+        right, up = plates.get((column + 1, row)), plates.get((column, row + 1))
         if right is not None and right != here:
             column_gap[column] = CROSS_PLATE
         if up is not None and up != here:
             row_gap[row] = CROSS_PLATE
-    for (column, row) in list(sites) + list(holes):
+    for (column, row), here in plates.items():
         for step in (1, -1):
-            other = plate((column + 1, row + step))
-            if other is not None and other != plate((column, row)) and \
+            other = plates.get((column + 1, row + step))
+            if other is not None and other != here and \
                     column_gap[column] == MIM_SPACE and row_gap[row if step == 1 else row - 1] == MIM_SPACE:
                 column_gap[column] = CROSS_PLATE
 
-    x = {-1: BAND}
+    # Nets of side runs whose top plate stays below the top ring row climb met4 lanes beside the ring.
+    lanes = {"left": away_runs(sites, rows, -1), "right": away_runs(sites, rows, columns)}
+    margins = {side: LANE_CLEAR + LANE + (len(runs) - 1) * LANE_PITCH if runs else BAND
+               for side, runs in lanes.items()}
+    x = {-1: margins["left"]}
     for column in range(-1, columns):
         x[column + 1] = x[column] + width + column_gap[column]
     y = {-1: RAIL + MIM_PLATE}
@@ -2582,13 +2714,14 @@ def mim_plan(devices):
         y[row + 1] = y[row] + length + row_gap[row]
     return {
         "width": width, "length": length, "columns": columns, "rows": rows, "sites": sites, "holes": holes,
-        "doors": doors, "signal": signal, "switches": switches, "x": x, "y": y,
-        "column_gap": column_gap, "row_gap": row_gap,
+        "plates": plates, "doors": doors, "signal": signal, "switches": switches, "x": x, "y": y,
+        "column_gap": column_gap, "row_gap": row_gap, "ties": ties, "exits": exits, "lanes": lanes,
+        "margins": margins,
     }
 
 
-def check_connected(sites):
-    """Every top net of the real units must be one patch of bridged met4."""
+def check_connected(sites, rows, doors):
+    """Every top net of the real units must be one patch of bridged met4, the top ring row's bus included."""
     parent = {site: site for site, (_, _, dummy) in sites.items() if not dummy}
 
     def root(site):
@@ -2596,10 +2729,16 @@ def check_connected(sites):
             parent[site] = parent[parent[site]]
             site = parent[site]
         return site
-    for (column, row) in parent:
-        for neighbour in ((column + 1, row), (column, row + 1)):
-            if neighbour in parent and sites[neighbour][0] == sites[(column, row)][0]:
-                parent[root(neighbour)] = root((column, row))
+    top_row = {}
+    for site in parent:
+        if site[1] == rows:
+            top_row.setdefault(sites[site][0], []).append(site)
+        for neighbour in (beside(site, doors), (site[0], site[1] + 1)):
+            if linked(sites, rows, site, neighbour):
+                parent[root(neighbour)] = root(site)
+    for group in top_row.values():
+        for site in group[1:]:
+            parent[root(site)] = root(group[0])
     patches = {}
     for site in parent:
         patches.setdefault(sites[site][0], set()).add(root(site))
@@ -2608,10 +2747,10 @@ def check_connected(sites):
         raise ValueError(f"top nets {broken} fall apart into separate patches")
 
 
-def dummy_tie(cell, capm, direction, gap=None):
-    """via3 from a dummy's met4 down to its own plate, outside the capm on one side."""
+def dummy_tie(cell, capm, direction, gap):
+    """via3 from a dummy's met4 down to its own plate, in the middle of a gap on one side."""
     centre_x, centre_y = capm.center().x // GRID * GRID, capm.center().y // GRID * GRID
-    near, far = (MIM_PLATE + 60, MIM_PLATE + 260) if gap is None else (gap // 2 - 100, gap // 2 + 100)
+    near, far = gap // 2 - 100, gap // 2 + 100
     if direction == "down":
         via3 = db.Box(centre_x - 100, capm.bottom - far, centre_x + 100, capm.bottom - near)
         tab = db.Box(centre_x - TIE // 2, via3.bottom - 65, centre_x + TIE // 2, capm.bottom + MIM_TOP + 10)
@@ -2628,13 +2767,22 @@ def dummy_tie(cell, capm, direction, gap=None):
     draw(cell, "met4", tab)
 
 
+def via3(cell, x, y):
+    """One via3 centred at (x, y) nm with bare enclosures, for wires whose own metal gives the area."""
+    _, size, _, enclosure = CUTS["met3"]
+    hole = draw(cell, "via3", db.Box(x - size // 2, y - size // 2, x + size // 2, y + size // 2))
+    for layer in ("met3", "met4"):
+        draw(cell, layer, hole.enlarged(enclosure, enclosure))
+
+
 def draw_mim_array(folder, name, devices):
     plan = mim_plan(devices)
     sites, doors, x, y = plan["sites"], plan["doors"], plan["x"], plan["y"]
-    check_connected(sites)
+    plates = plan["plates"]
+    columns, rows = plan["columns"], plan["rows"]
+    check_connected(sites, rows, doors)
     layout, cell = new_cell(name)
     width, length = plan["width"], plan["length"]
-    columns, rows = plan["columns"], plan["rows"]
 
     def capm(site):
         column, row = site
@@ -2646,8 +2794,6 @@ def draw_mim_array(folder, name, devices):
         mim(cell, box.left, box.bottom, width, length)
 
     # plates
-    plates = {site: bottom for site, (_, bottom, _) in sites.items()}
-    plates.update(plan["holes"])
     for (column, row), bottom in plates.items():
         here = capm((column, row))
         right, up = (column + 1, row), (column, row + 1)
@@ -2666,144 +2812,138 @@ def draw_mim_array(folder, name, devices):
             if sum(site in plates for site in square) >= 3 and len(present) == 1:
                 draw(cell, "met3", db.Box(x[column] + width, y[row] + length, x[column + 1], y[row + 1]))
 
-    # top bridges
-    for (column, row), (top, _, dummy) in sites.items():
-        if dummy:
-            continue
-        here = capm((column, row)).enlarged(-MIM_TOP, -MIM_TOP)
-        right, up, corner = (column + 1, row), (column, row + 1), (column + 1, row + 1)
-        if sites.get(right, (None, None, True))[::2] == (top, False):
+    # top bridges, over the doors of the bottom ring row
+    for site in sites:
+        here = capm(site).enlarged(-MIM_TOP, -MIM_TOP)
+        right, up = beside(site, doors), (site[0], site[1] + 1)
+        corner = (site[0] + 1, site[1] + 1)
+        if linked(sites, rows, site, right):
             draw(cell, "met4", db.Box(here.right, here.bottom, capm(right).left + MIM_TOP, here.top))
-        if sites.get(up, (None, None, True))[::2] == (top, False):
+        if linked(sites, rows, site, up):
             draw(cell, "met4", db.Box(here.left, here.top, here.right, capm(up).bottom + MIM_TOP))
-        if all(sites.get(site, (None, None, True))[::2] == (top, False) for site in (right, up, corner)):
+        if right == (site[0] + 1, site[1]) and all(linked(sites, rows, site, other) for other in (right, up)) \
+                and linked(sites, rows, right, corner):
             draw(cell, "met4", db.Box(here.right, here.top, capm(corner).left + MIM_TOP,
                                       capm(corner).bottom + MIM_TOP))
 
     # dummy ties
-    ties = set()
-    for (column, row), (_, _, dummy) in sites.items():
-        if not dummy:
-            continue
-        if row in (-1, rows):
-            dummy_tie(cell, capm((column, row)), "down" if row == -1 else "up")
-        elif column in (-1, columns):
-            dummy_tie(cell, capm((column, row)), "left" if column == -1 else "right")
-        else:
-            # A spare core site ties into a gap it shares with its own plate.
-            for direction, neighbour, line in (("down", (column, row - 1), ("row", row - 1, column)),
-                                               ("up", (column, row + 1), ("row", row, column)),
-                                               ("left", (column - 1, row), ("column", column - 1, row)),
-                                               ("right", (column + 1, row), ("column", column, row))):
-                if plates.get(neighbour) == GROUND:
-                    gap = plan["row_gap" if line[0] == "row" else "column_gap"][line[1]]
-                    dummy_tie(cell, capm((column, row)), direction, gap)
-                    ties.add(line)
-                    break
-            else:
-                raise ValueError(f"spare site {(column, row)} has no neighbour on its plate")
+    for site, (direction, line) in plan["ties"].items():
+        gap = plan["row_gap" if line[0] == "row" else "column_gap"][line[1]]
+        dummy_tie(cell, capm(site), direction, gap)
 
-    # ring bands, broken at the doors
-    outer_left = x[-1] - BAND
-    ring_right = x[columns] + width + BAND
-    ring_top = y[rows] + length + BAND
-
-    def runs(line):
-        run = []
-        for site in line:
-            if site in sites:
-                run.append(site)
-            elif run:
-                yield run
-                run = []
-        if run:
-            yield run
-    for run in runs([(-1, row) for row in range(-1, rows + 1)]):
-        draw(cell, "met3", db.Box(outer_left, capm(run[0]).bottom - MIM_PLATE, x[-1], capm(run[-1]).top + MIM_PLATE))
-    for run in runs([(columns, row) for row in range(-1, rows + 1)]):
-        draw(cell, "met3", db.Box(x[columns] + width, capm(run[0]).bottom - MIM_PLATE, ring_right,
-                                  capm(run[-1]).top + MIM_PLATE))
-    for run in runs([(column, rows) for column in range(-1, columns + 1)]):
-        draw(cell, "met3", db.Box(capm(run[0]).left - MIM_PLATE, y[rows] + length, capm(run[-1]).right + MIM_PLATE,
-                                  ring_top))
-
-    # top-plate exits
-    # A strap runs along one gap line, between two rows out to the right edge or between two columns out to
-    # the top edge. It may pass any site, but never a bridge of another net or a dummy tie on its line.
-    def bridged(first, second, net):
-        return (first in sites and second in sites and not sites[first][2] and not sites[second][2]
-                and sites[first][0] == sites[second][0] != net)
-
-    candidates = {top: [] for top, bottom, dummy in sites.values()
-                  if not dummy and (top, bottom) not in plan["signal"]}
-    for (column, row), (top, bottom, dummy) in sites.items():
-        if top not in candidates:
-            continue
-        for line in (row - 1, row):
-            if all(not bridged((c, line), (c, line + 1), top) and ("row", line, c) not in ties
-                   for c in range(column + 1, columns + 1)):
-                candidates[top].append(("right", line, column, row))
-        for line in (column - 1, column):
-            if all(not bridged((line, r), (line + 1, r), top) and ("column", line, r) not in ties
-                   for r in range(row + 1, rows + 1)):
-                candidates[top].append(("top", line, row, column))
-
-    def crosses(first, second):
-        if first[0] == second[0]:
-            return first[1] == second[1]
-        right, up = (first, second) if first[0] == "right" else (second, first)
-        return up[1] >= right[2] and right[1] >= up[2]
-
-    chosen = {}
-    for net in sorted(candidates, key=lambda net: len(candidates[net])):
-        free = [option for option in candidates[net] if not any(crosses(option, other) for other in chosen.values())]
-        if not free:
-            raise ValueError(f"no free way out for {net}")
-        chosen[net] = min(free, key=lambda option: (
-            option[0] != "top", (columns - option[2]) if option[0] == "right" else (rows - option[2]), option))
-
-    pin_x = x[columns] + width + CLEAR + 190
-    pin_y = y[rows] + length + CLEAR + ARRAY_STUB // 2
-    outer_right = pin_x + 200 if any(option[0] == "right" for option in chosen.values()) else ring_right
-    outer_top = pin_y + ARRAY_STUB // 2 if any(option[0] == "top" for option in chosen.values()) else ring_top
+    # The core's straps end on via3 at pin_y, where their met3 keeps CLEAR from the top ring row, and the
+    # buses of that row run above them. Every top pin is a met3 stub up to the top edge.
+    _, cut, _, enclosure = CUTS["met3"]
+    pad = cut + 2 * enclosure
+    nudge = (pad - LANE) // 2
+    space = METALS["met4"][1]
+    ring_top = y[rows] + length
+    pin_y = ring_top + CLEAR + pad // 2
+    tops = runs_along(sites, [(column, rows) for column in range(-1, columns + 1)])
+    bus_base = pin_y + pad // 2 + space
+    outer_top = bus_base + len(tops) * (pad + space) - space + TOP_ROOM
+    outer_left = x[-1] - plan["margins"]["left"]
+    outer_right = x[columns] + width + plan["margins"]["right"]
     pins = {}
-    for net, (side, line, start, unit) in chosen.items():
-        gap = plan["row_gap" if side == "right" else "column_gap"][line]
+
+    def stub(net, box):
+        pins[net] = db.Box(box.left, outer_top - ARRAY_STUB, box.right, outer_top)
+        return draw(cell, "met3", box)
+
+    # core straps
+    for net, (line, start, unit) in plan["exits"].items():
+        gap = plan["column_gap"][line]
         half = min(1000, gap + 2 * MIM_TOP - 2 * MET4_WIDE) // 20 * 10
-        if side == "right":
-            centre = y[line] + length + gap // 2
-            inner = capm((start, unit)).enlarged(-MIM_TOP, -MIM_TOP)
-            low, high = (inner.top - 10, centre + half) if unit == line else (centre - half, inner.bottom + 10)
-            draw(cell, "met4", db.Box(inner.right - TIE, low, inner.right, high))
-            draw(cell, "met4", db.Box(inner.right - TIE, centre - half, pin_x + 190, centre + half))
-            via(cell, pin_x / 1000, centre / 1000, "met3", "met4")
-            pins[net] = draw(cell, "met3", db.Box(pin_x - 190, centre - ARRAY_STUB // 2, outer_right,
-                                                  centre + ARRAY_STUB // 2))
-        else:
-            centre = x[line] + width + gap // 2
-            inner = capm((unit, start)).enlarged(-MIM_TOP, -MIM_TOP)
-            low, high = (inner.right - 10, centre + half) if unit == line else (centre - half, inner.left + 10)
-            draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
-            draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + 190))
-            via(cell, centre / 1000, pin_y / 1000, "met3", "met4")
-            pins[net] = draw(cell, "met3", db.Box(centre - ARRAY_STUB // 2, pin_y - ARRAY_STUB // 2,
-                                                  centre + ARRAY_STUB // 2, outer_top))
+        centre = x[line] + width + gap // 2
+        inner = capm((unit, start)).enlarged(-MIM_TOP, -MIM_TOP)
+        low, high = (inner.right - 10, centre + half) if unit == line else (centre - half, inner.left + 10)
+        draw(cell, "met4", db.Box(low, inner.top - TIE, high, inner.top))
+        draw(cell, "met4", db.Box(centre - half, inner.top - TIE, centre + half, pin_y + pad // 2))
+        via3(cell, centre, pin_y)
+        stub(net, db.Box(centre - ARRAY_STUB // 2, pin_y - pad // 2, centre + ARRAY_STUB // 2, outer_top))
+
+    # Each run of the top ring row carries its bottom net up as a plate extension on the side that faces
+    # the run of its reverse units, and joins its top plates on a bus that ends on that run's extension.
+    extensions = {}
+    for index, (top, bottom, span) in enumerate(tops):
+        partners = [other for other, run in enumerate(tops) if run[:2] == (bottom, top)]
+        if not partners:
+            raise ValueError(f"the {top} and {bottom} run of the top ring row has no reverse run")
+        box = capm(span[-1] if partners[0] > index else span[0])
+        left = box.right - EXT_INSET - ARRAY_STUB if partners[0] > index else box.left + EXT_INSET
+        extensions[bottom] = stub(bottom, db.Box(left, box.top + MIM_PLATE - 10, left + ARRAY_STUB, outer_top))
+    buses, tabs = [], []
+    for level, (top, _, span) in enumerate(tops):
+        low = bus_base + level * (pad + space)
+        end = extensions[top].center().x // GRID * GRID
+        via3(cell, end, low + pad // 2)
+        centres = [capm(site).center().x // GRID * GRID for site in span]
+        for centre in centres:
+            tabs.append((db.Box(centre - TIE // 2, ring_top - MIM_TOP - 10, centre + TIE // 2, low + pad), level))
+            draw(cell, "met4", tabs[-1][0])
+        bus = db.Box(min(centres) - TIE // 2, low, max(centres) + TIE // 2, low + pad) + \
+            db.Box(end - pad // 2, low, end + pad // 2, low + pad)
+        buses.append((draw(cell, "met4", bus), level))
+    for tab, level in tabs:
+        for bus, other in buses:
+            if other < level and tab.left < bus.right + space and bus.left < tab.right + space:
+                raise ValueError(f"a tab of the top ring row at {tab} crosses a lower bus")
+
+    # Left lanes: the inner one joins the upper run's top plate to the lower run's plate, the outer one the
+    # lower run's top plate to the upper run's plate, passing under the inner lane's foot. A via3 pad beside
+    # a top plate of another net is nudged outward, the others toward the array.
+    def climb(net, centre, plate_site, plate_nudge, top_site):
+        plate, head = capm(plate_site), capm(top_site)
+        plate_y = plate.top + MIM_PLATE - pad // 2
+        via3(cell, centre + plate_nudge, plate_y)
+        draw(cell, "met3", db.Box(centre + plate_nudge - pad // 2, plate_y - pad // 2, plate.left,
+                                  plate.top + MIM_PLATE))
+        draw(cell, "met4", db.Box(centre - LANE // 2, head.bottom + MIM_TOP, head.left + MIM_TOP + 10,
+                                  head.bottom + MIM_TOP + TIE))
+        draw(cell, "met4", db.Box(centre - LANE // 2, min(plate_y - pad // 2, head.bottom + MIM_TOP),
+                                  centre + LANE // 2, pin_y + pad // 2))
+        via3(cell, centre + nudge, pin_y)
+        stub(net, db.Box(centre + nudge - LANE_STUB // 2, pin_y - pad // 2, centre + nudge + LANE_STUB // 2,
+                         outer_top))
+
+    runs = plan["lanes"]["left"]
+    if runs:
+        if len(runs) != 2 or runs[0][:2] != runs[1][:2][::-1]:
+            raise ValueError("the left lanes need one run of each direction of a bypass group")
+        (lower_top, _, lower), (upper_top, _, upper) = runs
+        inner = x[-1] - LANE_CLEAR - LANE // 2
+        climb(upper_top, inner, lower[-1], -nudge, upper[0])
+        climb(lower_top, inner - LANE_PITCH, upper[-1], nudge, lower[0])
+
+    # right lane: the decoupling run's top plate, whose plate reaches the rail through the corner
+    for top, bottom, span in plan["lanes"]["right"]:
+        if bottom != GROUND or span[0] != (columns, 0) or len(plan["lanes"]["right"]) > 1:
+            raise ValueError(f"the {top} run on the right side has no way to the rail")
+        summit = capm(span[-1])
+        centre = summit.right + LANE_CLEAR + LANE // 2
+        draw(cell, "met4", db.Box(summit.right - MIM_TOP - 10, summit.top - MIM_TOP - TIE, centre + LANE // 2,
+                                  summit.top - MIM_TOP))
+        draw(cell, "met4", db.Box(centre - LANE // 2, summit.top - MIM_TOP - TIE, centre + LANE // 2,
+                                  pin_y + pad // 2))
+        via3(cell, centre - nudge, pin_y)
+        stub(top, db.Box(centre - nudge - LANE_STUB // 2, pin_y - pad // 2, centre - nudge + LANE_STUB // 2,
+                         outer_top))
 
     # signal units out through the left doors
     for row, (top, bottom) in enumerate(plan["signal"]):
         here = capm((0, row))
         lead = db.Box(outer_left, here.bottom + SIGNAL_INSET, here.left, here.bottom + SIGNAL_INSET + LEAD)
         centre = here.top - SIGNAL_INSET - LEAD // 2
-        stub = db.Box(outer_left, centre - ARRAY_STUB // 2, outer_left + 390, centre + ARRAY_STUB // 2)
+        pin = db.Box(outer_left, centre - ARRAY_STUB // 2, outer_left + 390, centre + ARRAY_STUB // 2)
         below = capm((-1, row - 1)).top if (-1, row - 1) in sites else None
         above = capm((-1, row + 1)).bottom if (-1, row + 1) in sites else None
-        if (below is not None and lead.bottom < below + CLEAR) or (above is not None and stub.top > above - CLEAR):
+        if (below is not None and lead.bottom < below + CLEAR) or (above is not None and pin.top > above - CLEAR):
             raise ValueError(f"the {bottom} and {top} pins are too close to the ring")
         pins[bottom] = draw(cell, "met3", lead)
         draw(cell, "met4", db.Box(outer_left + 10, centre - LEAD // 2, here.left + MIM_TOP + 10,
                                   centre + LEAD // 2))
         via(cell, (outer_left + 200) / 1000, centre / 1000, "met3", "met4")
-        pins[top] = draw(cell, "met3", stub)
+        pins[top] = draw(cell, "met3", pin)
 
     rail = draw(cell, "met3", db.Box(outer_left, 0, outer_right, y[-1]))
 
@@ -2842,6 +2982,10 @@ def draw_mim_array(folder, name, devices):
         wire(cell, "met2", [(gate_x, gate_y), (gate_x, 0.15)], 0.3)
         label_box(cell, "met2", db.DBox(gate_x - 0.15, 0, gate_x + 0.15, 0.3), switch.nets["g"])
 
+    # The assembly drops a via2 under every top pin.
+    places = sorted(pin.center().x for pin in pins.values() if pin.top == outer_top)
+    if any(right - left < nm(DROP_PITCH) for left, right in zip(places, places[1:])):
+        raise ValueError(f"top pins closer than {DROP_PITCH} um")
     for net, pin in pins.items():
         label_box(cell, "met3", pin.to_dtype(0.001), net)
     label_box(cell, "met3", db.DBox(outer_left / 1000, 0, outer_left / 1000 + 1, rail.top / 1000), GROUND)
