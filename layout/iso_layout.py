@@ -1608,7 +1608,7 @@ def draw_iso_input_pair(folder):
     parts = subcircuit(name)
     layout, cell = new_cell(name)
     size = {instance: parts[instance][2] for instance in parts}
-    matching(parts, ("xrs_dif", "xrs_ref"))
+    matching(parts, ("xrs_dif", "xrs_ref"), ("xrw_dif", "xrw_ref"))
     loads = {net: chain(parts, net, "vss") for net in ("pdif", "pref")}
     if len(loads["pdif"]) != len(loads["pref"]):
         raise ValueError("the two loads must have the same segments")
@@ -1619,90 +1619,98 @@ def draw_iso_input_pair(folder):
     bias_w, bias_l = size["xrbias"]["w"], size["xrbias"]["l"]
     load_w = size[loads["pdif"][0]]["w"]
     stacks = {net: [(size[part]["w"], size[part]["l"]) for part in loads[net][::-1]] for net in loads}
-    height = max(sum(stacked(l) for _, l in stack[:-1]) + res_height(stack[-1][1]) for stack in stacks.values())
-    if height + 2 * OUTER > MAX_HEIGHT:
-        raise ValueError("the loads are too tall for the floorplan")
+    load_height = max(sum(stacked(l) for _, l in stack[:-1]) + res_height(stack[-1][1]) for stack in stacks.values())
 
-    # pair as high as the pdif joins can pass under the near load's top head, tails under it
+    # pair over the tails, whose drains must pass under the loads' top heads
     scratch_layout, scratch = new_cell("scratch")
     trial, nets, _ = cross_pair(scratch, parts, "xm_dif", "xm_ref", 0, 0)
     gate_a, gate_b = nets["gates"]
     source_a, source_b = nets["sources"]
     drain_a, drain_b = nets["drains"]
-    head = height - (RES_RPM + RES_HEAD) / 1000
-    pair_y = floor_grid(nm(head - 0.14 - max(row[drain_a].top for row in trial))) / 1000
-    ring_top = snap(pair_y + trial[0]["wells"][0].bottom - WELL_GAP)
+    well_bottom = trial[0]["wells"][0].bottom
+    drain_top = max(row[drain_a].top for row in trial)
+    head = (RES_RPM + RES_HEAD) / 1000
 
-    # fewest tail fingers whose ring clears the Rw and Rs pairs at the foot
-    foot = max(res_height(size[part]["l"]) for part in ("xrw_dif", "xrs_dif")) + RES_CLEAR
-    for count in finger_counts(size["xtail_dif"]["w"] / 2, TAIL_FINGER):
-        if ring_top - stack_height(parts, "xtail_dif", count) >= foot:
+    def top_of(count):
+        pair_y = snap(WELL_CLEAR + stack_height(parts, "xtail_dif", count) + WELL_GAP - well_bottom)
+        return pair_y, snap_up(max(pair_y + trial[1]["box"].top, pair_y + drain_top + METAL_SPACE + head))
+
+    # Tall tail fingers keep the tails' ring as narrow as the pair, as the leaf row has no width to spare.
+    for count in finger_counts(size["xtail_dif"]["w"] / 2, TALL_FINGER):
+        pair_y, height = top_of(count)
+        if height + 2 * OUTER <= MAX_HEIGHT:
             break
     else:
-        raise ValueError("the tails do not fit between the pair and the foot resistors")
+        raise ValueError("the tails and the pair do not fit the floorplan's height")
 
     # column positions
     ca = snap(res_width(bias_w) / 2)
     device = snap(res_width(bias_w) + RES_CLEAR)
     pair = pair_width(parts, "xm_dif")
     column = max(pair, ring_width(parts, "xtail_dif", count))
-    gate_x = snap(device + FORWARD_RING_GAP + (TAP + 2 * WELL + SD // 2) / 1000)
-    widths = [size[part]["w"] for part in ("xrw_dif", "xrw_ref", "xrs_ref", "xrs_dif")]
-    offsets = [centre - res_centres(0, widths)[0] for centre in res_centres(0, widths)]
-    rw_x = snap(gate_x + FORWARD_TRACK - (offsets[1] - FORWARD_TRACK) / 2)
-    gap = snap((rw_x + offsets[2] + SLOT + rw_x + offsets[3]) / 2)
-    pair_left = min(max(snap(gap - pair / 2), device), snap(device + column - pair))
+    pair_left = snap(device + (column - pair) / 2)
     gap = snap(pair_left + pair / 2)
     near = snap(device + column + RES_CLEAR + res_width(load_w) / 2)
     far = snap(near + res_pitch(load_w, load_w))
 
-    # loads with vss at the bottom
-    drawn = {}
+    # loads from the top, Rw and Rs pairs from the foot of the same two columns
+    feet = {near: ("xrw_dif", "xrs_ref"), far: ("xrw_ref", "xrs_dif")}
+    drawn, foot = {}, {}
     for net, x in (("pref", near), ("pdif", far)):
-        drawn[net] = res_stack(cell, x, 0, stacks[net])
+        drawn[net] = res_stack(cell, x, snap(height - load_height), stacks[net])
         for lower, upper in zip(drawn[net], drawn[net][1:]):
             join_column(cell, lower, upper)
+        foot[x] = res_stack(cell, x, 0, [(size[part]["w"], size[part]["l"]) for part in feet[x]])
+        if drawn[net][0]["box"].bottom - foot[x][-1]["box"].top < RPM_SPACE:
+            raise ValueError("the loads run into the Rs pair")
     ring = guard_ring(cell, db.DBox(0, 0, snap(far + res_width(load_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
     label_box(cell, "met1", ring["top"], "vss")
-    for stack in drawn.values():
-        foot_head = stack[0]["a"]
-        shape(cell, "met1", foot_head.left, ring["bottom"].center().y, foot_head.right, foot_head.top)
-    psdm_fill(cell, [part for stack in drawn.values() for part in stack], **ring_lines(ring, "bottom", "top", "right"))
+    join_heads(cell, drawn["pref"][0]["a"], drawn["pdif"][0]["a"])
+    strap(cell, drawn["pdif"][0]["a"], ring["right"])
+    placed = [part for stack in list(drawn.values()) + list(foot.values()) for part in stack]
+    psdm_fill(cell, placed, **ring_lines(ring, "bottom", "top", "right"))
 
-    # bias resistor up the left edge
+    # bias resistor down from the top left corner
     bias = res_column(cell, ca, snap(height - res_height(bias_l)), bias_w, bias_l)
     psdm_fill(cell, [bias], **ring_lines(ring, "left", "bottom", "top"))
 
-    # pair and tails
-    rows, _, pair_gap = cross_pair(cell, parts, "xm_dif", "xm_ref", pair_left, pair_y)
-    tails, capacitor, nring = tail_stack(cell, parts, "xtail_dif", "xtail_ref", device,
-                                         snap(ring_top - stack_height(parts, "xtail_dif", count)), count)
+    # tails and pair
+    tails, capacitor, nring = tail_stack(cell, parts, "xtail_dif", "xtail_ref", device, WELL_CLEAR, count)
     label_box(cell, "met1", nring["top"], "vdd")
+    rows, _, pair_gap = cross_pair(cell, parts, "xm_dif", "xm_ref", pair_left, pair_y)
     xs = tail_tracks(tails, gap)
-    if abs(pair_gap - gap) > 0.001 or abs(xs[0] - gate_x) > 0.001:
-        raise ValueError("pair or tails misplaced")
+    if abs(pair_gap - gap) > 0.001:
+        raise ValueError("pair misplaced")
 
-    # Rw and Rs pairs at the foot, each under its tracks
+    # Rw pair: vdd heads to the tails ring, ws heads to their tracks
     wiring = Wiring(cell)
-    rw = rw_pair(wiring, parts, ("xrw_dif", "xrw_ref"), rw_x, tails, xs[1:3], nring)
-    rs = {}
-    for part, offset in (("xrs_ref", offsets[2]), ("xrs_dif", offsets[3])):
-        rs[part] = res_column(cell, snap(rw_x + offset), 0, size[part]["w"], size[part]["l"])
-    if rs["xrs_ref"]["b"].center().x > xs[3] or rs["xrs_dif"]["b"].center().x < xs[4]:
-        raise ValueError("the source drops must run outwards")
-    join_heads(cell, rs["xrs_ref"]["a"], rs["xrs_dif"]["a"])
-    psdm_fill(cell, rw + list(rs.values()), **ring_lines(ring, "bottom"))
+    join_heads(cell, foot[near][0]["a"], foot[far][0]["a"])
+    strap(cell, foot[near][0]["a"], nring["right"])
+
+    # Every track over the tails spans them, so each jogs out below the tracks right of it: the ws nets on
+    # the Rw heads at the top, then the source nets on the Rs heads at the bottom, left track lowest.
+    footing = {part: resistor for x in feet for part, resistor in zip(feet[x], foot[x])}
+
+    def jogs(names, tracks, end, bars):
+        for index, (part, x) in enumerate(zip(names, tracks)):
+            net = next(net for net in parts[part][1][:2] if net in bars)
+            y = snap(footing[part][end].bottom + PAD / 2 + index * TRACK_PITCH)
+            wiring.bars(net, x, bars[net], low=y)
+            wiring.land(net, x, footing[part][end], y)
+
+    ws = {mos.nets["s"]: [other.source for other in tails if other.nets["s"] == mos.nets["s"]] for mos in tails}
+    jogs(("xrw_dif", "xrw_ref"), xs[1:3], "b", ws)
     mid = other_end(parts, "xrs_ref", source_b)
     if other_end(parts, "xrs_dif", mid) != source_a:
         raise ValueError("the Rs pair joins the two sources at mid")
+    join_heads(cell, foot[near][1]["b"], foot[far][1]["b"])
 
-    # source nets from the Rs heads up through the tails to the pair
-    for x, net, part in ((xs[3], source_b, "xrs_ref"), (xs[4], source_a, "xrs_dif")):
-        bars = [mos.drain for mos in tails if mos.nets["d"] == net]
-        bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
-        wiring.bars(net, x, bars, low=snap(rs[part]["b"].center().y))
-        wiring.land(net, x, rs[part]["b"])
+    # source nets from the Rs heads up through the tails to the pair, then on to their pins
+    drains = {net: [mos.drain for mos in tails if mos.nets["d"] == net] for net in (source_a, source_b)}
+    drains[source_a] += [row[source_a] for row in rows]
+    drains[source_b] += [rows[0][source_b]]
+    jogs(("xrs_ref", "xrs_dif"), xs[3:5], "a", drains)
     join_upper(wiring, rows, source_b, snap(pair_left - RES_CLEAR))
     pbias_exit(wiring, tails, capacitor, xs[0], bias["a"])
 
@@ -1715,8 +1723,15 @@ def draw_iso_input_pair(folder):
         wiring.head(net, drawn[net][-1]["b"])
         wiring.pin(net, x, low, frame.top)
 
-    gate_pins(wiring, rows, (gate_a, gate_b), gap, frame)
-    wiring.pin(ibp, *wiring.head(ibp, bias["b"]), frame.top)
+    # gate, source and bias pins spread along the top edge left of the loads
+    ends = {ibp: wiring.head(ibp, bias["b"]),
+            source_b: (snap(pair_left - RES_CLEAR), snap(rows[1][source_b].center().y)),
+            source_a: (gap, snap(rows[1][source_a].center().y))}
+    for net, x in zip((gate_a, gate_b), (snap(gap - SLOT), snap(gap + SLOT))):
+        ends[net] = (x, wiring.bars(net, x, [row[net] for row in rows])[1])
+    floor = snap(max(y for _, y in ends.values()) + PAD + METAL_SPACE)
+    floor = max(floor, snap(rows[1]["box"].top + PAD / 2))
+    wiring.pins(ends, TRACK, snap(near - PIN_PITCH), frame.top, floor)
     vdd_pin(wiring, nring, frame, snap(ring["right"].center().x))
     return finish(layout, cell, folder, frame)
 
