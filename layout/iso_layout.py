@@ -1428,7 +1428,6 @@ FORWARD_RING_GAP = 0.3  # um, guard ring to the devices inside
 OUTER = 0.835  # um, an outer ptap ring side with its gap and implant
 WELL_CLEAR = 0.4  # um, an nwell footprint to a ptap or nfet footprint
 RES_CLEAR = 0.3  # um, rpm box to any diffusion footprint
-PSDM_CLEAR = 0.21  # um, more ring gap beside pdiff rows, so that their psdm keeps 0.38 um from a ptap ring's
 FORWARD_TRACK = 0.46  # um, met2 track pitch, 0.32 pads 0.14 apart
 SLOT = 0.5  # um, track pitch in the well gap of a pair
 
@@ -1514,23 +1513,22 @@ def tail_tracks(tails, gap):
 
 
 def rw_pair(wiring, parts, names, x, tails, xs, ring):
-    """The Rw pair side by side at the foot of the device column, first centre at x, ws heads at the bottom.
-    Each ws net drops from its track over the tails to its head, and the vdd heads join the tails ring.
-    Returns the two resistors."""
+    """The Rw pair lying one over the other at the foot of the device column, rpm from x, ws heads on the left.
+    Each ws net drops from its track over the tails to its head, the first track to the upper resistor, and the
+    vdd heads on the right join the tails ring. Returns the two resistors."""
     matching(parts, names)
     cell = wiring.cell
     w, l = parts[names[0]][2]["w"], parts[names[0]][2]["l"]
     drawn = []
-    for name, centre, track_x in zip(names, (x, snap(x + res_pitch(w, w))), xs):
+    for name, y, track_x in zip(names, (res_pitch(w, w), 0), xs):
         ws = other_end(parts, name, "vdd")
-        resistor = res_column(cell, centre, 0, w, l)
-        wiring.bars(ws, track_x, [mos.source for mos in tails if mos.nets["s"] == ws],
-                    low=snap(resistor["a"].center().y))
-        wiring.land(ws, track_x, resistor["a"])
+        resistor = res_high_po(cell, x, y, w, l, vertical=False)
+        head = resistor["a"]
+        if not head.left + PAD / 2 <= track_x <= head.right - PAD / 2:
+            raise ValueError(f"the {ws} track misses its head")
+        wiring.bars(ws, track_x, [mos.source for mos in tails if mos.nets["s"] == ws], low=snap(head.center().y))
+        wiring.head(ws, head, x=track_x)
         drawn.append(resistor)
-    if drawn[0]["a"].center().x > xs[0] or drawn[1]["a"].center().x < xs[1]:
-        raise ValueError("the ws drops must run outwards")
-    join_heads(cell, drawn[0]["b"], drawn[1]["b"])
     heads = drawn[0]["b"] + drawn[1]["b"]
     shape(cell, "met1", heads.left, heads.bottom, heads.right, ring["bottom"].center().y)
     return drawn
@@ -1544,17 +1542,18 @@ def pbias_exit(wiring, tails, capacitor, gate_x, head):
 
 
 def join_upper(wiring, rows, net, x):
-    """The upper pair row's bar of net joined to the lower one's by a track at x, left of the pair."""
+    """The upper pair row's bar of net joined to the lower one's by a track at x beside the pair."""
     for row in rows:
         reach(wiring.cell, row[net], x)
     wiring.bars(net, x, [row[net] for row in rows])
 
 
-def gate_pins(wiring, rows, nets, gap, frame):
-    """Pins for the pair's gate nets, up the well gap either side of its middle slot."""
+def gate_ends(wiring, rows, nets, gap):
+    """Tracks for the pair's gate nets up the well gap either side of its middle slot; returns their top ends."""
+    ends = {}
     for net, x in zip(nets, (snap(gap - SLOT), snap(gap + SLOT))):
-        low, _ = wiring.bars(net, x, [row[net] for row in rows])
-        wiring.pin(net, x, low, frame.top)
+        ends[net] = (x, wiring.bars(net, x, [row[net] for row in rows])[1])
+    return ends
 
 
 def vdd_pin(wiring, nring, frame, x):
@@ -1738,38 +1737,40 @@ def draw_iso_input_pair(folder):
 
 # OUTPUT STAGE
 def mirror_rows(cell, parts, diode, other, x, y):
-    """The nmos mirror cross-coupled in two rows (A A B B over B B A A) with a dummy at each end, the
-    diode's drain on the gate bar. Returns the rows and the nets (source, gate, other drain)."""
+    """The nmos mirror in rows of two fingers on one drain, a dummy at each end, one device a row in the order
+    A B B A, and the diode's drain on the gate bar. Returns the rows, bottom up, and the nets (source, gate,
+    other drain)."""
     matching(parts, (diode, other))
     size = parts[diode][2]
     (drain_a, gate, source, body_a), (drain_b, gate_b, source_b, body_b) = parts[diode][1], parts[other][1]
     if drain_a != gate or gate_b != gate or source_b != source or not body_a == body_b == source == "vss":
         raise ValueError("the mirror shares its gate, on the diode's drain, and has its sources on vss")
     count = fingers(size["w"], MIRROR_FINGER, multiple=4)
+    _, order = common_centroid(drain_a, drain_b, count // 2)
     rows = []
-    for first, second in ((drain_a, drain_b), (drain_b, drain_a)):
-        regions = [source, source] + [first, source] * (count // 4) + [second, source] * (count // 4) + [source]
-        rows.append(matched_row(cell, x, y, "nfet", size["l"], size["w"] / count, [None] + [gate] * count + [None],
-                                regions, below=[source], above=[gate, drain_b]))
+    for drain in order:
+        above = [gate] if drain == gate else [gate, drain]
+        rows.append(matched_row(cell, x, y, "nfet", size["l"], size["w"] / count, [None, gate, gate, None],
+                                [source, source, drain, source, source], below=[source], above=above))
         y = rows[-1]["box"].top
     return rows, (source, gate, drain_b)
 
 
-def mirror_place(device, column, pair, width, stripe, accept):
+def mirror_place(device, column, pair, width, stripe):
     """Right edge of the device column, left edge of the pair and left edge of the mirror, such that the two
-    source tracks at the pair's gap pass between two of the mirror's stripes and accept(right, gap) holds.
-    The pair moves left from the right edge, and the column widens, only as far as that needs."""
+    source tracks at the pair's gap pass between two of the mirror's stripes. The pair moves left from the
+    right edge, and the column widens, only as far as that needs."""
     step = GRID / 1000
     for widen in range(int(round(stripe / step)) + 1):
         right = snap(device + column + widen * step)
         for shift in range(int(round(stripe / step)) + 1):
-            pair_left = snap(right - PSDM_CLEAR - pair - shift * step)
+            pair_left = snap(right - pair - shift * step)
             if pair_left < device:
                 break
             slot = pair_left + pair / 2 - SLOT / 2
             start = snap(slot - stripe / 2 - (SIDE + SD / 2) / 1000)
             left = snap(start - int((start - device) // stripe) * stripe)
-            if left + width <= right + 0.001 and accept(right, snap(pair_left + pair / 2)):
+            if left + width <= right + 0.001:
                 return right, pair_left, left
     raise ValueError("no place for the mirror under the pair")
 
@@ -1785,16 +1786,16 @@ def draw_iso_output_stage(folder):
     filter_chain = chain(parts, ibp, parts["xtail_ref"][1][1])
     if len(filter_chain) != 3 or len({size[part]["w"] for part in filter_chain} | {size["xrf"]["w"]}) != 1:
         raise ValueError("the bias filter must be three segments as wide as Rf")
-    bias_w, rf_w, rw_w = size[filter_chain[0]]["w"], size["xrf"]["w"], size["xrw_ref"]["w"]
+    bias_w, rf_w = size[filter_chain[0]]["w"], size["xrf"]["w"]
+    rw_w, rs_w = size["xrw_ref"]["w"], size["xrs"]["w"]
 
     # heights up the device column
     scratch_layout, scratch = new_cell("scratch")
     trial, _ = mirror_rows(scratch, parts, "xn_mir", "xn_out", 0, 0)
-    mirror_width, mirror_height = trial[0]["box"].width(), trial[1]["box"].top
+    mirror_width, mirror_height = trial[0]["box"].width(), trial[-1]["box"].top
     trial, _, _ = cross_pair(scratch, parts, "xm_ref", "xm_dif", 0, 0)
     pair_height = trial[1]["box"].top
-    length = res_height(size["xrs"]["l"])
-    foot = max(res_height(size["xrw_ref"]["l"]), res_width(size["xrs"]["w"])) + RES_CLEAR
+    foot = snap(res_pitch(rw_w, rw_w) + res_width(rw_w) + RES_CLEAR)
     upper = 2 * WELL_CLEAR + mirror_height + pair_height
     for count in finger_counts(size["xtail_ref"]["w"] / 2, TAIL_FINGER):
         if foot + stack_height(parts, "xtail_ref", count) + upper + 2 * OUTER <= MAX_HEIGHT:
@@ -1802,36 +1803,22 @@ def draw_iso_output_stage(folder):
     else:
         raise ValueError("the output stage does not fit the floorplan's height")
 
-    # column positions
+    # column positions, Rs right of the devices
     ca, cb = res_centres(0, [bias_w, rf_w])
     device = snap(cb + res_width(rf_w) / 2 + RES_CLEAR)
     pair = pair_width(parts, "xm_ref")
-    column = max(snap(pair + PSDM_CLEAR), ring_width(parts, "xtail_ref", count), mirror_width)
+    column = max(pair, ring_width(parts, "xtail_ref", count), mirror_width)
     stripe = SD / 1000 + size["xn_mir"]["l"]
     if stripe / 2 - 0.13 - 0.14 < SLOT / 2 + PAD / 2:
         raise ValueError("the source tracks do not fit between the mirror's stripes")
-    gate_x = snap(device + FORWARD_RING_GAP + (TAP + 2 * WELL + SD // 2) / 1000)
-    pitch = res_pitch(rw_w, rw_w)
-    rw_x = snap(gate_x + FORWARD_TRACK - (pitch - FORWARD_TRACK) / 2)
-    head = (RES_RPM + RES_HEAD / 2) / 1000
-    least = snap(rw_x + pitch + res_width(rw_w) / 2 + RPM_SPACE)
-
-    def rs_left(gap):
-        return max(snap(gap - SLOT / 2 - length / 2), least)
-
-    def rs_fits(right, gap):
-        left = rs_left(gap)
-        return left + head <= gap - SLOT and left + length - head >= gap and left + length <= right
-
-    right, pair_left, mirror_left = mirror_place(device, column, pair, mirror_width, stripe, rs_fits)
+    right, pair_left, mirror_left = mirror_place(device, column, pair, mirror_width, stripe)
     gap = snap(pair_left + pair / 2)
+    rs_x = snap(right + RES_CLEAR + res_width(rs_w) / 2)
 
     # tails, mirror and pair stacked up the device column
-    tails, capacitor, nring = tail_stack(cell, parts, "xtail_ref", "xtail_dif", device, snap(foot), count)
+    tails, capacitor, nring = tail_stack(cell, parts, "xtail_ref", "xtail_dif", device, foot, count)
     label_box(cell, "met1", nring["top"], "vdd")
     xs = tail_tracks(tails, gap)
-    if abs(xs[0] - gate_x) > 0.001:
-        raise ValueError("tails misplaced")
     mirror, (source, gate, drain) = mirror_rows(cell, parts, "xn_mir", "xn_out", mirror_left,
                                                 snap(nring["box"].top + WELL_CLEAR))
     rows, nets, pair_gap = cross_pair(cell, parts, "xm_ref", "xm_dif", pair_left,
@@ -1843,13 +1830,13 @@ def draw_iso_output_stage(folder):
     drain_a, drain_b = nets["drains"]
     if drain_b != out or drain_a != gate or other_end(parts, "xrf", out) != gate:
         raise ValueError("the pair drives the mirror's diode and out, which Rf joins")
-    height = rows[-1]["box"].top
 
     # bias filter down the first column and up under Rf, whose foot the last segment must clear
     upper, lower, last = (size[part]["l"] for part in filter_chain)
+    height = max(rows[-1]["box"].top, snap(res_height(upper) + stacked(lower)))
     base = snap(height - res_height(upper) - stacked(lower))
     rf = res_column(cell, cb, snap(height - res_height(size["xrf"]["l"])), rf_w, size["xrf"]["l"])
-    if base < 0 or base + stacked(last) > rf["box"].bottom:
+    if base + stacked(last) > rf["box"].bottom:
         raise ValueError("the bias filter's segments are too long for the columns")
     first = res_stack(cell, ca, base, [(bias_w, lower), (bias_w, upper)])
     join_column(cell, *first)
@@ -1859,31 +1846,39 @@ def draw_iso_output_stage(folder):
     filters = first + [bias]
 
     # outer ring and implants
-    ring = guard_ring(cell, db.DBox(0, 0, right, height), "ptap", gap=FORWARD_RING_GAP)
+    ring = guard_ring(cell, db.DBox(0, 0, snap(rs_x + res_width(rs_w) / 2), height), "ptap", gap=FORWARD_RING_GAP)
     frame = ring["box"]
     label_box(cell, "met1", ring["top"], "vss")
     psdm_fill(cell, filters + [rf], **ring_lines(ring, "left", "bottom", "top"))
     for row in mirror:
         strap(cell, row[source], ring["right"])
 
-    # Rw pair at the foot under its tracks, Rs across the source tracks beside it
+    # Rw pair at the foot under its tracks, clear of the filter column's rpm
     wiring = Wiring(cell)
-    rw = rw_pair(wiring, parts, ("xrw_ref", "xrw_dif"), rw_x, tails, xs[1:3], nring)
+    rw = rw_pair(wiring, parts, ("xrw_ref", "xrw_dif"), snap(device - RES_CLEAR + RPM_SPACE), tails, xs[1:3], nring)
     psdm_fill(cell, rw, **ring_lines(ring, "bottom"))
-    rs = res_high_po(cell, rs_left(gap), 0, size["xrs"]["w"], size["xrs"]["l"], vertical=False)
-    if rs["box"].right > right or rs["a"].center().x > xs[3] or rs["b"].center().x < xs[4]:
-        raise ValueError("Rs must fit the device column with a head either side of the source tracks")
-    psdm_fill(cell, [rs], **ring_lines(ring, "bottom", "right"))
+
+    # Rs upright beside the tails
+    # Both source nets jog right to it, so the second one takes its foot, under the end of the first one's track.
+    rs = res_column(cell, rs_x, snap(rw[0]["box"].top + RPM_SPACE), rs_w, size["xrs"]["l"])
+    psdm_fill(cell, [rs], **ring_lines(ring, "right"))
+    lowest = min(mos.drain.center().y for mos in tails if mos.nets["d"] == source_a)
+    if rs["a"].center().y + PAD + METAL_SPACE > lowest:
+        raise ValueError("the foot of Rs must lie below the first source track")
 
     # source nets from the Rs heads up through the tails and the mirror to the pair
+    ends = {}
     for x, net, end in ((xs[3], source_b, "a"), (xs[4], source_a, "b")):
         if net not in parts["xrs"][1][:2]:
             raise ValueError(f"Rs must join {net}")
         bars = [mos.drain for mos in tails if mos.nets["d"] == net]
         bars += [rows[0][net]] if net == source_b else [row[net] for row in rows]
-        wiring.bars(net, x, bars, low=snap(rs[end].center().y))
+        _, high = wiring.bars(net, x, bars, low=snap(rs[end].center().y))
         wiring.land(net, x, rs[end])
-    join_upper(wiring, rows, source_b, snap(pair_left - RES_CLEAR))
+        ends[net] = (x, high)
+    join_x = snap(rows[0]["box"].right + RES_CLEAR)
+    join_upper(wiring, rows, source_b, join_x)
+    ends[source_b] = (join_x, snap(rows[1][source_b].center().y))
     pbias = pbias_exit(wiring, tails, capacitor, xs[0], bias["b"])
 
     # diode net on a track right of Rf
@@ -1903,7 +1898,7 @@ def draw_iso_output_stage(folder):
     out_x = snap(cb)
     if mir_x - out_x < FORWARD_TRACK:
         raise ValueError("no room for the diode track beside the out track")
-    bars = [row[drain] for row in mirror] + [row[drain_b] for row in rows]
+    bars = [row[drain] for row in mirror if drain in row] + [row[drain_b] for row in rows]
     for bar in bars:
         if bar.bottom < rf["a"].top + 0.14 and bar.top > rf["a"].bottom - 0.14:
             raise ValueError("an out join runs into the foot of Rf")
@@ -1912,10 +1907,14 @@ def draw_iso_output_stage(folder):
     wiring.head(out, rf["b"], x=out_x)
     wiring.pin(out, out_x, low, frame.top)
 
-    gate_pins(wiring, rows, (gate_a, gate_b), gap, frame)
+    # pins, pair and sources between out and vdd
+    ends.update(gate_ends(wiring, rows, (gate_a, gate_b), gap))
+    floor = max(snap(max(y for _, y in ends.values()) + PAD + METAL_SPACE), snap(rows[1]["box"].top + PAD / 2))
+    vdd_x = snap(ring["right"].center().x)
+    wiring.pins(ends, snap(out_x + PIN_PITCH), snap(vdd_x - PIN_PITCH), frame.top, floor)
     ibp_x = min(first[1]["b"].center().x, snap(out_x - PIN_PITCH))
     wiring.pin(ibp, ibp_x, wiring.land(ibp, ibp_x, first[1]["b"]), frame.top)
-    vdd_pin(wiring, nring, frame, snap(ring["right"].center().x))
+    vdd_pin(wiring, nring, frame, vdd_x)
     return finish(layout, cell, folder, frame)
 
 
