@@ -3308,17 +3308,32 @@ def assemble(folder, leaves, array):
     # A higher pin takes the gutter track nearer the array, so that no lead crosses another's climb.
     gutters = {"left": [array_left - 0.45, array_left - 1.05], "right": [array_right + 0.45, array_right + 1.05]}
     climbs = {"left": [], "right": []}
+    # A top pin level with a leaf pin jogs along the top edge on met2 to the nearest clear column, as its
+    # drop would share heights with the leaf pin's rise.
     array_nets = nets_of["iso_mim_array"]
-    for net, layer, point in labels(array_cell):
-        if layer != "met3" or net == "vss":
-            continue
-        net = array_nets.get(net, net)
-        px, py = array_left + point.x, point.y
-        if array_frame.top - point.y < 1.0:
+    rising = [end_x for ends in channel.ends.values() for end_x, _ in ends]
+    found = [(array_nets.get(net, net), array_left + point.x, point.y) for net, layer, point in labels(array_cell)
+             if layer == "met3" and net != "vss"]
+    stubs = [px for _, px, py in found if array_frame.top - py < 1.0]
+    jogs = []
+    for net, px, py in found:
+        if array_frame.top - py < 1.0:
             via(top, px, py, "met2", "met3")
-            channel.join(net, px, py)
+            x = px
+            for step in range(200):
+                x = snap(px + (step // 2 + 1) * 0.05 * (1 if step % 2 else -1)) if step else px
+                if all(abs(x - other) >= DROP_PITCH for other in rising + [end for _, end in jogs]):
+                    break
+            else:
+                raise ValueError(f"no clear column for the array's {net} pin")
+            if any(min(x, px) - DROP_PITCH < other < max(x, px) + DROP_PITCH for other in stubs if other != px):
+                raise ValueError(f"the jog of the array's {net} pin passes another pin")
+            if x != px:
+                shape(top, "met2", min(x, px) - 0.15, py - 0.15, max(x, px) + 0.15, py + 0.15)
+            jogs.append((px, x))
+            channel.join(net, x, py)
         else:
-            climbs["left" if point.x < array_frame.width() / 2 else "right"].append((py, net))
+            climbs["left" if px - array_left < array_frame.width() / 2 else "right"].append((py, net))
     # in: the differentiator's in pin is a met2 track down its left side, level with the array's in lead
     for py, net in [pin for pin in climbs["left"] if pin[1] == "in"]:
         climbs["left"].remove((py, net))
@@ -3339,6 +3354,8 @@ def assemble(folder, leaves, array):
     # ports on the top edge, each in a column near its net's other ends and clear of every other drop
     block_top = snap(array_frame.top + 0.3)
     taken = [end_x for ends in channel.ends.values() for end_x, _ in ends]
+    taken += [snap(low + index * 0.3) for start, end in jogs for low, high in [sorted((start, end))]
+              for index in range(int((high - low) / 0.3) + 1)]
     for net in PORTS:
         ends = [end_x for end_x, _ in channel.ends[net]]
         near = sum(ends) / len(ends)
