@@ -3329,7 +3329,8 @@ def assemble(folder, leaves, array):
             if any(min(x, px) - DROP_PITCH < other < max(x, px) + DROP_PITCH for other in stubs if other != px):
                 raise ValueError(f"the jog of the array's {net} pin passes another pin")
             if x != px:
-                shape(top, "met2", min(x, px) - 0.15, py - 0.15, max(x, px) + 0.15, py + 0.15)
+                # as tall as the via's met2 pad, so that the pad and the drop leave no notch between them
+                shape(top, "met2", min(x, px) - 0.185, py - 0.185, max(x, px) + 0.185, py + 0.185)
             jogs.append((px, x))
             channel.join(net, x, py)
         else:
