@@ -38,6 +38,6 @@ xn_out out mir vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=2 ad=1.044 as=1.044 pd=7.
 * GAIN RESISTOR
 * Rf from out back to the diode makes the stage's gain Rf over the pair's
 * degenerated source resistance, instead of gm ro.
-xrf out mir vss sky130_fd_pr__res_high_po w=0.35 l=42.7 $ 43.6 kOhm, which sets the peak between the ends of its corner window
+xrf out mir vss sky130_fd_pr__res_high_po w=0.35 l=28.5 $ 29.4 kOhm, which centres the peak between the ends of its corner window
 
 .ends iso_output_stage
