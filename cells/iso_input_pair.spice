@@ -21,15 +21,15 @@ xtail_ref tail_b pbias wsb vdd sky130_fd_pr__pfet_01v8 w=144 l=1 ad=41.76 as=41.
 * the restorer and supply ripple sit. The MIM across it (Cs, 2 pF in the array)
 * takes Rs and its noise out from about 27 MHz, so the pulse band gets the
 * pair's whole gm. The step between the two gains leaves an undershoot after
-* each pulse, deepest at ss where Rs and Cs are both high; 4.3 kOhm gave 7 mV
-* at ss_cold on the schematic, and a large step then overshot the restorer.
+* each pulse, deepest at ss where Rs and Cs are both high. With 4.3 kOhm it was
+* 7 mV at ss_cold on the schematic, and a large step then overshot the restorer.
 xrs_dif tail_a mid vss sky130_fd_pr__res_high_po w=0.69 l=2 $ Rs/2 = 1.47 kOhm, undershoot 2 mV at ss_cold (schematic)
 xrs_ref mid tail_b vss sky130_fd_pr__res_high_po w=0.69 l=2
 
 * PAIR
 * Each device sits in its own well, tied to its source, so no body effect eats
 * the tail's headroom at ss_cold or adds to the degeneration.
-xm_dif pdif dif tail_a tail_a sky130_fd_pr__pfet_01v8 w=48 l=0.22 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/Id near 15; L 0.22 lifts ro from 33 to 90 kOhm at ff, which had spread the gain across RL
+xm_dif pdif dif tail_a tail_a sky130_fd_pr__pfet_01v8 w=48 l=0.22 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/Id near 15, and L 0.22 lifts ro at ff_hot from 33 to 90 kOhm, which had spread the gain across RL
 xm_ref pref ref tail_b tail_b sky130_fd_pr__pfet_01v8 w=48 l=0.22 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * LOADS
