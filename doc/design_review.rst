@@ -8,7 +8,10 @@ covers it. Findings R1 to R8 come from the first review of the plan; C1 to C4
 from a second reading of the plan and the specification. A1 to A5 and D1 to D5
 come from reading the first landed netlists and waveforms and from the review
 of the revision that followed them. E1 to E5 come from a review of the revised
-circuit and its benches before the layout was assembled.
+circuit and its benches before the layout was assembled. G1 to G5 come from
+reading the drawn shaper, and P1 to P5 from the review of the plan's second
+revision. R2-1 to R2-8 come from a review of that revision's circuit before its
+layout was redrawn, and R3-1 to R3-3 from a review of the final sizes.
 
 .. list-table::
    :header-rows: 1
@@ -260,5 +263,170 @@ circuit and its benches before the layout was assembled.
      - None in the circuit; the README's port table gives the tolerance on
        ibp. With the lighter Rs of the noise work the peak moves by about
        half of ibp's relative change, and the window holds for ibp within
-       -3% and +2% (typ runs at 9.7 and 10.3 uA, 2026-12-23).
+       -3% and +2% (typ runs at 9.7 and 10.3 uA, 2026-12-23). After the
+       final sizes the peak moves by 0.66 to 0.74 of ibp's change, and the
+       window holds at the corners for ibp within about -5% and +4% (R3-2).
      - peak_window row at the nominal 10 uA only
+   * - G1
+     - A toggling inverter chain bounces the shared vdd by about 100 mV. dif
+       follows it by 67 mV and ref by 1.6 mV (schematic, ff_cold), because the
+       pair's tails follow vdd and its gates see unequal impedances, so the
+       bounce becomes a differential input. digital_coupling was 4.4 to
+       10.4 mV extracted against 2 mV.
+     - high
+     - The whole block runs from vddq behind iso_supply (150 Ohm, with 1.7 pF
+       of MIM in the array's ring), with every bias reference on vddq. The
+       disturbance is 0.31 to 0.95 mV extracted, and the rejection at 1 MHz
+       28.2 to 35.5 dB (make corners, 2026-12-23).
+     - digital_coupling and psrr rows at every corner, the supply rejection
+       curve to 1 GHz
+   * - G2
+     - Output noise was 3.45 mV at tt on the schematic and 3.13 mV extracted
+       at ss_hot against the 3 mV row. Rd, the pair, the replica and the level
+       shifter gave most of it.
+     - high
+     - Both stages' Rs bypassed by MIM, the first pair at twice its current,
+       Rd at 46.2 kOhm with Rf at 29.4 kOhm. 1.98 to 2.37 mV extracted (make
+       corners) and at most 2.40 mV at the crossings (make crossings), both on
+       2026-12-23, against the 2.7 mV budget (doc/failures/output_noise.md).
+     - noise row at every corner and crossing, with the shares by block
+   * - G3
+     - make typ, the README's first command, stopped in a fresh clone for
+       want of the GDS, and signoff run and make crossings needed make flow
+       first.
+     - medium
+     - Every target names the GDS and the gate netlist it needs as file
+       prerequisites, and .ci/run runs make typ on the clean clone before make
+       test.
+     - .ci/run
+   * - G4
+     - The gate netlist came from a hand-written parser of the routed Verilog.
+     - low
+     - flow/netlist.tcl writes it with OpenROAD's write_cdl and the kit's CDL
+       masters, and the parser and its tests are gone. Start-up through that
+       netlist takes 24 to 94 us (make corners).
+     - startup and gates rows
+   * - G5
+     - The slowest recharge of lpf behind the init hold came from no committed
+       bench.
+     - low
+     - benches/recharge.sp runs in make crossings and at ss_cold. The slowest
+       recharge is 746 ns at ss, 1.62 V, 0 C (make crossings, 2026-12-23),
+       inside the 4 us hold by a factor of 5.4.
+     - init_recharge row, make crossings
+   * - P1
+     - An RC on ref (5 MHz pole) took the phase margin to 44.1 degrees and
+       added more noise than it removed.
+     - high
+     - No resistor on ref. The loop now crosses at 0.84 to 1.06 MHz with at
+       least 82.8 degrees of phase margin (make corners).
+     - loop_pm and noise rows
+   * - P2
+     - With pd high the references and the level shifter's sink would draw
+       43.3 uW, and pulling the forward tails' gates would drain ibp.
+     - high
+     - Answered by the power-down issue, which adds pd.
+     - the power-down rows of that issue
+   * - P3
+     - A filter on the forward blocks alone would leave the ibp reference on
+       vdd, and its drop would cut the tails and the peak at ff_hot by about 6%.
+     - medium
+     - Every reference sits on vddq with the tails that copy it, so the 21 mV
+       drop at tt moves no copy ratio.
+     - peak_window and ac_gain rows at every corner
+   * - P4
+     - After a long power-down lpf would land far below its settled level and
+       take up to 182 us to settle.
+     - high
+     - Answered by the power-down issue, which holds sr at the replica's level
+       while init is high.
+     - the power-down rows of that issue
+   * - P5
+     - A larger Riso on vcm moved the noise by 0.01 mV and raised the residual
+       to 10.6%.
+     - medium
+     - Riso stays at 4.9 kOhm. The residual is 1.1 to 3.7% extracted (make
+       corners).
+     - residual and noise rows
+   * - R2-1
+     - No row bounded the walk of the baseline under a train of pulses, though
+       a pulse that ends in an undershoot drives the restorer in its fast
+       direction.
+     - medium
+     - benches/rate_shift.sp sends ten 90 mV steps at 2 Mcps and its row
+       bounds the baseline's move to 3 mV either way.
+     - rate_shift row at every corner
+   * - R2-2
+     - No row bounded the baseline's recovery after a large CSA step.
+     - medium
+     - benches/overload.sp sends a 300 mV step and its row bounds the baseline
+       error from 500 ns to 2 us to 3 mV. The first run missed at ss_cold,
+       4.77 mV, and the lighter Rs fixed it
+       (doc/failures/overload_undershoot.md).
+     - overload_recovery row at every corner
+   * - R2-3
+     - The supply rejection curve stopped at 100 MHz, below part of the band
+       in which the inverter chain's bounce lies.
+     - low
+     - The curve runs to 1 GHz.
+     - make curves
+   * - R2-4
+     - The model's forward path and its block decks predated the supply filter
+       and the bypassed stages.
+     - medium
+     - The block decks run on the filtered rail and the new ports, and the
+       forward path has a zero-pole pair for each stage and a double pole. The
+       model's peak is within 5.0 to 8.5% of the extracted shaper (make model,
+       2026-12-23).
+     - model_peak row
+   * - R2-5
+     - Power-down would pull bias lines that the tile's other pixels share.
+     - high
+     - Answered by the power-down issue, with P2.
+     - the power-down rows of that issue
+   * - R2-6
+     - The peak window was judged at the corners only.
+     - medium
+     - make crossings runs the typ bench at every crossing. It gives 80.7 mV
+       at ff, 1.62 V, 70 C, under the window, listed in signoff/pending with
+       its cause (doc/failures/forward_gain_spread.md).
+     - make crossings, signoff/pending
+   * - R2-7
+     - The recharge bench counted its band from vdd, while the init switches
+       pull to the filtered rail.
+     - low
+     - The band is counted from vddq.
+     - init_recharge row
+   * - R2-8
+     - The first pair's tails kept 89 mV across them at ss_cold, against a
+       vdsat of 75 mV.
+     - medium
+     - Both followers are 4/2, which lowers ref and vcm by about 70 mV. With
+       the pair at L 0.22 the tails keep 104 mV (op bench, make corners).
+     - op bench, tail_vsd_min_mv
+   * - R3-1
+     - At ss, 1.62 V, 0 C with low passives the offset is 0.49999 mV against
+       0.5 mV (make crossings), and in the review's schematic runs 0.566 mV
+       with the CSA at 1.2 V and 0.518 mV with ibp at 9.7 uA. The shifter's
+       4/2 follower carries 7.3 uA there against the replica's 5.45 uA, so the
+       slew stage runs at 1.32 uA and a_blr falls to 9.1 to 10.2.
+     - high
+     - None kept. With the CSA at 0.9 V, 16/2 followers with the pair back at
+       L 0.18 gave 0.455 mV but left 87 mV across the tails at ss_cold. The
+       OTA's tail resistor at about 2.3 kOhm with Rg 12% longer gave 0.447 mV
+       (0.508 mV at 1.2 V). A flipped voltage follower in the shifter, on the
+       replica's current, gave at most 0.40 mV but cut the loop's gain margin
+       to 2.1 dB. At the corners the offset is 0.30 to 0.38 mV (make corners).
+     - offset row at every corner, and at the crossings in make crossings
+   * - R3-2
+     - The peak follows ibp by 0.66 to 0.77 of its relative change, not half.
+     - low
+     - The README and E5 restate it from extracted typ runs at 9.7 and
+       10.3 uA (0.66 to 0.74), which put the window's tolerance on ibp at
+       about -5% and +4% at the corners.
+     - typ runs with --at ibp_bias, forward gain spread failure note
+   * - R3-3
+     - The design note gave the previous circuit's sizes and figures.
+     - low
+     - The note gives the present sizes and the figures of make corners.
+     - doc/architecture.rst

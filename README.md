@@ -1,6 +1,6 @@
 # iso-baseline
 
-iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 20 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). A small SystemVerilog register, iso_cfg, holds the bank code and drives init, and a Verilog-A model of the shaper carries the count-rate study. doc/datasheet.rst is the block's datasheet.
+iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-counting CT detector. It is a band-pass pulse shaper that turns the output of a charge-sensitive amplifier (CSA) into a pulse of about 10 ns FWHM (extracted, at tt), with a slew-limited baseline restorer (BLR) that holds the baseline at Vref against the first stage's offset and against count rate. The whole block runs from an internal rail, vddq, behind its own supply filter. Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1. One klayout.db script draws the whole shaper (doc/layout.png). A small SystemVerilog register, iso_cfg, holds the bank code and drives init, and a Verilog-A model of the shaper carries the count-rate study. doc/datasheet.rst is the block's datasheet.
 
 ```
                 iso_differentiator         iso_forward                        out
@@ -16,32 +16,35 @@ iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-
 
 ## Results
 
-From `signoff run signoff/iso_baseline.toml` on 2026-12-23, the run behind doc/datasheet_table.rst (SIGNOFF OPEN: every failure is listed in signoff/pending). Rows marked extracted run on the extracted layout of iso_baseline; the schematic column for them comes from `signoff sim` with `--schematic` on 2026-12-23, with the estimated wire loads. The other rows compose the blocks on the schematic, with the wire loads, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
+From `signoff run signoff/iso_baseline.toml` on 2026-12-23, the run behind doc/datasheet_table.rst, in which every row is met. Rows marked extracted run on the extracted layout of iso_baseline. The schematic column for them comes from `signoff sim` with `--schematic` the same day, on the bare schematic without wire loads, whose higher gain also raises its noise. The other rows compose the blocks on the schematic, with the wire-load estimates, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
 
 | figure | limit | schematic, worst | extracted, tt | extracted, worst | corner | status |
 |---|---|---|---|---|---|---|
 | pulse check, tt and every corner | 1 | 1 | 1 | 1 | | met |
-| FWHM | at most 25 ns | 18.4 ns | 20.1 ns | 23.3 ns | ss_hot | met |
-| peak AC gain | at least 14 dB | 17.3 dB | 17.9 dB | 14.9 dB | ff_hot | met |
-| residual 40 ns after each of three peaks | at most 10% | 4.7% | 4.5% | 7.1% | ss_hot | met |
-| supply rejection at 1 MHz | at least 20 dB | | 23.1 dB | 23.1 dB | tt | met |
-| peak within 30% of the tt peak, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 121.4 mV | 84.0 and 151.8 mV | ff_hot, ss_cold | met |
-| output noise, .noise estimate | at most 3 mV | 3.74 mV | 2.86 mV | 3.13 mV | ss_hot | missed, pending |
-| model against the extracted shaper, pulse peak | at most 10% | | 0.9% | 3.2% | ff_hot | met |
-| inverter-chain disturbance (stretch) | at most 2 mV | | 7.5 mV | 10.4 mV | ff_cold | missed |
+| FWHM | at most 25 ns | 9.2 ns | 10.3 ns | 11.8 ns | ss_hot | met |
+| peak AC gain | at least 14 dB | 18.5 dB | 17.9 dB | 14.9 dB | ff_hot | met, aim 15.5 dB short |
+| residual 40 ns after each of three peaks | at most 10% | 2.3% | 1.3% | 3.7% | ff_hot | met |
+| supply rejection at 1 MHz | at least 20 dB | | 28.3 dB | 28.2 dB | ff_cold | met |
+| peak within 30% of 118.1 mV, CSA 0.6 and 1.2 V | 82.7 to 153.5 mV | | 113.9 mV | 86.0 and 149.3 mV | ff_hot, ss_cold | met, margins 4.0% and 2.7% |
+| output noise, .noise estimate | at most 3 mV | 3.05 mV | 2.21 mV | 2.37 mV | ss_hot | met |
+| baseline after ten 90 mV steps at 2 Mcps | within 3 mV | | -0.27 mV | -0.82 mV | ff_hot | met |
+| baseline error 0.5 to 2 us after a 300 mV step | at most 3 mV | | 0.35 mV | 1.87 mV | ss_hot | met |
+| recharge of lpf into the code 7 bank | at most 2000 ns | | 475 ns | 746 ns | ss_cold | met |
+| model against the extracted shaper, pulse peak | at most 10% | | 6.9% | 8.5% | ff_cold | met |
+| inverter-chain disturbance (stretch) | at most 2 mV | | 0.59 mV | 0.95 mV | ff_cold | met |
 
 | figure (schematic, composed blocks) | limit | tt | worst | corner | status |
 |---|---|---|---|---|---|
-| baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.29 mV | 0.36 mV | ff_hot | met |
-| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 11.2 and 11.6 mV, results/mc.md) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
-| power | at most 300 uW | 264 uW | | | met |
-| power with init high | at most 300 uW | 276 uW | | | met |
-| BLR phase margin, worst code | at least 45 deg | 76.5 deg | 71.2 deg | ss_hot | met |
-| BLR gain margin, worst code | at least 10 dB | 20.6 dB | 19.4 dB | ss_cold | met |
-| replica follower's closed-loop peaking | at most 2.3 dB | 1.2 dB | 1.4 dB | ff_hot | met |
-| start-up, then code 4 to 7 through iso_cfg's gate netlist | at most 500 us | 62 us | 107 us | ff_hot | met |
+| baseline move for 5 mV offset, either sign | at most 0.5 mV | 0.31 mV | 0.38 mV | ff_hot | met |
+| baseline error, 3 sigma of 30 samples, CSA 0.9 and 1.2 V (200 samples in make mc SEED=1: 9.9 and 10.4 mV, results/mc.md) | within 15 mV | | 9.8 mV | CSA 1.2 V | met |
+| power | at most 300 uW | 248 uW | | | met |
+| power with init high | at most 300 uW | 256 uW | | | met |
+| BLR phase margin, worst code | at least 45 deg | 84.6 deg | 82.8 deg | ss_hot | met |
+| BLR gain margin, worst code | at least 10 dB | 29.7 dB | 28.2 dB | ss_cold | met |
+| replica follower's closed-loop peaking | at most 2.3 dB | 0.75 dB | 0.91 dB | ff_cold | met |
+| start-up, then code 4 to 7 through iso_cfg's gate netlist | at most 500 us | 26 us | 94 us | ff_hot | met |
 | slew stage's limit, fitted for the model | 1.6 to 2.4 uA | 1.97 uA | 1.92 uA | ss_hot | met |
-| count loss at 2 Mcps on the model (stretch) | at most 10% | 7.7% | 8.8% | ss_cold | met |
+| count loss at 2 Mcps on the model (stretch) | at most 10% | 3.6% | 4.4% | ss_hot | met |
 
 | figure (iso_cfg) | limit | value | status |
 |---|---|---|---|
@@ -55,9 +58,13 @@ From `signoff run signoff/iso_baseline.toml` on 2026-12-23, the run behind doc/d
 
 The start-up row runs the register's gate netlist from `make flow` on the kit's cells, which signoff labels schematic, beside the extracted shaper. The planted faults (OTA inputs swapped, the slew stage's limiter at twice its width, a load that does not raise init) are each caught by their row.
 
-The drawn cells pass Magic and KLayout DRC, netgen LVS and extraction, and the block is 97.6 um by 106.3 um (10,377 um2 against 11,000 um2): `signoff run signoff/iso_layout.toml` on 2026-12-23, SIGNOFF PASS, with the planted layout fault caught by LVS and the LEF abstract checked by its lef check. results/ holds the longer runs (make corners, make crossings, make mc, make psrr), each naming its run.
+Two aims for margin are still short. The peak AC gain at ff_hot is 14.9 dB, 6.7% above its row, where we aim for 10%. It follows the peak at ff_hot, and with the peak's spread over the corners (1.74 extracted) it cannot rise without taking ss_cold out of the window, which itself holds by only 2.7% and 4.0%. Three attempts on that spread are recorded in doc/failures/forward_gain_spread.md.
 
-signoff/pending lists every row that is not met and every part that is not built, with its reason. doc/failures/ holds a note for each design failure met so far.
+`make crossings` (results/crossings.md) meets every row at the crossings of the specification's ranges but one. At ff, 1.62 V, 70 C the peak is 80.7 mV, under the window, and signoff/pending lists it with its cause. At ss, 1.62 V, 0 C with low passives the offset is 0.49999 mV, met with no margin (design review R3-1). The noise is at most 2.40 mV there.
+
+The drawn cells pass Magic and KLayout DRC, netgen LVS and extraction, and the block is 97.6 um by 108.5 um (10,595 um2 against 11,000 um2): `signoff run signoff/iso_layout.toml` on 2026-12-23, SIGNOFF PASS, with the planted layout fault caught by LVS and the LEF abstract checked by its lef check. results/ holds the longer runs (make corners, make crossings, make mc, make psrr, make rate), each naming its run.
+
+signoff/pending lists every figure that is not met, with its reason. doc/failures/ holds a note for each design failure met so far.
 
 ## Use
 
@@ -89,10 +96,10 @@ Every target builds what it needs first, so each runs from a fresh clone. The la
 | vref | 0.9 V | gates only |
 | code0, code1, code2 | 0 or VDD | bank code, mid code 4 |
 | init | VDD during power-up, then 0 | holds lpf at VDD |
-| ibp | 10 uA drawn out, within -3% and +2% | PMOS tails; the peak follows it at about half its change, and the peak window needs it inside that tolerance (typ runs at 9.7 and 10.3 uA, design review E5) |
+| ibp | 10 uA drawn out, within -5% and +4% | PMOS tails. The peak follows it at 0.66 to 0.74 of its change, and the peak window at the corners needs it inside that tolerance (extracted typ runs at 9.7 and 10.3 uA, design review R3-2) |
 | ibn | 1 uA pushed in | OTA tail and sinks |
 | ibl | 10 nA drawn out | the lowpass follower |
-| vdd | 1.62 to 1.98 V | 0 to 70 C |
+| vdd | 1.62 to 1.98 V | 0 to 70 C. The block draws it through its own 150 Ohm filter into vddq, an internal rail 21 mV lower at tt |
 | vss | 0 | |
 
 ## Tools

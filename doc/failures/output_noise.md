@@ -23,3 +23,11 @@ After the change the schematic's noise at ss_hot is 28.5% Rd, 18% the pair's dev
 - The first pair at 1.5 times its current, with its devices, tails and resistors scaled to keep its gain, and the output stage's tails at three quarters of their current to pay for it (267 uW at tt), gave 3.48 mV on the schematic at ss_hot against 3.74 mV. Scaled by the layout's present ratio of extracted to schematic figures, that is 2.97 mV with the peak window met by less than 1% at each end. Its loads at two thirds of their resistance make the cell too short for the wider tails, which then need a cell about 20 um wider, and the leaf row has 0.2 um of width left under the MIM array.
 
 The row therefore needs more area for the first pair, or a differentiator with less resistor noise than Rd, and stays open in signoff/pending with its best figure.
+
+## Fifth attempt, the quiet input
+
+The quiet-input change put the whole block behind a supply filter, ran the first pair at twice its current (its tails 144/1 with 4.25 kOhm Widlar resistors), the output stage at 0.6 of its current, and bypassed both stages' Rs with MIM (2 pF and 1.1 pF), so that Rs and its noise leave the pulse band. `signoff sim signoff/iso_baseline.toml noise` at five corners, extracted, 2026-12-23, gave 2.17 to 2.67 mV (ss_hot), with 118.5 mV of peak at tt over 2.45 mV of noise, a ratio of 48. The shares at ss_hot were Rd 1.46, the pair 1.20, ref 1.10, vcm 0.65, the output stage 0.60, the CSA source 1.04 and the rest 0.70 mV. The row and the 2.7 mV budget were met, but the peak left its window at ss_cold and a 300 mV step no longer recovered within 3 mV (forward gain spread and overload undershoot failure notes).
+
+## Sixth attempt, kept
+
+Rd went from 35.8 to 46.2 kOhm, so that 70% of the CSA step reaches dif where 64% did. Rf (29.4 kOhm) takes the gain back, and Rd's share of the noise at ss_hot fell from 1.46 to 1.23 mV while the peak at tt fell only from 118.5 to 113.9 mV. The same change set the first pair at L 0.22, its Rs at 2.94 kOhm and both followers at 4/2. In the run of `make corners` on 2026-12-23 (results/corners.md) the noise is 1.98 to 2.37 mV extracted, worst at ss_hot, with 113.9 mV of peak at tt over 2.21 mV of noise, a ratio of 52. At ss_hot the shares are Rd 1.23, the pair 1.07, ref 0.98, vcm 0.63, the output stage 0.52, the CSA source 0.97 and the rest 0.63 mV.

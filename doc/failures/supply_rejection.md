@@ -20,3 +20,9 @@ The stage's two left columns hold 114 kOhm in three segments (49.3, 30 and 33 um
 At the crossings (`signoff sim benches/crossings.toml psrr`, 2026-12-23) the rejection is 21.0 to 24.3 dB, except 19.8 dB at ss, 1.62 V, 0 C with low passives, which was then listed in signoff/pending. There an ideal 1 pF more from the output stage's tail bias to vdd moved it by less than 0.1 dB, so that path no longer set it.
 
 The noise work of the same day (16/2 followers, a lighter Rs in the first pair, a shorter Rf) raised the figures. The signoff run of signoff/iso_baseline.toml on 2026-12-23 gives 23.1 to 24.3 dB extracted, and `make crossings` gives 21.2 dB at that crossing and 21.7 to 24.3 dB at the others, so the crossing has left signoff/pending. That run did not separate the part of each change.
+
+## Supply rejection in the pulse band
+
+The quiet-input change put the whole block behind iso_supply. At 1 MHz the rejection rose to 28.2 to 35.5 dB extracted (make corners, 2026-12-23), and the inverter chain's disturbance fell from 4.4 to 10.4 mV to 0.31 to 0.95 mV. The small-signal curve in the pulse band did not follow. In the run of make curves on 2026-12-23 the rejection is 14.6 to 21.4 dB at 10 MHz and -0.6 to 6.6 dB at 40 MHz, and it has its minimum near 85 to 120 MHz, -4.6 dB at ss_cold and -1.3 to 1.0 dB at the other corners, where the curve of the previous circuit lay at 6 to 9 dB. Above 300 MHz it recovers to 18 to 27 dB.
+
+The filter's corner lies near 600 MHz (150 Ohm and 1.7 pF with the wells), so below that it passes supply ripple. A corner inside the band would need several kOhm or some nF, which neither the headroom nor the area holds. A likely reason for the lower floor is the stages' higher gain in the band now that MIM bypasses both Rs, but the path was not isolated in a run, and no row bounds the rejection there. The aggressor bench, which shares the supply with a toggling inverter chain through 2 Ohm and 1 nH, gives the figure that the stretch row judges.
