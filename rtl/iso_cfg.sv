@@ -1,8 +1,8 @@
 // Configuration register that holds the lowpass bank code of one pixel's shaper.
 module iso_cfg #(
-    // lpf recharges through the init switch into the code 7 bank to within 1 mV of VDD in
-    // 754 ns from 0.5 V and in 885 ns from 0 V (ngspice, ss at 1.62 V, 0 C and 70 C), so
-    // 200 cycles of 20 ns hold init for about 4.5 times the slowest of these.
+    // lpf recharges through the init switch from 0 V into the code 7 bank to within 10 mV of
+    // the filtered rail in 746 ns at ss, 1.62 V, 0 C (recharge bench, make crossings), so
+    // 200 cycles of 20 ns hold init for about 5.4 times that.
     parameter int HOLD_CYCLES = 200
 ) (
     input  logic       clk,

@@ -22,7 +22,7 @@ After the change the schematic's noise at ss_hot is 28.5% Rd, 18% the pair's dev
 - A smaller Rs lowers the noise, but it widens the peak's spread over the corners by about as much, so the window of the peak_window row leaves no room to take the gain back.
 - The first pair at 1.5 times its current, with its devices, tails and resistors scaled to keep its gain, and the output stage's tails at three quarters of their current to pay for it (267 uW at tt), gave 3.48 mV on the schematic at ss_hot against 3.74 mV. Scaled by the layout's present ratio of extracted to schematic figures, that is 2.97 mV with the peak window met by less than 1% at each end. Its loads at two thirds of their resistance make the cell too short for the wider tails, which then need a cell about 20 um wider, and the leaf row has 0.2 um of width left under the MIM array.
 
-The row therefore needs more area for the first pair, or a differentiator with less resistor noise than Rd, and stays open in signoff/pending with its best figure.
+The row therefore needed more area for the first pair, or a differentiator with less resistor noise than Rd, and stayed open in signoff/pending with its best figure.
 
 ## Fifth attempt, the quiet input
 
@@ -31,3 +31,5 @@ The quiet-input change put the whole block behind a supply filter, ran the first
 ## Sixth attempt, kept
 
 Rd went from 35.8 to 46.2 kOhm, so that 70% of the CSA step reaches dif where 64% did. Rf (29.4 kOhm) takes the gain back, and Rd's share of the noise at ss_hot fell from 1.46 to 1.23 mV while the peak at tt fell only from 118.5 to 113.9 mV. The same change set the first pair at L 0.22, its Rs at 2.94 kOhm and both followers at 4/2. In the run of `make corners` on 2026-12-23 (results/corners.md) the noise is 1.98 to 2.37 mV extracted, worst at ss_hot, with 113.9 mV of peak at tt over 2.21 mV of noise, a ratio of 52. At ss_hot the shares are Rd 1.23, the pair 1.07, ref 0.98, vcm 0.63, the output stage 0.52, the CSA source 0.97 and the rest 0.63 mV.
+
+The row and the 2.7 mV budget are now met at every corner and at every crossing (make crossings on 2026-12-23, at most 2.40 mV at ss, 1.98 V, 0 C), and the row has left signoff/pending.

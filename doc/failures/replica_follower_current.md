@@ -13,3 +13,7 @@ The crossing is kept as the corner ss_cold_rc_low of benches/crossings.toml, and
 ## Resolution
 
 The noise work widened both followers from 4/2 to 16/2 and set the replica's source to 4/0.88, so that the two currents match at tt (5.5 and 5.6 uA, gains bench). The wider shifter raises a_blr by about 7%, and `make crossings` on 2026-12-23 gives 0.41 mV at this crossing, so the row is met there and has left signoff/pending. The currents still differ over the corners (shifter 4.0 to 6.7 uA, replica 5.4 to 5.7 uA).
+
+## After the quiet input
+
+Both followers went back to 4/2 to give the first pair's tails headroom at ss_cold (forward gain spread failure note). The shifter now carries 2.9 to 5.7 uA over the corners and 7.3 uA at this crossing, against the replica's 5.4 to 5.7 uA (gains bench, make corners and make crossings, 2026-12-23). `make crossings` gives 0.49999 mV here, so the row is met with no margin, and the review's schematic runs gave 0.566 mV with the CSA at 1.2 V. The trials on it are in design review R3-1.
