@@ -16,7 +16,7 @@ iso-baseline is transistor-level IP on SKY130 for the pixel channel of a photon-
 
 ## Results
 
-From `signoff run signoff/iso_baseline.toml` on 2026-12-23, the run behind doc/datasheet_table.rst, in which every row is met. Rows marked extracted run on the extracted layout of iso_baseline. The schematic column for them comes from `signoff sim` with `--schematic` the same day, on the bare schematic without wire loads, whose higher gain also raises its noise. The other rows compose the blocks on the schematic, with the wire-load estimates, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
+From `signoff run signoff/iso_baseline.toml` on 2026-12-23, the run behind doc/datasheet_table.rst, in which every row is met. Its verdict was SIGNOFF FAIL only because signoff/pending still listed the noise row, which the run found met and which has since left the list. Rows marked extracted run on the extracted layout of iso_baseline. The schematic column for them comes from `signoff sim` with `--schematic` the same day, on the bare schematic without wire loads, whose higher gain also raises its noise. The other rows compose the blocks on the schematic, with the wire-load estimates, as the specification asks. doc/datasheet_table.rst holds every row with its min, typ and max.
 
 | figure | limit | schematic, worst | extracted, tt | extracted, worst | corner | status |
 |---|---|---|---|---|---|---|
