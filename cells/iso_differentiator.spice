@@ -28,6 +28,6 @@ xrpz23 pz22 pz23 vss sky130_fd_pr__res_high_po w=0.35 l=83.75
 xrpz24 pz23 dif vss sky130_fd_pr__res_high_po w=0.35 l=83.75
 
 * RETURN TO VCM
-xrd dif vcm vss sky130_fd_pr__res_high_po w=0.35 l=45.5 $ 46.2 kOhm, so 70% of the CSA step reaches dif, where 35.8 kOhm passed 64% for less noise saved
+xrd dif vcm vss sky130_fd_pr__res_high_po w=0.35 l=45.5 $ 46.2 kOhm, so 70% of the CSA step reaches dif where 35.8 kOhm passed 64%, and Rf takes the gain back
 
 .ends iso_differentiator

@@ -20,9 +20,8 @@ xinit lpf_copy initb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 p
 * LEVEL SHIFTER
 * A flipped voltage follower: the follower carries exactly its source current,
 * so its VGS copies the shifter's, and the shunt device holds vcm against the
-* current that Rd returns during a pulse. The source's L, not its W, sets the
-* extra current for the wider shifter, as a wider device leaves no free track
-* for ibp in the layout.
+* current that Rd returns during a pulse. The source's L, not its W, sets its
+* current, as a wider device leaves no free track for ibp in the layout.
 xsource_fvf fvf ibp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.88 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5.5 uA at tt against 4.6 uA in the shifter (gains bench), a small VGS step that the restorer takes up
 xfollow fvf lpf_copy held vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the shifter's follower, so vcm sits as low as ref
 xshunt held fvf vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

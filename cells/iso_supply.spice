@@ -6,7 +6,7 @@
 * the array's outer ring.
 * Two parallel segments stack in one narrow column, as the leaf row has no
 * width to spare.
-xfilter1 vdd vddq vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 300 Ohm each, 150 Ohm together at tt, a 21 mV drop
-xfilter2 vdd vddq vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ with 1.7 pF of MIM and the wells, the corner sits near 600 MHz
+xfilter1 vdd vddq vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ 300 Ohm each, 150 Ohm together at tt, a 21 mV drop at the 137 uA of the power bench
+xfilter2 vdd vddq vss sky130_fd_pr__res_high_po w=2.85 l=1.4 $ with the 1.7 pF of MIM alone the corner is 620 MHz, and the wells bring it lower
 
 .ends iso_supply
