@@ -52,7 +52,7 @@ Each tail takes its gate from its own RC filter off ibp, a resistor (50 kOhm in 
 Supply filter
 -------------
 
-The vdd of a pixel tile bounces with the logic beside the shaper. The first pair's tails followed it while its two gates saw unequal impedances, so the bounce became a differential input, 4.4 to 10.4 mV at out extracted (design review G1). The whole block therefore runs from vddq behind iso_supply, two 300 Ohm res_high_po segments in parallel, with 1.7 pF of MIM in the array's ring and the block's wells as its decoupling. The bias references sit on vddq with every tail that copies them, so the filter's drop (21 mV at tt) moves no copy ratio (design review P3). The drop comes out of the headroom at ss, 1.62 V, 0 C, where vddq is 1.60 V and the first pair's tails keep 104 mV (op bench, make corners).
+The vdd of a pixel tile bounces with the logic beside the shaper. The first pair's tails followed it while its two gates saw unequal impedances, so the bounce became a differential input, 4.4 to 10.4 mV at out extracted (design review G1). The whole block therefore runs from vddq behind iso_supply, two 300 Ohm res_high_po segments in parallel, with 1.7 pF of MIM in the array's ring and the block's wells as its decoupling. The bias references sit on vddq with every tail that copies them, so the filter's drop moves no copy ratio (design review P3). At tt the drop is 21 mV, 150 Ohm times the 137 uA that the power bench draws (make corners). It comes out of the headroom at ss, 1.62 V, 0 C, where the first pair's tails keep 104 mV (op bench, make corners).
 
 In the aggressor bench the disturbance is 0.31 to 0.95 mV (ff_cold) extracted, against the 2 mV of the digital_coupling row, and the supply rejection at 1 MHz is 28.2 to 35.5 dB (make corners). The datasheet's supply rejection curve runs to 1 GHz.
 
@@ -61,7 +61,7 @@ Restorer loop
 
 The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 16.2 at tt, 13.1 at ff_hot and 16.8 at ss_cold (gains bench, recorded by make corners). Over the corners the OTA gives 25.0 to 26.7 of it, the slew stage 0.84 to 0.96, the follower 0.94 to 0.96 and the level shifter 0.63 to 0.73. The crossover is 1.0 MHz at tt, and the worst phase margin over codes is 82.8 degrees at ss_hot, with 28.2 dB of gain margin at ss_cold (make corners, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
-The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss, which filters the shifter's noise only above the pole it makes with the shifter's output conductance. The follower is 4/2. At 16/2 its VGS left ref and vcm high enough that the first pair's tails had 89 mV across them at ss_cold, and the narrower device lowers both by about 70 mV, at the same share of the output noise (1.1 mV at ss_hot, noise bench, extracted).
+The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss, which filters the shifter's noise only above the pole it makes with the shifter's output conductance. The follower is 4/2. At 16/2 its VGS left ref and vcm high enough that the first pair's tails had 89 mV across them at ss_cold, and the narrower device lowers both by 80 to 95 mV over the corners (schematic operating point, 2026-12-23). Its share of the output noise is 0.98 mV at ss_hot (noise bench, make corners).
 
 Replica and vcm
 ---------------

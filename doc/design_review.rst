@@ -401,7 +401,7 @@ layout was redrawn, and R3-1 to R3-3 from a review of the final sizes.
      - The first pair's tails kept 89 mV across them at ss_cold, against a
        vdsat of 75 mV.
      - medium
-     - Both followers are 4/2, which lowers ref and vcm by about 70 mV. With
+     - Both followers are 4/2, which lowers ref and vcm by 80 to 95 mV. With
        the pair at L 0.22 the tails keep 104 mV (op bench, make corners).
      - op bench, tail_vsd_min_mv
    * - R3-1

@@ -99,7 +99,7 @@ Every target builds what it needs first, so each runs from a fresh clone. The la
 | ibp | 10 uA drawn out, within -5% and +4% | PMOS tails. The peak follows it at 0.66 to 0.74 of its change, and the peak window at the corners needs it inside that tolerance (extracted typ runs at 9.7 and 10.3 uA, design review R3-2) |
 | ibn | 1 uA pushed in | OTA tail and sinks |
 | ibl | 10 nA drawn out | the lowpass follower |
-| vdd | 1.62 to 1.98 V | 0 to 70 C. The block draws it through its own 150 Ohm filter into vddq, an internal rail 21 mV lower at tt |
+| vdd | 1.62 to 1.98 V | 0 to 70 C. The block draws it through its own 150 Ohm filter into vddq, an internal rail 21 mV lower at tt (150 Ohm times the 137 uA of the power bench) |
 | vss | 0 | |
 
 ## Tools

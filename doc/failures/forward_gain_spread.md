@@ -24,7 +24,7 @@ A copy of the typ bench that measures each stage on the schematic (2026-12-23) s
 
 Trials, each one run of that copy at five corners:
 - The pair at L 0.25 gave a ratio of 1.57, and at L 0.22 1.55, but both only because the tails at ss_cold left saturation (89 mV across them at L 0.18, vdsat 75 mV), which cut that corner's gain. It would not hold at the crossings.
-- The level shifter's and the replica's followers at 4/2 instead of 16/2 lower ref and vcm by about 80 mV at every corner. With the pair at L 0.22 the tails then keep 107 mV at ss_cold, and the ratio is 1.65 on the schematic, split into 1.145, 1.18 and 1.22. At 8/2 the tails keep only 69 mV.
+- The level shifter's and the replica's followers at 4/2 instead of 16/2 lower ref and vcm by 80 to 95 mV at the corners. With the pair at L 0.22 the tails then keep 107 mV at ss_cold, and the ratio is 1.65 on the schematic, split into 1.145, 1.18 and 1.22. At 8/2 the tails keep only 69 mV.
 - Rd at 46.2 kOhm instead of 35.8 kOhm raised the peak by 11% at every corner and left the ratio at 1.64. It buys signal against Rd's own noise (output noise failure note), and Rf takes the gain back.
 
 ## Fix, quiet input
