@@ -4,8 +4,9 @@
 * Long so that ref sees little flicker noise, which would reach the pair with
 * the whole forward gain. At 16 um wide its VGS left ref and vcm so high that
 * the first pair's tails had 89 mV across them at ss_cold. At 4 um ref and vcm
-* sit 80 to 95 mV lower over the corners (schematic operating point). Its share of the
-* output noise is 0.98 mV at ss_hot (noise bench, make corners).
+* sit 80 to 95 mV lower over the corners (schematic operating point). The
+* restorer's share of the output noise, this follower's included, is 0.98 mV
+* at ss_hot (noise bench, make corners).
 xfollow vdd lpf ref vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ VGS 0.76 V at 4.6 uA at tt (gains bench)
 
 * SINK

@@ -61,7 +61,7 @@ Restorer loop
 
 The loop gain at DC is a_blr A_fwd. a_blr, the gain from out back to ref, is 16.2 at tt, 13.1 at ff_hot and 16.8 at ss_cold (gains bench, recorded by make corners). Over the corners the OTA gives 25.0 to 26.7 of it, the slew stage 0.84 to 0.96, the follower 0.94 to 0.96 and the level shifter 0.63 to 0.73. The crossover is 1.0 MHz at tt, and the worst phase margin over codes is 82.8 degrees at ss_hot, with 28.2 dB of gain margin at ss_cold (make corners, schematic with wire loads). The loop bench breaks the loop at the pair's ref gate and silences the CSA source's ac, so the return ratio sees the test signal alone.
 
-The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss, which filters the shifter's noise only above the pole it makes with the shifter's output conductance. The follower is 4/2. At 16/2 its VGS left ref and vcm high enough that the first pair's tails had 89 mV across them at ss_cold, and the narrower device lowers both by 80 to 95 mV over the corners (schematic operating point, 2026-12-23). Its share of the output noise is 0.98 mV at ss_hot (noise bench, make corners).
+The level shifter's sink is a resistor, so no bias line carries out back into ref. ref also carries 1 pF of MIM to vss, which filters the shifter's noise only above the pole it makes with the shifter's output conductance. The follower is 4/2. At 16/2 its VGS left ref and vcm high enough that the first pair's tails had 89 mV across them at ss_cold, and the narrower device lowers both by 80 to 95 mV over the corners (schematic operating point, 2026-12-23). The restorer's share of the output noise, this follower's included, is 0.98 mV at ss_hot (noise bench, make corners).
 
 Replica and vcm
 ---------------
